@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all netlists schematics sequencer test unit rtl-test signoff clean
+.PHONY: all netlists schematics sequencer test unit rtl-test signoff oppoint crossed clean
 
 all: netlists sequencer
 
@@ -44,3 +44,14 @@ signoff: all
 
 clean:
 	rm -rf build spec
+
+# Saturation margins at the extreme corners, on the schematic netlists
+OPPOINT_RUNS := build/oppoint/spec/oppoint
+oppoint: all
+	signoff sim benches/oppoint.toml oppoint --corner ss_cold,ff_cold --schematic -j 2 --out build/oppoint
+	$(PYTHON) -m siskin.oppoint --table doc/operating_points.md ss_cold=$(OPPOINT_RUNS)/ss_cold ff_cold=$(OPPOINT_RUNS)/ff_cold
+
+# Each block's shortest bench at the crossed corners, on the schematic netlists
+CROSSED := ss_cold_hv,ff_hot_lv,tt_rc_high,tt_rc_low,ss_cold_rc_low,ff_cold_rc_high,sf_cold,sf_hot,fs_cold,fs_hot
+crossed: all
+	signoff sim benches/crossed.toml preamp_loop reset_loop s2d_loop integrator_loop cmfb_loop startup frame --corner $(CROSSED) --schematic --out build/crossed

@@ -1,13 +1,12 @@
-* Channel bench harness: supply, references, clock, enable, detector and the ADC's sampling switches.
-* A deck defines vdet (the detector source, node src) and vrst (node vrst_src), then includes this.
-* EN rises at once and the clock starts after a quiet warm-up of 4 us, in which the bias starts
-* and the sequencer holds the preamp in reset and the integrator cleared. A1's cascode bias lines
-* take about 3 us to settle after EN. The sequencer's first
-* frame begins on the third clock edge and settles the channel. The decks count their frames from
-* tfirst, the start of the frame after it.
+* Channel bench harness: supply, references, clock, detector and the ADC's sampling network
+* A deck defines vdet (the detector source, node src), vrst (node vrst_src) and ven (node
+* en_src), places the channel between in, outp, outn, hold and xfer, and includes this. Where EN rises at once, the sequencer holds the preamp in reset
+* and the integrator cleared for its wake-up count of 128 cycles from the clock's start, frame 0
+* begins on the 130th clock edge, and frame 1 holds frame 0's result. The decks count their
+* frames from tfirst, the start of frame 1.
 
 .param vdd=1.8 cdet=1p
-.param tclk=25n tframe=400n twarm=4u tfirst={twarm + 2*tclk + tframe}
+.param tclk=25n tframe=400n twarm=100n wake=128 tfirst={twarm + (1 + wake)*tclk + tframe}
 .param electron=1.602176634e-19 cref=1p
 .options klu
 
@@ -25,29 +24,48 @@ crst vrst 0 100p
 * 40 MHz clock with 0.4 ns edges, first rising edge at twarm
 vclk clk_src 0 pulse(0 {vdd} {twarm - 0.2n} 0.4n 0.4n 12.1n 25n)
 rclk clk_src clk 50
-ven en_src 0 pwl(0 0 1.5n 0 2.5n {vdd})
 ren en_src en 50
 
 * Detector: 50 Ohm and the detector capacitance into IN
 rdet src det 50
 cdetector det in {cdet}
 
-xch in vref vrst en clk outp outn hold xfer vdd 0 channel
+* ADC input: bottom-plate sampling on 2 pF per side. While HOLD is high each capacitor sits
+* between OUT and VDD/2. The bottom-plate switch to VDD/2 opens first, so the charge it
+* freezes does not depend on the signal, and the top-plate switch opens about 1 ns later
+* through a kit delay cell. A little later the top plates are tied to VDD/2 until HOLD rises
+* again, as a flip-around ADC would do, and the bottom plates then carry the sampled
+* difference with its sign turned: held = v(adcbn) - v(adcbp).
+xbotb hold 0 0 vdda vdda bot_off sky130_fd_sc_hd__inv_2
+xboton bot_off 0 0 vdda vdda bot_on sky130_fd_sc_hd__inv_2
+xtopd hold 0 0 vdda vdda top_late sky130_fd_sc_hd__dlygate4sd3_1
+xtopb top_late 0 0 vdda vdda top_off sky130_fd_sc_hd__inv_2
+xtopon top_off 0 0 vdda vdda top_on sky130_fd_sc_hd__inv_2
+xreadd top_late 0 0 vdda vdda read_late sky130_fd_sc_hd__dlygate4sd3_1
+xreadon hold read_late 0 0 vdda vdda read_on sky130_fd_sc_hd__nor2_1
+xreadb read_on 0 0 vdda vdda read_off sky130_fd_sc_hd__inv_2
 
-* ADC sampling switches: closed while HOLD is high, reset to VDD/2 during XFER. Low-threshold
-* devices, because a 2 um gate of regular ones barely conducts near VDD/2 at 1.62 V and -40 C.
-xholdb hold 0 0 vdda vdda holdb sky130_fd_sc_hd__inv_2
-xxferb xfer 0 0 vdda vdda xferb sky130_fd_sc_hd__inv_2
-xsnp outp hold adcp 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xspp outp holdb adcp vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsnn outn hold adcn 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xspn outn holdb adcn vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrnp vmid xfer adcp 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrpp vmid xferb adcp vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrnn vmid xfer adcn 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrpn vmid xferb adcn vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cadcp adcp 0 2p
-cadcn adcn 0 2p
+* top-plate switches
+xsnp outp top_on adcp 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xspp outp top_off adcp vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsnn outn top_on adcn 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xspn outn top_off adcn vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* sampling capacitors, 2 pF each
+xcsp adcp adcbp sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcsn adcn adcbn sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* bottom-plate switches to VDD/2
+xbnp adcbp bot_on vmid 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbpp adcbp bot_off vmid vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbnn adcbn bot_on vmid 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbpn adcbn bot_off vmid vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* top plates to VDD/2 between samples
+xrnp vmid read_on adcp 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrpp vmid read_off adcp vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnn vmid read_on adcn 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrpn vmid read_off adcn vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .include spice/channel.spice
 .include build/sequencer/sequencer.spice

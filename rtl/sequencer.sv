@@ -4,12 +4,16 @@
 // rising edge, RST and HOLD on the falling edge, so each sits half a cycle away from the
 // windows. CLR is high in the first half of cycle 3 only, as the AND of a rising-edge and a
 // falling-edge register, which cannot glitch because the two never change together.
-// While EN is low, and until the first frame, RST and CLR stay high, so the preamp sits in
-// reset with its bias filter charging quickly and the integrator stays cleared.
+// While EN is low, and for a wake-up count of 128 cycles (3.2 us) after it rises, RST and CLR
+// stay high, so the preamp sits in reset with its bias filter bypassed while the bias settles
+// and the integrator stays cleared. HOLD first rises in the second frame, because the first
+// frame's result is the first one worth presenting to the ADC.
 
 `timescale 1ns/1ps
 
-module sequencer (
+module sequencer #(
+    parameter int WAKE_CYCLES = 128
+) (
     input  logic clk,
     input  logic en,
     output logic rst,
@@ -27,6 +31,8 @@ module sequencer (
     logic       clr_rise;
     logic       clr_fall;
     logic       waiting;
+    logic [7:0] wake;
+    logic       primed;
 
     // EN clears at once and releases on the second rising edge
     always_ff @(posedge clk or negedge en) begin
@@ -37,14 +43,21 @@ module sequencer (
     assign running    = en_sync[1];
     assign next_count = count + 4'd1;
 
-    // Counter starts at 15 so that the first edge opens cycle 0
+    // Wake-up count, then the frame counter from 15, so that the last wake-up edge opens cycle 0
+    always_ff @(posedge clk or negedge running) begin
+        if (!running) wake <= 8'(WAKE_CYCLES);
+        else if (waiting) wake <= wake - 8'd1;
+    end
+
+    assign waiting = wake != 8'd0;
+
     always_ff @(posedge clk or negedge running) begin
         if (!running) begin
-            count   <= 4'd15;
-            waiting <= 1'b1;
-        end else begin
-            count   <= next_count;
-            waiting <= 1'b0;
+            count  <= 4'd15;
+            primed <= 1'b0;
+        end else if (wake <= 8'd1) begin
+            count  <= next_count;
+            primed <= primed || (count == 4'd15 && !waiting);
         end
     end
 
@@ -71,7 +84,7 @@ module sequencer (
             clr_fall <= 1'b0;
         end else begin
             rst      <= waiting || count <= 4'd2;
-            hold     <= count <= 4'd1;
+            hold     <= primed && count <= 4'd1;
             clr_fall <= count == 4'd3;
         end
     end

@@ -1,8 +1,11 @@
 """Charge gain and integral nonlinearity from held outputs.
 
 The deck prints one line `held_N = VOLTS` for each packet of N electrons, read from the
-ADC's sampling capacitors after HOLD falls. The gain is the endpoint slope, and the
-nonlinearity is the largest distance from the endpoint line, in percent of the endpoint span.
+ADC's sampling capacitors after HOLD falls, and one line `direct_N = VOLTS` with the output
+difference just before HOLD falls. The gain is the endpoint slope, and the nonlinearity is
+the largest distance from the endpoint line, in percent of the endpoint span. The held values
+give the figures that the rows judge; the direct ones are printed with a direct_ prefix, so
+that the channel's own error can be told from the sampling network's.
 
     python3 -m siskin.linearity frame|linearity [RUN_FOLDER]
 """
@@ -14,16 +17,16 @@ from .runlog import MeasurementError, number, printed, read_text, run_folder
 FULL_SCALE_ELECTRONS = 50_000
 
 
-def held_outputs(text):
-    """[(electrons, volts)] in rising charge, from the `held_N` lines."""
+def held_outputs(text, prefix="held"):
+    """[(electrons, volts)] in rising charge, from the `held_N` (or other prefix) lines."""
     points = {}
-    for name, words in printed(text, r"held_\d+").items():
+    for name, words in printed(text, rf"{prefix}_\d+").items():
         electrons = int(name.split("_")[1])
         if len(words) != 1:
             raise MeasurementError(f"{name} was printed {len(words)} times")
         points[electrons] = number(words[0], name)
     if len(points) < 2:
-        raise MeasurementError(f"need at least two held_N lines, found {len(points)}")
+        raise MeasurementError(f"need at least two {prefix}_N lines, found {len(points)}")
     return sorted(points.items())
 
 
@@ -61,7 +64,12 @@ def main(argv):
         return 2
     try:
         text = read_text(run_folder(argv[2] if len(argv) == 3 else None) / "run.log")
-        result = figures(argv[1], held_outputs(text))
+        held = held_outputs(text)
+        direct = held_outputs(text, "direct")
+        if [charge for charge, _ in direct] != [charge for charge, _ in held]:
+            raise MeasurementError("the direct_N lines do not cover the same packets as held_N")
+        result = figures(argv[1], held)
+        result.update({f"direct_{name}": value for name, value in figures(argv[1], direct).items()})
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -14,17 +14,17 @@ cwpre PRE VSS 15f
 cwinv INV VSS 15f
 cwoutp OUTP VSS 10f
 cwoutn OUTN VSS 10f
+
+* Control wire loads, from the sequencer across the channel
+cwrst RST VSS 10f
+cwclr CLR VSS 10f
+cwphir PHIR VSS 10f
+cwphis PHIS VSS 10f
 .ends channel_analog
 
 * Whole channel with its sequencer
 .subckt channel IN VREF VRST EN CLK OUTP OUTN HOLD XFER VDD VSS
 xseq CLK EN rst HOLD clr phir phis XFER VDD VSS sequencer
 xana IN VREF VRST EN rst clr phir phis OUTP OUTN VDD VSS channel_analog
-
-* Control wire loads, from the sequencer across the channel
-cwrst rst VSS 10f
-cwclr clr VSS 10f
-cwphir phir VSS 10f
-cwphis phis VSS 10f
 cwhold HOLD VSS 5f
 .ends channel

@@ -6,6 +6,7 @@ module sequencer_tb;
     localparam real PERIOD = 25.0;
     localparam real HALF   = PERIOD / 2.0;
     localparam int  FRAMES = 4;
+    localparam int  WAKE   = 128;
 
     logic clk = 1'b0;
     logic en  = 1'b0;
@@ -105,7 +106,7 @@ module sequencer_tb;
     endtask
 
     initial begin
-        real start, first_start;
+        real start, first_start, en_rise, holds_before;
 
         // Power-up with EN low, released off the clock grid
         #(3 * PERIOD + 3.0);
@@ -117,13 +118,20 @@ module sequencer_tb;
             $display("FAIL outputs in reset: %b, expected RST and CLR high", {rst, hold, clr, phir, phis, xfer});
         end
         en = 1'b1;
-        #(FRAMES * 16 * PERIOD + 3 * PERIOD);
+        en_rise = $realtime;
+        #((WAKE + FRAMES * 16 + 3) * PERIOD);
 
         // PHIR opens four cycles into the first frame. RST and CLR are already high when the
         // first frame starts: RST's first fall belongs to frame 0 and its first rise to frame 1,
-        // and CLR's waiting level ends as frame 0 begins.
+        // and CLR's waiting level ends as frame 0 begins. HOLD first rises in frame 1.
         first_start = rise_time[PHIR][0] - 4 * PERIOD;
-        expect_near("rst frame 0 fall", fall_time[RST][0] - first_start, 3.5 * PERIOD);
+        expect_at_least("wake-up before frame 0", first_start - en_rise, WAKE * PERIOD);
+        checks++;
+        if (first_start - en_rise > (WAKE + 2) * PERIOD) begin
+            failures++;
+            $display("FAIL wake-up: frame 0 starts %0.2f ns after EN, at most %0.2f ns expected", first_start - en_rise, (WAKE + 2) * PERIOD);
+        end
+        expect_near("rst waiting fall", fall_time[RST][0] - first_start, 3.5 * PERIOD);
         expect_near("clr waiting fall", fall_time[CLR][0] - first_start, 0.0);
         for (int frame = 0; frame < FRAMES; frame++) begin
             start = first_start + frame * 16 * PERIOD;
@@ -131,7 +139,7 @@ module sequencer_tb;
                 expect_near($sformatf("rst frame %0d rise", frame), rise_time[RST][frame - 1] - start, 0.5 * PERIOD);
                 expect_near($sformatf("rst frame %0d fall", frame), fall_time[RST][frame] - start, 3.5 * PERIOD);
             end
-            check_control(HOLD, frame, start, 0.5, 2.5);
+            if (frame > 0) check_control(HOLD, frame - 1, start, 0.5, 2.5);
             expect_near($sformatf("clr frame %0d rise", frame), rise_time[CLR][frame] - start, 3.0 * PERIOD);
             expect_near($sformatf("clr frame %0d fall", frame), fall_time[CLR][frame + 1] - start, 3.5 * PERIOD);
             check_control(PHIR, frame, start, 4.0, 8.0);
@@ -139,11 +147,12 @@ module sequencer_tb;
             check_control(PHIS, frame, start, 12.0, 16.0);
 
             // Guards between controls that act on the same node
-            expect_at_least($sformatf("HOLD fall to CLR rise, frame %0d", frame), rise_time[CLR][frame] - fall_time[HOLD][frame], HALF);
             expect_at_least($sformatf("CLR fall to PHIR rise, frame %0d", frame), rise_time[PHIR][frame] - fall_time[CLR][frame + 1], HALF);
             expect_at_least($sformatf("RST fall to PHIR rise, frame %0d", frame), rise_time[PHIR][frame] - fall_time[RST][frame], HALF);
-            if (frame > 0)
-                expect_at_least($sformatf("PHIS fall to HOLD rise, frame %0d", frame), rise_time[HOLD][frame] - fall_time[PHIS][frame - 1], HALF);
+            if (frame > 0) begin
+                expect_at_least($sformatf("HOLD fall to CLR rise, frame %0d", frame), rise_time[CLR][frame] - fall_time[HOLD][frame - 1], HALF);
+                expect_at_least($sformatf("PHIS fall to HOLD rise, frame %0d", frame), rise_time[HOLD][frame - 1] - fall_time[PHIS][frame - 1], HALF);
+            end
         end
 
         // EN low in mid-frame returns every output to its reset level at once
@@ -156,6 +165,22 @@ module sequencer_tb;
             $display("FAIL outputs after EN fell: %b, expected RST and CLR high", {rst, hold, clr, phir, phis, xfer});
         end
         #(4 * PERIOD);
+
+        // EN back high with the clock running: HOLD stays low through the wake-up and frame 0
+        holds_before = rises[HOLD];
+        en = 1'b1;
+        #((WAKE + 16) * PERIOD);
+        checks++;
+        if (rises[HOLD] != holds_before) begin
+            failures++;
+            $display("FAIL HOLD rose %0d times within the wake-up and the first frame", rises[HOLD] - holds_before);
+        end
+        #(4 * PERIOD);
+        checks++;
+        if (rises[HOLD] != holds_before + 1) begin
+            failures++;
+            $display("FAIL HOLD rose %0d times in the second frame after EN, once expected", rises[HOLD] - holds_before);
+        end
 
         checks++;
         if (unknown != 0) failures++;

@@ -100,10 +100,26 @@ def test_bandwidth_of_the_path_cuts_the_noise():
 
 def test_weight_of_known_shape():
     assert noise.window_weight([0.0])[0] == 0.0
-    # Nulls where a window holds whole cycles, and the peak value at f = 1/(2T) with T = Tgap
+    # Nulls where a window holds whole cycles
     assert noise.window_weight([1 / noise.WINDOW])[0] == pytest.approx(0.0, abs=1e-30)
-    peak = noise.window_weight([1 / (2 * noise.WINDOW)])[0]
-    assert peak == pytest.approx((2 * 1 * 1 / (math.pi / (2 * noise.WINDOW))) ** 2, rel=1e-9)
+    assert noise.window_weight([1 / (noise.WINDOW + noise.GAP)])[0] == pytest.approx(0.0, abs=1e-30)
+
+
+@pytest.mark.parametrize("cycles", [4, 3, 1.5])
+def test_weight_at_known_values(cycles):
+    # f = 1/(cycles T): both sines are known, and the value is far from zero, so no absolute tolerance
+    window, late = noise.WINDOW, noise.WINDOW + noise.GAP
+    frequency = 1 / (cycles * window)
+    expected = (2 * math.sin(math.pi * frequency * window) * math.sin(math.pi * frequency * late) / (math.pi * frequency)) ** 2
+    assert expected > 1e-15
+    assert noise.window_weight([frequency])[0] == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def test_weight_at_a_quarter_cycle():
+    # T = Tgap = 100 ns at f = 1/(4T): sin(pi/4) sin(pi/2), so |W|^2 = 32 T^2 / pi^2
+    assert noise.WINDOW == noise.GAP == 100e-9
+    value = noise.window_weight([1 / (4 * noise.WINDOW)])[0]
+    assert value == pytest.approx(32 * noise.WINDOW**2 / math.pi**2, rel=1e-9, abs=0)
 
 
 def test_command_reads_the_run_folder(tmp_path):
