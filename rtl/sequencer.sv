@@ -1,13 +1,10 @@
 // siskin-cds frame sequencer.
-// A 4-bit counter steps through the 16-cycle frame: reset (0-3), reset-level window (4-7),
-// transfer (8-11) and signal-level window (12-15). PHIR, PHIS and XFER are registered on the
-// rising edge, RST and HOLD on the falling edge, so each sits half a cycle away from the
-// windows. CLR is high in the first half of cycle 3 only, as the AND of a rising-edge and a
-// falling-edge register, which cannot glitch because the two never change together.
-// While EN is low, and for a wake-up count of 128 cycles (3.2 us) after it rises, RST and CLR
-// stay high, so the preamp sits in reset with its bias filter bypassed while the bias settles
-// and the integrator stays cleared. HOLD first rises in the second frame, because the first
-// frame's result is the first one worth presenting to the ADC.
+// A 4-bit counter steps through the 16-cycle frame of reset, reset-level window, transfer and
+// signal-level window. PHIR, PHIS and XFER are registered on the rising edge and RST and HOLD on
+// the falling edge, so each sits half a cycle from the windows, and CLR is the AND of a
+// rising-edge and a falling-edge register, which never change together. After EN rises, a
+// wake-up count of 128 cycles keeps the preamp in reset and the integrator cleared while the
+// bias settles, and HOLD first rises in the second frame, the first to carry a real result.
 
 `timescale 1ns/1ps
 
