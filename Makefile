@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all netlists schematics sequencer test unit rtl-test signoff clean
+.PHONY: all netlists schematics sequencer layout test unit rtl-test signoff clean
 
 all: netlists sequencer
 
@@ -23,6 +23,13 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build/netlist -N $*.spice $<
 
 sequencer: build/sequencer/sequencer.spice
+
+layout: build/layout/integrator.gds
+
+build/layout/integrator.gds: layout/integrator.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; false)
+	@test -f build/layout/integrator.mag || (tail -20 build/layout/magic.log; false)
 
 build/sequencer/sequencer.json: rtl/sequencer.sv scripts/synth.tcl
 	@mkdir -p build/sequencer

@@ -34,8 +34,6 @@ P = dict(
     c_int=22.2, c_comp=12,
     # inverters
     w_invn=0.84, w_invp=1.68,
-    # parasitics
-    cp_sum="5f", cp_out="10f", cp_fold="5f", cp_px="5f", cp_ra="5f",
 )
 
 MOSATTR = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
@@ -47,7 +45,6 @@ PINS = {
     "pfet": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)},
     "res": {"P": (0, -30), "M": (0, 30), "B": (-20, 0)},
     "cap": {"c0": (0, -30), "c1": (0, 30)},
-    "parax": {"p": (0, -10)},
 }
 
 lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
@@ -96,11 +93,6 @@ def cap(name, x, y, c0, c1, w, l, note):
         dx, dy = PINS["cap"][pin]
         label(x + dx, y + dy, net, True)
     lines.append(f"T {{{note}}} {x + 20} {y - 50} 0 0 0.2 0.2 {{}}")
-
-
-def parax(name, x, y, net, value, gnd="VSS"):
-    lines.append(f"C {{devices/parax_cap.sym}} {x} {y} 0 0 {{name={name} gnd={gnd} value={value} m=1}}")
-    label(x, y - 10, net, True)
 
 
 def build(p):
@@ -218,18 +210,6 @@ def build(p):
     res("RB14", BX + 1800, BY + 0, "VDD", "RPR", "VSS", 0.35, 4 * p["r_sp_l"] + 3 * 0.968, "4x degeneration")
     pmos("MB14", BX + 1800, BY + 150, "VBNS", "VCM", "RPR", "RPR", p["w_sp"] / 2, p["l_sp"],
          "sense replica, 1/4", model="pfet_01v8_lvt")
-
-    # estimated wiring
-    parax("CP1", -150, -600, "SUMP", p["cp_sum"])
-    parax("CP2", -150, -500, "SUMN", p["cp_sum"])
-    parax("CP3", 2100, -600, "OUTP", p["cp_out"])
-    parax("CP4", 2100, -500, "OUTN", p["cp_out"])
-    parax("CP5", 650, -300, "FP", p["cp_fold"])
-    parax("CP6", 650, -200, "FN", p["cp_fold"])
-    parax("CP7", 650, -700, "PXP", p["cp_px"])
-    parax("CP8", 650, -600, "PXN", p["cp_px"])
-    parax("CP9", -600, -650, "RA", p["cp_ra"])
-    parax("CP10", -600, -150, "RB", p["cp_ra"])
 
 
 if __name__ == "__main__":

@@ -620,23 +620,3 @@ C {devices/lab_pin.sym} 1680 850 0 0 {name=l278 lab=VCM}
 C {devices/lab_pin.sym} 1720 820 0 1 {name=l279 lab=RPR}
 C {devices/lab_pin.sym} 1720 850 0 1 {name=l280 lab=RPR}
 T {sense replica, 1/4} 1740 800 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} -150 -600 0 0 {name=CP1 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} -150 -610 0 1 {name=l281 lab=SUMP}
-C {devices/parax_cap.sym} -150 -500 0 0 {name=CP2 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} -150 -510 0 1 {name=l282 lab=SUMN}
-C {devices/parax_cap.sym} 2100 -600 0 0 {name=CP3 gnd=VSS value=10f m=1}
-C {devices/lab_pin.sym} 2100 -610 0 1 {name=l283 lab=OUTP}
-C {devices/parax_cap.sym} 2100 -500 0 0 {name=CP4 gnd=VSS value=10f m=1}
-C {devices/lab_pin.sym} 2100 -510 0 1 {name=l284 lab=OUTN}
-C {devices/parax_cap.sym} 650 -300 0 0 {name=CP5 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 650 -310 0 1 {name=l285 lab=FP}
-C {devices/parax_cap.sym} 650 -200 0 0 {name=CP6 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 650 -210 0 1 {name=l286 lab=FN}
-C {devices/parax_cap.sym} 650 -700 0 0 {name=CP7 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 650 -710 0 1 {name=l287 lab=PXP}
-C {devices/parax_cap.sym} 650 -600 0 0 {name=CP8 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 650 -610 0 1 {name=l288 lab=PXN}
-C {devices/parax_cap.sym} -600 -650 0 0 {name=CP9 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} -600 -660 0 1 {name=l289 lab=RA}
-C {devices/parax_cap.sym} -600 -150 0 0 {name=CP10 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} -600 -160 0 1 {name=l290 lab=RB}

@@ -1,0 +1,505 @@
+# Integrator cell, drawn from the kit's device generators in rows with routing channels
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build layout]
+file mkdir $out
+cd $out
+
+# Devices
+# Fets: name type finger_w l nf pieces {d g s b}
+# Resistors: name res w l segments {a b}, segments are chained in series from a to b
+# MIM units: name mim w l units {top bottom}
+# The pieces, segments and units of one device add up to its schematic size, so LVS merges them.
+set devices {
+    MD1P   p    1.68  0.15  1  1 {PHIRB PHIR VDD VDD}
+    MD1N   n    0.84  0.15  1  1 {PHIRB PHIR VSS VSS}
+    MD2P   p    1.68  0.15  1  1 {PHIRD PHIRB VDD VDD}
+    MD2N   n    0.84  0.15  1  1 {PHIRD PHIRB VSS VSS}
+    MD3P   p    1.68  0.15  1  1 {PHISB PHIS VDD VDD}
+    MD3N   n    0.84  0.15  1  1 {PHISB PHIS VSS VSS}
+    MD4P   p    1.68  0.15  1  1 {PHISD PHISB VDD VDD}
+    MD4N   n    0.84  0.15  1  1 {PHISD PHISB VSS VSS}
+    MD5P   p    1.68  0.15  1  1 {CLRB CLR VDD VDD}
+    MD5N   n    0.84  0.15  1  1 {CLRB CLR VSS VSS}
+    MD6P   p    1.68  0.15  1  1 {CLRD CLRB VDD VDD}
+    MD6N   n    0.84  0.15  1  1 {CLRD CLRB VSS VSS}
+
+    RA     res  1     113.45  4 {RA PRE}
+    RB     res  1     113.45  4 {RB INV}
+    RDUM   res  1     28.3625 2 {VSS VSS}
+
+    XMSAP  n    2     0.15  1  1 {RA PHIRD SUMP VSS}
+    XMSAN  n    2     0.15  1  1 {RA PHISD SUMN VSS}
+    XMSBN  n    2     0.15  1  1 {RB PHIRD SUMN VSS}
+    XMSBP  n    2     0.15  1  1 {RB PHISD SUMP VSS}
+    XMPA1  n    1     0.15  1  1 {RA PHIRB PA VSS}
+    XMPA2  n    1     0.15  1  1 {PA PHISB VREF VSS}
+    XMPB1  n    1     0.15  1  1 {RB PHIRB PB VSS}
+    XMPB2  n    1     0.15  1  1 {PB PHISB VREF VSS}
+    XMCP   n    8     0.15  1  1 {SUMP CLRD VREF VSS}
+    XMCN   n    8     0.15  1  1 {SUMN CLRD VREF VSS}
+    XMCON  nl   10    0.15  1  2 {OUTP CLRD OUTN VSS}
+    XMCOP  pl   10    0.35  2  1 {OUTN CLRB OUTP VDD}
+
+    CIP    mim  15.7  15.7  2 {SUMP OUTP}
+    CIN    mim  15.7  15.7  2 {SUMN OUTN}
+    CC     mim  12    12    1 {OUTP OUTN}
+    CDUM   mim  15.7  15.7  12 {VSS VSS}
+
+    XMTAIL p    12.5  2     8  2 {TAIL VBP VDD VDD}
+    XMIP   pl   12.5  1     4  2 {FP SUMP TAIL TAIL}
+    XMIN   pl   12.5  1     4  2 {FN SUMN TAIL TAIL}
+    DIN    pl   12.5  1     1  4 {TAIL TAIL TAIL TAIL}
+    XMSP   p    12    2     16 1 {PXP VBPS VDD VDD}
+    XMSN   p    12    2     16 1 {PXN VBPS VDD VDD}
+    XMCPP  p    8     1     16 1 {OUTP VBPC PXP VDD}
+    XMCPN  p    8     1     16 1 {OUTN VBPC PXN VDD}
+    XMCNP  n    8     1     8  1 {OUTP VBNC FP VSS}
+    XMCNN  n    8     1     8  1 {OUTN VBNC FN VSS}
+    XMKP   n    12    2     16 1 {FP VBNS VSS VSS}
+    XMKN   n    12    2     16 1 {FN VBNS VSS VSS}
+
+    RGP    res  0.35  2     1 {CMP OUTP}
+    RGN    res  0.35  2     1 {CMN OUTN}
+    XMNSP1 nl   4     1     2  1 {PXP CMP SNP VSS}
+    XMNSP2 nl   4     1     2  1 {PXN CMP SNP VSS}
+    XMNSN1 nl   4     1     2  1 {PXP CMN SNN VSS}
+    XMNSN2 nl   4     1     2  1 {PXN CMN SNN VSS}
+    RSNP   res  0.35  6     1 {VSS SNP}
+    RSNN   res  0.35  6     1 {VSS SNN}
+    RSPP   res  0.35  6     1 {SPP VDD}
+    RSPN   res  0.35  6     1 {SPN VDD}
+    XMPSP1 pl   8     1     2  1 {FP CMP SPP SPP}
+    XMPSP2 pl   8     1     2  1 {FN CMP SPP SPP}
+    XMPSN1 pl   8     1     2  1 {FP CMN SPN SPN}
+    XMPSN2 pl   8     1     2  1 {FN CMN SPN SPN}
+
+    XMB0   n    2     1     4  1 {IBIAS IBIAS VSS VSS}
+    XMB1   n    2     1     10 1 {VBP IBIAS VSS VSS}
+    XMB2   n    2     1     5  1 {VBPS IBIAS VSS VSS}
+    XMB3   n    2     1     4  1 {VBPC IBIAS VSS VSS}
+    XMB4   p    2.5   2     10 1 {VBP VBP VDD VDD}
+    XMB5   p    2.5   2     15 1 {VBNS VBP VDD VDD}
+    XMB6   p    2.5   2     4  1 {VBNC VBP VDD VDD}
+    XMB7   n    8     1     6  1 {VBNS VBNC FR VSS}
+    XMB8   n    12    2     4  1 {FR VBNS VSS VSS}
+    XMB9   n    8     1     2  1 {VBNC VBNC NCB VSS}
+    RB9    res  0.35  24    1 {VSS NCB}
+    XMB10  p    12    2     4  1 {PR VBPS VDD VDD}
+    XMB11  p    8     1     4  1 {VBPS VBPC PR VDD}
+    RB12   res  0.35  21    1 {PCB VDD}
+    XMB12  p    8     1     4  1 {VBPC VBPC PCB VDD}
+    RD1    res  0.35  150   5 {VCM VDD}
+    RD2    res  0.35  150   5 {VSS VCM}
+    XMB13  nl   4     1     1  1 {VBPS VCM RNR VSS}
+    RB13   res  0.35  26.904 1 {VSS RNR}
+    RB14   res  0.35  26.904 1 {RPR VDD}
+    XMB14  pl   4     1     2  1 {VBNS VCM RPR RPR}
+}
+
+# Floorplan, bottom row first
+# Each row is centred on the vertical centre line and lists its devices from left to right.
+# A dash abuts two devices so that their guard rings and wells merge. A flipped row has its
+# gate contacts at the bottom.
+set rows {
+    bias_n   0 {XMB13 RB13 XMB9 RB9 XMB8 XMB7 XMB0 XMB1 XMB2 XMB3}
+    bias_p   0 {RD2.1 RD2.2 RD2.3 RD2.4 RD2.5 XMB14 RB14 XMB4 XMB5 XMB6 XMB10 XMB11 XMB12 RB12 RD1.1 RD1.2 RD1.3 RD1.4 RD1.5}
+    drivers  0 {MD1P MD1N MD2P MD2N MD5P MD5N MD6N MD6P MD4N MD4P MD3N MD3P}
+    guard    0 {}
+    sinks    0 {XMKP XMCNP XMCNN XMKN}
+    sense_n  0 {RSNP XMNSP1 XMNSP2 XMNSN1 XMNSN2 RSNN}
+    sense_p  0 {RSPP XMPSP1 XMPSP2 RGP RGN XMPSN1 XMPSN2 RSPN}
+    sources  0 {XMSP XMCPP XMCPN XMSN}
+    tail     0 {XMTAIL.1 XMTAIL.2}
+    pair_low 0 {DIN.1 - XMIP.1 - XMIN.1 - DIN.2}
+    pair_up  1 {DIN.3 - XMIN.2 - XMIP.2 - DIN.4}
+    switches 0 {XMPA2 XMPA1 XMSAN XMSAP XMCP XMCON.1 XMCOP XMCON.2 XMCN XMSBN XMSBP XMPB1 XMPB2}
+    inputs   0 {RDUM.1 RA.1 RB.1 RA.2 RB.2 RA.3 RB.3 RA.4 RB.4 RDUM.2}
+    mim_0    0 {CDUM.1 CDUM.2 CDUM.3 CDUM.4}
+    mim_1    0 {CDUM.5 CIP.1 CIN.1 CDUM.6}
+    mim_2    0 {CDUM.7 CIN.2 CIP.2 CDUM.8}
+    mim_3    0 {CDUM.9 CDUM.10 CDUM.11 CDUM.12}
+    comp     0 {CC}
+}
+
+# One well over the whole input quad
+set shared_wells {
+    {DIN.1 XMIP.1 XMIN.1 DIN.2 DIN.3 XMIN.2 XMIP.2 DIN.4}
+}
+
+# Mirror pairs of nets, the P side first. A P net's spine runs on the left edge and its N
+# partner's on the right edge at the same distance.
+set mirror {SUMP SUMN OUTP OUTN FP FN PXP PXN CMP CMN SNP SNN SPP SPN RA RB PA PB PRE INV
+    PHIR PHIS PHIRB PHISB PHIRD PHISD}
+
+set ports {PRE INV VREF PHIR PHIS CLR OUTP OUTN IBIAS VDD VSS}
+set probes {SUMP SUMN CMP CMN}
+
+# Wiring rules, um
+set device_gap 2.2
+set channel_margin 0.6
+set mim_margin 1.7
+set track_pitch 0.8
+set track_width 0.4
+set spine_pitch 1.0
+set spine_margin 2.0
+set row_gap 1.0
+
+# Generator types
+array set generator {
+    n   sky130::sky130_fd_pr__nfet_01v8
+    nl  sky130::sky130_fd_pr__nfet_01v8_lvt
+    p   sky130::sky130_fd_pr__pfet_01v8
+    pl  sky130::sky130_fd_pr__pfet_01v8_lvt
+    res sky130::sky130_fd_pr__res_high_po_0p35
+    mim sky130::sky130_fd_pr__cap_mim_m3_1
+}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+# Rectangles of a saved cell by layer, in um
+proc read_cell {file} {
+    set shapes [dict create]
+    set layer ""
+    set f [open $file]
+    while {[gets $f line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            dict lappend shapes $layer [list [expr {$a * 0.005}] [expr {$b * 0.005}] \
+                [expr {$c * 0.005}] [expr {$d * 0.005}]]
+        }
+        if {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            dict set shapes bbox [list [expr {$a * 0.005}] [expr {$b * 0.005}] \
+                [expr {$c * 0.005}] [expr {$d * 0.005}]]
+        }
+    }
+    close $f
+    return $shapes
+}
+
+proc by_x {a b} { expr {[lindex $a 0] < [lindex $b 0] ? -1 : 1} }
+
+
+# Layout instances from the device table
+set instances [dict create]
+foreach line [split $devices \n] {
+    set item [string trim $line]
+    if {$item eq ""} continue
+    set name [lindex $item 0]
+    set type [lindex $item 1]
+    if {$type eq "res"} {
+        lassign $item name type w l count nets
+        set previous [lindex $nets 0]
+        for {set i 1} {$i <= $count} {incr i} {
+            set next [expr {$i == $count ? [lindex $nets 1] : "${name}_$i"}]
+            set key [expr {$count == 1 ? $name : "$name.$i"}]
+            dict set instances $key [dict create type res w $w l [expr {$l / $count}] \
+                nets [list $previous $next] upper [expr {$i % 2}]]
+            set previous $next
+        }
+    } elseif {$type eq "mim"} {
+        lassign $item name type w l count nets
+        for {set i 1} {$i <= $count} {incr i} {
+            set key [expr {$count == 1 ? $name : "$name.$i"}]
+            dict set instances $key [dict create type mim w $w l $l nets $nets]
+        }
+    } else {
+        lassign $item name type w l nf pieces nets
+        for {set i 1} {$i <= $pieces} {incr i} {
+            set key [expr {$pieces == 1 ? $name : "$name.$i"}]
+            dict set instances $key [dict create type $type w $w l $l nf $nf nets $nets]
+        }
+    }
+}
+
+# Side of the centre line and orientation of every placed instance
+set placed {}
+foreach {row flip list} $rows {
+    set keys [lsearch -all -inline -not -exact $list -]
+    set n [llength $keys]
+    set i 0
+    foreach key $keys {
+        if {![dict exists $instances $key]} { error "row $row places unknown device $key" }
+        set side [expr {$i < ($n - 1) / 2.0 ? -1 : ($i > ($n - 1) / 2.0 ? 1 : 0)}]
+        dict set instances $key side $side
+        dict set instances $key flip $flip
+        lappend placed $key
+        incr i
+    }
+}
+foreach key [dict keys $instances] {
+    if {[lsearch -exact $placed $key] < 0} { error "device $key is not placed" }
+}
+
+# Generate the cells
+foreach old [glob -nocomplain *.mag *.gds] { file delete $old }
+load scratch
+set cell_of_params [dict create]
+foreach key $placed {
+    set inst [dict get $instances $key]
+    set type [dict get $inst type]
+    set params [list w [dict get $inst w] l [dict get $inst l]]
+    set tie [expr {[dict get $inst side] > 0 ? "viagr" : "viagl"}]
+    switch $type {
+        res { lappend params wmax [dict get $inst w] $tie 100 }
+        mim { }
+        default {
+            lappend params nf [dict get $inst nf] $tie 100
+            if {[dict get $inst flip]} { lappend params topc 0 botc 1 } else { lappend params topc 1 botc 0 }
+        }
+    }
+    set signature "$type $params"
+    if {![dict exists $cell_of_params $signature]} {
+        set before [cellname list children scratch]
+        box 0 0 0 0
+        magic::gencell $generator($type) g[dict size $cell_of_params] {*}$params
+        set new {}
+        foreach cell [cellname list children scratch] {
+            if {[lsearch -exact $before $cell] < 0} { lappend new $cell }
+        }
+        if {[llength $new] != 1} { error "no new cell for $key ($signature)" }
+        dict set cell_of_params $signature [lindex $new 0]
+    }
+    dict set instances $key cell [dict get $cell_of_params $signature]
+}
+writeall force
+file delete scratch.mag
+
+# Terminals of each instance in its cell's own coordinates
+# A terminal is {net layer x y direction half_width half_height}: layer m1 takes a via1 pad
+# and a metal2 stub, layer m4 a metal4 stub. Direction is the channel it runs to.
+proc terminals {inst} {
+    set shapes [read_cell [dict get $inst cell].mag]
+    set type [dict get $inst type]
+    set nets [dict get $inst nets]
+    set bbox [dict get $shapes bbox]
+    lassign $bbox bx1 by1 bx2 by2
+    set flip [expr {[dict exists $inst flip] ? [dict get $inst flip] : 0}]
+    set side [dict get $inst side]
+    set result {}
+    switch $type {
+        mim {
+            # The bottom plate's contact column lies outside the generator's box
+            set bbox [lindex [dict get $shapes metal3] 0]
+            foreach r [dict get $shapes metal3] {
+                lassign $r a b c d
+                set bbox [list [expr {min([lindex $bbox 0], $a)}] [expr {min([lindex $bbox 1], $b)}] \
+                    [expr {max([lindex $bbox 2], $c)}] [expr {max([lindex $bbox 3], $d)}]]
+            }
+            lassign [lindex [dict get $shapes mimcapcontact] 0] x1 y1 x2 y2
+            foreach r [dict get $shapes mimcapcontact] {
+                lassign $r a b c d
+                set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+                set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+            }
+            lappend result [list [lindex $nets 0] m4 [expr {($x1 + $x2) / 2}] [expr {$y2 - 0.5}] up]
+            lassign [lindex [dict get $shapes via3] 0] x1 y1 x2 y2
+            lappend result [list [lindex $nets 1] m4 [expr {($x1 + $x2) / 2}] [expr {$y1 + 0.5}] down]
+        }
+        res {
+            set contacts [lsort -real -index 1 [dict get $shapes xpolycontact]]
+            lassign [lindex $contacts 0] x1 y1 x2 y2
+            set lower [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+            lassign [lindex $contacts end] x1 y1 x2 y2
+            set upper [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+            if {[dict get $inst upper]} {
+                lassign $nets top bottom
+            } else {
+                lassign $nets bottom top
+            }
+            lappend result [list $top m1 {*}$upper up 0.13 0.16]
+            lappend result [list $bottom m1 {*}$lower down 0.13 0.16]
+            set ring_x [expr {$side > 0 ? $bx2 : $bx1}]
+            lappend result [list VSS m1 $ring_x [expr {$by1 + 0.6}] down 0.13 0.16]
+        }
+        default {
+            lassign $nets d g s b
+            set strips {}
+            foreach layer {ndiffc pdiffc} {
+                if {[dict exists $shapes $layer]} { set strips [dict get $shapes $layer] }
+            }
+            set strips [lsort -real -index 0 $strips]
+            if {$side > 0} { set strips [lreverse $strips] }
+            set i 0
+            foreach strip $strips {
+                lassign $strip x1 y1 x2 y2
+                set net [expr {$i % 2 ? $d : $s}]
+                if {$flip} {
+                    lappend result [list $net m1 [expr {($x1 + $x2) / 2}] [expr {$y2 - 0.1}] up 0.13 0.16]
+                } else {
+                    lappend result [list $net m1 [expr {($x1 + $x2) / 2}] [expr {$y1 + 0.1}] down 0.13 0.16]
+                }
+                incr i
+            }
+            foreach gate [dict get $shapes polycont] {
+                lassign $gate x1 y1 x2 y2
+                lappend result [list $g m1 [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] \
+                    [expr {$flip ? "down" : "up"}] 0.16 0.13]
+            }
+            set ring_x [expr {$side > 0 ? $bx2 : $bx1}]
+            if {$flip} {
+                lappend result [list $b m1 $ring_x [expr {$by2 - 0.6}] up 0.13 0.16]
+            } else {
+                lappend result [list $b m1 $ring_x [expr {$by1 + 0.6}] down 0.13 0.16]
+            }
+        }
+    }
+    return [list $bbox $result]
+}
+
+# Place the rows
+load integrator
+set y 0.0
+set channels {}
+set wires {}
+set left_edge 0.0
+set right_edge 0.0
+foreach {row flip list} $rows {
+    set margin $channel_margin
+    set height 0.0
+    set cursor 0.0
+    set abut 0
+    set first 1
+    set members {}
+    foreach key $list {
+        if {$key eq "-"} { set abut 1; continue }
+        lassign [terminals [dict get $instances $key]] bbox pins
+        lassign $bbox bx1 by1 bx2 by2
+        if {!$first && !$abut} { set cursor [expr {$cursor + $device_gap}] }
+        lappend members [list $key [expr {$cursor - $bx1}] $bbox $pins]
+        set cursor [expr {$cursor + $bx2 - $bx1}]
+        set height [expr {max($height, $by2 - $by1)}]
+        if {[dict get $instances $key type] eq "mim"} { set margin $mim_margin }
+        set abut 0
+        set first 0
+    }
+    set shift [expr {-$cursor / 2}]
+
+    # Nets of each channel, the nearest track first
+    set down_nets {}
+    set up_nets {}
+    foreach member $members {
+        foreach pin [lindex $member 3] {
+            if {[lindex $pin 4] eq "down"} { lappend down_nets [lindex $pin 0] } else { lappend up_nets [lindex $pin 0] }
+        }
+    }
+    set down_nets [lsort -unique $down_nets]
+    set up_nets [lsort -unique $up_nets]
+    set down_height [expr {[llength $down_nets] ? [llength $down_nets] * $track_pitch + 2 * $margin : 0}]
+    set base [expr {$y + $down_height}]
+    set top [expr {$base + $height}]
+
+    foreach member $members {
+        lassign $member key origin bbox pins
+        lassign $bbox bx1 by1 bx2 by2
+        set ox [expr {$origin + $shift}]
+        set oy [expr {$base - $by1}]
+        getcell [dict get $instances $key cell] child 0 0 parent [format %.3fum $ox] [format %.3fum $oy]
+        dict set instances $key box [list [expr {$ox + $bx1}] [expr {$oy + $by1}] [expr {$ox + $bx2}] [expr {$oy + $by2}]]
+        foreach pin $pins {
+            lassign $pin net layer px py direction hx hy
+            if {$direction eq "down"} {
+                set track [expr {$base - $margin - ([lsearch -exact $down_nets $net] + 0.5) * $track_pitch}]
+            } else {
+                set track [expr {$top + $margin + ([lsearch -exact $up_nets $net] + 0.5) * $track_pitch}]
+            }
+            lappend wires [list $net $layer [expr {$ox + $px}] [expr {$oy + $py}] $track $hx $hy "$row.$direction"]
+        }
+    }
+    set left_edge [expr {min($left_edge, $shift)}]
+    set right_edge [expr {max($right_edge, -$shift)}]
+    set up_height [expr {[llength $up_nets] ? [llength $up_nets] * $track_pitch + 2 * $margin : 0}]
+    set y [expr {$top + $up_height + $row_gap}]
+}
+
+# Stubs from the terminals to their tracks
+set track_span [dict create]
+foreach wire $wires {
+    lassign $wire net layer x y track hx hy channel
+    if {$layer eq "m1"} {
+        paint_box via1 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+        paint_box metal2 [expr {$x - 0.13}] [expr {min($y, $track)}] [expr {$x + 0.13}] [expr {max($y, $track)}]
+        paint_box via2 [expr {$x - 0.14}] [expr {$track - 0.2}] [expr {$x + 0.14}] [expr {$track + 0.2}]
+    } else {
+        paint_box metal4 [expr {$x - 0.2}] [expr {min($y, $track)}] [expr {$x + 0.2}] [expr {max($y, $track)}]
+        paint_box via3 [expr {$x - 0.2}] [expr {$track - 0.2}] [expr {$x + 0.2}] [expr {$track + 0.2}]
+    }
+    dict lappend track_span "$net $channel" [list $x $track]
+}
+
+# Spine columns at the edges for nets that leave their channel, and for ports and probes
+set channels_of [dict create]
+dict for {key points} $track_span {
+    dict lappend channels_of [lindex $key 0] [lindex $points 0 1]
+}
+set spine_nets {}
+dict for {net tracks} $channels_of {
+    if {[llength $tracks] > 1 || $net in $ports || $net in $probes} { lappend spine_nets $net }
+}
+set column [dict create]
+set index 0
+foreach {p n} $mirror {
+    if {$p in $spine_nets || $n in $spine_nets} {
+        dict set column $p [expr {$left_edge - $spine_margin - $index * $spine_pitch}]
+        dict set column $n [expr {$right_edge + $spine_margin + $index * $spine_pitch}]
+        incr index
+    }
+}
+foreach net [lsort $spine_nets] {
+    if {![dict exists $column $net]} {
+        dict set column $net [expr {$left_edge - $spine_margin - $index * $spine_pitch}]
+        incr index
+    }
+}
+
+# Tracks, then the columns that join them
+dict for {key points} $track_span {
+    set net [lindex $key 0]
+    set track [lindex $points 0 1]
+    set xs [lmap point $points {lindex $point 0}]
+    if {$net in $spine_nets} { lappend xs [dict get $column $net] }
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    paint_box metal3 $x1 [expr {$track - $track_width / 2}] $x2 [expr {$track + $track_width / 2}]
+}
+foreach net $spine_nets {
+    set x [dict get $column $net]
+    set tracks [dict get $channels_of $net]
+    set y1 [expr {[tcl::mathfunc::min {*}$tracks] - 0.2}]
+    set y2 [expr {[tcl::mathfunc::max {*}$tracks] + 0.2}]
+    paint_box metal2 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    foreach track $tracks {
+        paint_box via2 [expr {$x - 0.2}] [expr {$track - 0.2}] [expr {$x + 0.2}] [expr {$track + 0.2}]
+    }
+}
+
+# One well over each matched group
+foreach group $shared_wells {
+    set boxes [lmap key $group {dict get $instances $key box}]
+    set x1 [expr {[tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 0}]] - 0.35}]
+    set y1 [expr {[tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]] - 0.35}]
+    set x2 [expr {[tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 2}]] + 0.35}]
+    set y2 [expr {[tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]] + 0.35}]
+    paint_box nwell $x1 $y1 $x2 $y2
+}
+
+# Port and probe labels on the spine columns
+set number 1
+foreach net [concat $ports $probes] {
+    set x [dict get $column $net]
+    set top_track [expr {[tcl::mathfunc::max {*}[dict get $channels_of $net]]}]
+    box [format %.3fum [expr {$x - 0.2}]] [format %.3fum [expr {$top_track - 0.2}]] \
+        [format %.3fum [expr {$x + 0.2}]] [format %.3fum [expr {$top_track + 0.2}]]
+    label $net c metal2
+    if {$net in $ports} {
+        port make $number
+        incr number
+    }
+}
+
+save integrator
+gds write integrator.gds
+quit -noprompt
