@@ -26,7 +26,8 @@ set devices {
 
     RA     res  1     113.45  4 {RA PRE}
     RB     res  1     113.45  4 {RB INV}
-    RDUM   res  1     28.3625 2 {VSS VSS}
+    RDUML  res  1     28.3625 1 {VSS VSS}
+    RDUMR  res  1     28.3625 1 {VSS VSS}
 
     XMSAP  n    2     0.15  1  1 {RA PHIRD SUMP VSS}
     XMSAN  n    2     0.15  1  1 {RA PHISD SUMN VSS}
@@ -38,41 +39,41 @@ set devices {
     XMPB2  n    1     0.15  1  1 {PB PHISB VREF VSS}
     XMCP   n    8     0.15  1  1 {SUMP CLRD VREF VSS}
     XMCN   n    8     0.15  1  1 {SUMN CLRD VREF VSS}
-    XMCON  nl   10    0.15  1  2 {OUTP CLRD OUTN VSS}
-    XMCOP  pl   10    0.35  2  1 {OUTN CLRB OUTP VDD}
+    XMCON  nl   20    0.15  1  1 {OUTP CLRD OUTN VSS}
+    XMCOP  pl   20    0.35  1  1 {OUTN CLRB OUTP VDD}
 
     CIP    mim  15.7  15.7  2 {SUMP OUTP}
     CIN    mim  15.7  15.7  2 {SUMN OUTN}
     CC     mim  12    12    1 {OUTP OUTN}
     CDUM   mim  15.7  15.7  12 {VSS VSS}
 
-    XMTAIL p    12.5  2     8  2 {TAIL VBP VDD VDD}
+    XMTAIL p    2.5   2     40 2 {TAIL VBP VDD VDD}
     XMIP   pl   12.5  1     4  2 {FP SUMP TAIL TAIL}
     XMIN   pl   12.5  1     4  2 {FN SUMN TAIL TAIL}
     DIN    pl   12.5  1     1  4 {TAIL TAIL TAIL TAIL}
-    XMSP   p    12    2     16 1 {PXP VBPS VDD VDD}
-    XMSN   p    12    2     16 1 {PXN VBPS VDD VDD}
-    XMCPP  p    8     1     16 1 {OUTP VBPC PXP VDD}
-    XMCPN  p    8     1     16 1 {OUTN VBPC PXN VDD}
-    XMCNP  n    8     1     8  1 {OUTP VBNC FP VSS}
-    XMCNN  n    8     1     8  1 {OUTN VBNC FN VSS}
-    XMKP   n    12    2     16 1 {FP VBNS VSS VSS}
-    XMKN   n    12    2     16 1 {FN VBNS VSS VSS}
+    XMSP   p    48    2     4  1 {PXP VBPS VDD VDD}
+    XMSN   p    48    2     4  1 {PXN VBPS VDD VDD}
+    XMCPP  p    32    1     4  1 {OUTP VBPC PXP VDD}
+    XMCPN  p    32    1     4  1 {OUTN VBPC PXN VDD}
+    XMCNP  n    16    1     4  1 {OUTP VBNC FP VSS}
+    XMCNN  n    16    1     4  1 {OUTN VBNC FN VSS}
+    XMKP   n    48    2     4  1 {FP VBNS VSS VSS}
+    XMKN   n    48    2     4  1 {FN VBNS VSS VSS}
 
     RGP    res  0.35  2     1 {CMP OUTP}
     RGN    res  0.35  2     1 {CMN OUTN}
-    XMNSP1 nl   4     1     2  1 {PXP CMP SNP VSS}
-    XMNSP2 nl   4     1     2  1 {PXN CMP SNP VSS}
-    XMNSN1 nl   4     1     2  1 {PXP CMN SNN VSS}
-    XMNSN2 nl   4     1     2  1 {PXN CMN SNN VSS}
+    XMNSP1 nl   8     1     1  1 {PXP CMP SNP VSS}
+    XMNSP2 nl   8     1     1  1 {PXN CMP SNP VSS}
+    XMNSN1 nl   8     1     1  1 {PXP CMN SNN VSS}
+    XMNSN2 nl   8     1     1  1 {PXN CMN SNN VSS}
     RSNP   res  0.35  6     1 {VSS SNP}
     RSNN   res  0.35  6     1 {VSS SNN}
     RSPP   res  0.35  6     1 {SPP VDD}
     RSPN   res  0.35  6     1 {SPN VDD}
-    XMPSP1 pl   8     1     2  1 {FP CMP SPP SPP}
-    XMPSP2 pl   8     1     2  1 {FN CMP SPP SPP}
-    XMPSN1 pl   8     1     2  1 {FP CMN SPN SPN}
-    XMPSN2 pl   8     1     2  1 {FN CMN SPN SPN}
+    XMPSP1 pl   16    1     1  1 {FP CMP SPP SPP}
+    XMPSP2 pl   16    1     1  1 {FN CMP SPP SPP}
+    XMPSN1 pl   16    1     1  1 {FP CMN SPN SPN}
+    XMPSN2 pl   16    1     1  1 {FN CMN SPN SPN}
 
     XMB0   n    2     1     4  1 {IBIAS IBIAS VSS VSS}
     XMB1   n    2     1     10 1 {VBP IBIAS VSS VSS}
@@ -81,20 +82,20 @@ set devices {
     XMB4   p    2.5   2     10 1 {VBP VBP VDD VDD}
     XMB5   p    2.5   2     15 1 {VBNS VBP VDD VDD}
     XMB6   p    2.5   2     4  1 {VBNC VBP VDD VDD}
-    XMB7   n    8     1     6  1 {VBNS VBNC FR VSS}
-    XMB8   n    12    2     4  1 {FR VBNS VSS VSS}
-    XMB9   n    8     1     2  1 {VBNC VBNC NCB VSS}
+    XMB7   n    16    1     3  1 {VBNS VBNC FR VSS}
+    XMB8   n    48    2     1  1 {FR VBNS VSS VSS}
+    XMB9   n    16    1     1  1 {VBNC VBNC NCB VSS}
     RB9    res  0.35  24    1 {VSS NCB}
-    XMB10  p    12    2     4  1 {PR VBPS VDD VDD}
-    XMB11  p    8     1     4  1 {VBPS VBPC PR VDD}
+    XMB10  p    48    2     1  1 {PR VBPS VDD VDD}
+    XMB11  p    32    1     1  1 {VBPS VBPC PR VDD}
     RB12   res  0.35  21    1 {PCB VDD}
-    XMB12  p    8     1     4  1 {VBPC VBPC PCB VDD}
+    XMB12  p    32    1     1  1 {VBPC VBPC PCB VDD}
     RD1    res  0.35  150   5 {VCM VDD}
     RD2    res  0.35  150   5 {VSS VCM}
     XMB13  nl   4     1     1  1 {VBPS VCM RNR VSS}
     RB13   res  0.35  26.904 1 {VSS RNR}
     RB14   res  0.35  26.904 1 {RPR VDD}
-    XMB14  pl   4     1     2  1 {VBNS VCM RPR RPR}
+    XMB14  pl   8     1     1  1 {VBNS VCM RPR RPR}
 }
 
 # Floorplan, bottom row first
@@ -113,8 +114,8 @@ set rows {
     tail     0 {XMTAIL.1 XMTAIL.2}
     pair_low 0 {DIN.1 - XMIP.1 - XMIN.1 - DIN.2}
     pair_up  1 {DIN.3 - XMIN.2 - XMIP.2 - DIN.4}
-    switches 0 {XMPA2 XMPA1 XMSAN XMSAP XMCP XMCON.1 XMCOP XMCON.2 XMCN XMSBN XMSBP XMPB1 XMPB2}
-    inputs   0 {RDUM.1 RA.1 RB.1 RA.2 RB.2 RA.3 RB.3 RA.4 RB.4 RDUM.2}
+    switches 0 {XMPA2 XMPA1 XMSAN XMSAP XMCP XMCON XMCOP XMCN XMSBN XMSBP XMPB1 XMPB2}
+    inputs   0 {RDUML RA.1 RB.1 RA.2 RB.2 RA.3 RB.3 RA.4 RB.4 RDUMR}
     mim_0    0 {CDUM.1 CDUM.2 CDUM.3 CDUM.4}
     mim_1    0 {CDUM.5 CIP.1 CIN.1 CDUM.6}
     mim_2    0 {CDUM.7 CIN.2 CIP.2 CDUM.8}
