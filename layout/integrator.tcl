@@ -107,14 +107,14 @@ set rows {
     bias_p   0 {RD2.1 RD2.2 RD2.3 RD2.4 RD2.5 XMB14 RB14 XMB4 XMB5 XMB6 XMB10 XMB11 XMB12 RB12 RD1.1 RD1.2 RD1.3 RD1.4 RD1.5}
     drivers  0 {MD1P MD1N MD2P MD2N MD5P MD5N MD6N MD6P MD4N MD4P MD3N MD3P}
     guard    0 {}
-    sinks    0 {XMKP XMCNP XMCNN XMKN}
+    sinks    0 {XMKP XMCNP XMCON XMCNN XMKN}
     sense_n  0 {RSNP XMNSP1 XMNSP2 XMNSN1 XMNSN2 RSNN}
     sense_p  0 {RSPP XMPSP1 XMPSP2 RGP RGN XMPSN1 XMPSN2 RSPN}
-    sources  0 {XMSP XMCPP XMCPN XMSN}
+    sources  0 {XMSP XMCPP XMCOP XMCPN XMSN}
     tail     0 {XMTAIL.1 XMTAIL.2}
     pair_low 0 {DIN.1 - XMIP.1 - XMIN.1 - DIN.2}
     pair_up  1 {DIN.3 - XMIN.2 - XMIP.2 - DIN.4}
-    switches 0 {XMPA2 XMPA1 XMSAN XMSAP XMCP XMCON XMCOP XMCN XMSBN XMSBP XMPB1 XMPB2}
+    switches 0 {XMPA2 XMPA1 XMSAN XMSAP XMCP XMCN XMSBN XMSBP XMPB1 XMPB2}
     inputs   0 {RDUML RA.1 RB.1 RA.2 RB.2 RA.3 RB.3 RA.4 RB.4 RDUMR}
     mim_0    0 {CDUM.1 CDUM.2 CDUM.3 CDUM.4}
     mim_1    0 {CDUM.5 CIP.1 CIN.1 CDUM.6}
@@ -159,6 +159,22 @@ array set generator {
 proc paint_box {layer x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
+}
+
+# Substrate tap ring on the centre lines x1 y1 x2 y2, contacted in metal1 all round
+proc tap_ring {x1 y1 x2 y2} {
+    foreach side [list [list $x1 $y1 $x2 $y1] [list $x1 $y2 $x2 $y2] [list $x1 $y1 $x1 $y2] [list $x2 $y1 $x2 $y2]] {
+        lassign $side a b c d
+        set along_x [expr {$b == $d}]
+        set inset_x [expr {$along_x ? 0.4 : -0.085}]
+        set inset_y [expr {$along_x ? -0.085 : 0.4}]
+        paint_box psubdiff [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        paint_box locali [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        foreach layer {psubdiffcont viali} {
+            paint_box $layer [expr {$a + $inset_x}] [expr {$b + $inset_y}] [expr {$c - $inset_x}] [expr {$d - $inset_y}]
+        }
+        paint_box metal1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
+    }
 }
 
 # Rectangles of a saved cell by layer, in um
@@ -356,9 +372,18 @@ load integrator
 set y 0.0
 set channels {}
 set wires {}
-set left_edge 0.0
-set right_edge 0.0
+set row_extents {}
 foreach {row flip list} $rows {
+    if {$row eq "guard"} {
+        set half [expr {[tcl::mathfunc::max {*}[lmap extent $row_extents {lindex $extent 2}]] + 1.0}]
+        set ring_top [expr {$y + 0.5}]
+        tap_ring [expr {-$half}] -1.0 $half $ring_top
+        lappend wires [list VSS m1 [expr {1.0 - $half}] $ring_top $ring_top 0.16 0.13 guard]
+        lappend row_extents [list -1.0 [expr {$ring_top + 0.5}] $half]
+        set y [expr {$ring_top + 1.0}]
+        continue
+    }
+    set row_bottom $y
     set margin $channel_margin
     set height 0.0
     set cursor 0.0
@@ -410,9 +435,8 @@ foreach {row flip list} $rows {
             lappend wires [list $net $layer [expr {$ox + $px}] [expr {$oy + $py}] $track $hx $hy "$row.$direction"]
         }
     }
-    set left_edge [expr {min($left_edge, $shift)}]
-    set right_edge [expr {max($right_edge, -$shift)}]
     set up_height [expr {[llength $up_nets] ? [llength $up_nets] * $track_pitch + 2 * $margin : 0}]
+    lappend row_extents [list $row_bottom [expr {$top + $up_height}] [expr {-$shift}]]
     set y [expr {$top + $up_height + $row_gap}]
 }
 
@@ -431,7 +455,9 @@ foreach wire $wires {
     dict lappend track_span "$net $channel" [list $x $track]
 }
 
-# Spine columns at the edges for nets that leave their channel, and for ports and probes
+# Spine columns for nets that leave their channel, and for ports and probes
+# Each column runs just outside the widest row that it passes, on the left for a P net and at
+# the mirrored place on the right for its N partner. Nets earlier in the mirror list sit closer.
 set channels_of [dict create]
 dict for {key points} $track_span {
     dict lappend channels_of [lindex $key 0] [lindex $points 0 1]
@@ -440,20 +466,51 @@ set spine_nets {}
 dict for {net tracks} $channels_of {
     if {[llength $tracks] > 1 || $net in $ports || $net in $probes} { lappend spine_nets $net }
 }
-set column [dict create]
-set index 0
-foreach {p n} $mirror {
-    if {$p in $spine_nets || $n in $spine_nets} {
-        dict set column $p [expr {$left_edge - $spine_margin - $index * $spine_pitch}]
-        dict set column $n [expr {$right_edge + $spine_margin + $index * $spine_pitch}]
-        incr index
+
+proc span {nets} {
+    global channels_of
+    set tracks {}
+    foreach net $nets {
+        if {[dict exists $channels_of $net]} { lappend tracks {*}[dict get $channels_of $net] }
     }
+    return [list [expr {[tcl::mathfunc::min {*}$tracks] - 0.5}] [expr {[tcl::mathfunc::max {*}$tracks] + 0.5}]]
+}
+
+set groups {}
+foreach {p n} $mirror {
+    if {$p in $spine_nets || $n in $spine_nets} { lappend groups [list $p $n] }
 }
 foreach net [lsort $spine_nets] {
-    if {![dict exists $column $net]} {
-        dict set column $net [expr {$left_edge - $spine_margin - $index * $spine_pitch}]
-        incr index
+    if {[lsearch -exact $mirror $net] < 0} { lappend groups [list $net] }
+}
+set column [dict create]
+set taken {}
+foreach group $groups {
+    lassign [span $group] y1 y2
+    set half 0.0
+    foreach extent $row_extents {
+        lassign $extent bottom top width
+        if {$bottom < $y2 && $top > $y1} { set half [expr {max($half, $width)}] }
     }
+    for {set k 0} {1} {incr k} {
+        set offset [expr {$half + $spine_margin + $k * $spine_pitch}]
+        set free 1
+        foreach used $taken {
+            lassign $used other_offset other_y1 other_y2
+            if {abs($other_offset - $offset) < $spine_pitch - 0.01 && $other_y1 < $y2 && $other_y2 > $y1} {
+                set free 0
+            }
+        }
+        if {$free} break
+    }
+    if {[llength $group] == 2} {
+        lassign $group p n
+        dict set column $p [expr {-$offset}]
+        dict set column $n $offset
+    } else {
+        dict set column [lindex $group 0] [expr {-$offset}]
+    }
+    lappend taken [list $offset $y1 $y2]
 }
 
 # Tracks, then the columns that join them

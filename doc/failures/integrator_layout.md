@@ -1,0 +1,13 @@
+# Integrator layout: failures met while drawing
+
+## MIM units too close to their neighbours
+
+The first layout placed the MIM units 2.2 um apart by the generator's FIXED_BBOX. Magic's full rules then gave 1896 capm.11 errors (MIM cap spacing to unrelated metal3 below 1.34 um) in signoff's DRC of the extracted layout. The bottom plate's via3 column sits outside the generator's box, so the metal3 of one unit came within 0.94 um of its neighbour's capm. layout/integrator.tcl now takes a MIM unit's extent from its metal3, and the same 2.2 um gap leaves 2.4 um.
+
+## Output common mode 114 mV low on the extracted layout
+
+The first extracted integrator failed the cmfb_loop bench at tt with pm_deg = -999, because the bench's operating-point check found the output common mode at 0.789 V against 0.903 V on the schematic. LVS matched, since it compares the total width of parallel fingers, but the layout had folded the schematic's m-copies into fingers of another width (the tail's 2.5 um copies as 12.5 um fingers, the 48 um sinks and top sources as 12 um fingers). The kit's models are binned by finger width, so the extracted mirrors no longer copied their diodes. Every layout finger now has the schematic's W/nf, and the extracted cell gives 0.903 V and 74.6 deg at tt. When the schematic folds a device into fingers, the layout table must take the same finger width.
+
+## Gain 7 % low with the extracted integrator
+
+The frame bench at tt gave 14.92 uV/e- with the extracted integrator, against 16.12 uV/e- on the schematic. Two things add up to this. Ra and Rb are drawn as four series segments, and the kit's res_high_po model adds its end resistance to every segment, so 4 x 28.36 um measures 37.50 kOhm against 36.37 kOhm for one 113.45 um resistor (+3.1 %, from an ngspice operating point at tt). Magic also extracts about 22 fF of fringe between the top and bottom plates of every 15.7 um MIM unit on top of the device itself, which puts 45 fF across each Cint (+4.5 %). Both belong in the schematic's sizing: the segments must be drawn in the schematic too, and the Cint units must be sized with the fringe counted. This is not fixed in the layout, which only copies the schematic.
