@@ -47,7 +47,7 @@ set devices {
     CC     mim  12    12    1 {OUTP OUTN}
     CDUM   mim  15.7  15.7  12 {VSS VSS}
 
-    XMTAIL p    2.5   2     40 2 {TAIL VBP VDD VDD}
+    XMTAIL p    2.5   2     20 4 {TAIL VBP VDD VDD}
     XMIP   pl   12.5  1     4  2 {FP SUMP TAIL TAIL}
     XMIN   pl   12.5  1     4  2 {FN SUMN TAIL TAIL}
     DIN    pl   12.5  1     1  4 {TAIL TAIL TAIL TAIL}
@@ -111,11 +111,12 @@ set rows {
     sense_n  0 {RSNP XMNSP1 XMNSP2 XMNSN1 XMNSN2 RSNN}
     sense_p  0 {RSPP XMPSP1 XMPSP2 RGP RGN XMPSN1 XMPSN2 RSPN}
     sources  0 {XMSP XMCPP XMCOP XMCPN XMSN}
-    tail     0 {XMTAIL.1 XMTAIL.2}
+    tail_low 0 {XMTAIL.1 XMTAIL.2}
+    tail_up  0 {XMTAIL.3 XMTAIL.4}
+    inputs   0 {RDUML RA.1 RB.1 RA.2 RB.2 RA.3 RB.3 RA.4 RB.4 RDUMR}
+    switches 0 {XMPA2 XMPA1 XMSAN XMSAP XMCP XMCN XMSBN XMSBP XMPB1 XMPB2}
     pair_low 0 {DIN.1 - XMIP.1 - XMIN.1 - DIN.2}
     pair_up  1 {DIN.3 - XMIN.2 - XMIP.2 - DIN.4}
-    switches 0 {XMPA2 XMPA1 XMSAN XMSAP XMCP XMCN XMSBN XMSBP XMPB1 XMPB2}
-    inputs   0 {RDUML RA.1 RB.1 RA.2 RB.2 RA.3 RB.3 RA.4 RB.4 RDUMR}
     mim_0    0 {CDUM.1 CDUM.2 CDUM.3 CDUM.4}
     mim_1    0 {CDUM.5 CIP.1 CIN.1 CDUM.6}
     mim_2    0 {CDUM.7 CIN.2 CIP.2 CDUM.8}
@@ -132,6 +133,9 @@ set shared_wells {
 # partner's on the right edge at the same distance.
 set mirror {SUMP SUMN OUTP OUTN FP FN PXP PXN CMP CMN SNP SNN SPP SPN RA RB PA PB PRE INV
     PHIR PHIS PHIRB PHISB PHIRD PHISD}
+
+# Columns of these nets keep a wider space from every other column
+set quiet {SUMP SUMN RA RB}
 
 set ports {PRE INV VREF PHIR PHIS CLR OUTP OUTN IBIAS VDD VSS}
 set probes {SUMP SUMN CMP CMN}
@@ -457,7 +461,8 @@ foreach wire $wires {
 
 # Spine columns for nets that leave their channel, and for ports and probes
 # Each column runs just outside the widest row that it passes, on the left for a P net and at
-# the mirrored place on the right for its N partner. Nets earlier in the mirror list sit closer.
+# the mirrored place on the right for its N partner. Nets earlier in the mirror list sit closer,
+# and the nets common to both halves take the two sides in turn.
 set channels_of [dict create]
 dict for {key points} $track_span {
     dict lappend channels_of [lindex $key 0] [lindex $points 0 1]
@@ -485,32 +490,38 @@ foreach net [lsort $spine_nets] {
 }
 set column [dict create]
 set taken {}
+set next_side left
 foreach group $groups {
+    if {[llength $group] == 2} {
+        set sides {left right}
+    } else {
+        set sides $next_side
+        set next_side [expr {$next_side eq "left" ? "right" : "left"}]
+    }
     lassign [span $group] y1 y2
     set half 0.0
     foreach extent $row_extents {
         lassign $extent bottom top width
         if {$bottom < $y2 && $top > $y1} { set half [expr {max($half, $width)}] }
     }
+    set clearance [expr {[lindex $group 0] in $quiet ? 3 * $spine_pitch : $spine_pitch}]
     for {set k 0} {1} {incr k} {
         set offset [expr {$half + $spine_margin + $k * $spine_pitch}]
         set free 1
         foreach used $taken {
-            lassign $used other_offset other_y1 other_y2
-            if {abs($other_offset - $offset) < $spine_pitch - 0.01 && $other_y1 < $y2 && $other_y2 > $y1} {
+            lassign $used other_sides other_offset other_y1 other_y2 other_clearance
+            set needed [expr {max($clearance, $other_clearance) - 0.01}]
+            set shared [expr {[llength $sides] == 2 || [llength $other_sides] == 2 || $sides eq $other_sides}]
+            if {$shared && abs($other_offset - $offset) < $needed && $other_y1 < $y2 && $other_y2 > $y1} {
                 set free 0
             }
         }
         if {$free} break
     }
-    if {[llength $group] == 2} {
-        lassign $group p n
-        dict set column $p [expr {-$offset}]
-        dict set column $n $offset
-    } else {
-        dict set column [lindex $group 0] [expr {-$offset}]
+    foreach net $group side $sides {
+        dict set column $net [expr {$side eq "left" ? -$offset : $offset}]
     }
-    lappend taken [list $offset $y1 $y2]
+    lappend taken [list $sides $offset $y1 $y2 $clearance]
 }
 
 # Tracks, then the columns that join them
