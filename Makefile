@@ -7,15 +7,11 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all netlists schematics sequencer test unit rtl-test signoff clean
+.PHONY: all netlists sequencer test unit rtl-test signoff clean
 
 all: netlists sequencer
 
 netlists: $(NETLISTS)
-
-# The integrator's schematic is drawn from a device table
-schematics:
-	$(PYTHON) scripts/draw_integrator.py xschem/integrator.sch
 
 # xschem exits non-zero on a warning too, such as an unconnected pin
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
