@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 340 -800 0 1 {name=l7 lab=SUMN}
 N 300 -770 300 -620 {lab=FN}
 N 300 -620 520 -620 {lab=FN}
 T {input pair} 100 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -540 -920 0 0 {name=MSP W=140 L=0.5 nf=14 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -540 -920 0 0 {name=MSP W=200 L=0.5 nf=20 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -63,7 +63,7 @@ T {top source, 70 uA;
 wide for a low vdsat} -760 -980 0 0 0.2 0.2 {}
 N -520 -890 -520 -860 {lab=PXP}
 N -520 -860 -520 -830 {lab=PXP}
-C {sky130_fd_pr/pfet_01v8.sym} -540 -800 0 0 {name=MCPP W=100 L=0.5 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -540 -800 0 0 {name=MCPP W=140 L=0.5 nf=14 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} -520 -800 0 1 {name=l11 lab=VDD}
 T {p cascode, 50 uA} -480 -830 0 0 0.2 0.2 {}
 N -520 -770 -520 -740 {lab=OUTP}
 N -520 -740 -520 -710 {lab=OUTP}
-C {sky130_fd_pr/nfet_01v8.sym} -540 -680 0 0 {name=MCNP W=40 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -540 -680 0 0 {name=MCNP W=60 L=0.5 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -81,19 +81,19 @@ C {devices/lab_pin.sym} -520 -680 0 1 {name=l13 lab=VSS}
 T {n cascode, 50 uA} -480 -710 0 0 0.2 0.2 {}
 N -520 -650 -520 -620 {lab=FP}
 N -520 -620 -520 -590 {lab=FP}
-C {sky130_fd_pr/nfet_01v8.sym} -540 -560 0 0 {name=MKP W=96 L=0.5 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -540 -560 0 0 {name=MKP W=160 L=0.5 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -560 -560 0 0 {name=l14 lab=VBNS}
 C {devices/lab_pin.sym} -520 -560 0 1 {name=l15 lab=VSS}
-T {folding sink, 220 uA;
-8 um fingers as its replica MB6} -480 -590 0 0 0.2 0.2 {}
+T {folding sink, 220 uA; wide for a low
+vdsat, 10 um fingers as its replica MB6} -480 -590 0 0 0.2 0.2 {}
 N -520 -530 -520 -480 {lab=VSS}
 N -520 -480 0 -480 {lab=VSS}
 N 0 -480 520 -480 {lab=VSS}
 C {devices/lab_pin.sym} 0 -480 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 540 -920 0 1 {name=MSN W=140 L=0.5 nf=14 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 540 -920 0 1 {name=MSN W=200 L=0.5 nf=20 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 520 -920 0 0 {name=l18 lab=VDD}
 T {top source} 600 -980 0 0 0.2 0.2 {}
 N 520 -890 520 -860 {lab=PXN}
 N 520 -860 520 -830 {lab=PXN}
-C {sky130_fd_pr/pfet_01v8.sym} 540 -800 0 1 {name=MCPN W=100 L=0.5 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 540 -800 0 1 {name=MCPN W=140 L=0.5 nf=14 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 520 -800 0 0 {name=l20 lab=VDD}
 T {p cascode} 380 -830 0 0 0.2 0.2 {}
 N 520 -770 520 -740 {lab=OUTN}
 N 520 -740 520 -710 {lab=OUTN}
-C {sky130_fd_pr/nfet_01v8.sym} 540 -680 0 1 {name=MCNN W=40 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 540 -680 0 1 {name=MCNN W=60 L=0.5 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 520 -680 0 0 {name=l22 lab=VSS}
 T {n cascode} 380 -710 0 0 0.2 0.2 {}
 N 520 -650 520 -620 {lab=FN}
 N 520 -620 520 -590 {lab=FN}
-C {sky130_fd_pr/nfet_01v8.sym} 540 -560 0 1 {name=MKN W=96 L=0.5 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 540 -560 0 1 {name=MKN W=160 L=0.5 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -131,7 +131,7 @@ T {folding sink} 380 -590 0 0 0.2 0.2 {}
 N 520 -530 520 -480 {lab=VSS}
 T {Common-mode sense and injection} -760 -1100 0 0 0.3 0.3 {}
 N -660 -860 -520 -860 {lab=PXP}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -680 -830 0 0 {name=MQP W=8 L=0.25 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -680 -830 0 0 {name=MQP W=16 L=0.25 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -139,10 +139,10 @@ C {devices/lab_pin.sym} -700 -830 0 0 {name=l25 lab=VCMS}
 C {devices/lab_pin.sym} -660 -830 0 1 {name=l26 lab=VSS}
 N -660 -800 -660 -770 {lab=CT}
 C {devices/lab_pin.sym} -660 -770 0 0 {name=l27 lab=CT}
-T {sense half, 10 uA into PXP;
+T {sense half, 20 uA into PXP;
 short, to keep its gate load small} -900 -780 0 0 0.2 0.2 {}
 N 520 -860 660 -860 {lab=PXN}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 -830 0 1 {name=MQN W=8 L=0.25 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 -830 0 1 {name=MQN W=16 L=0.25 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 700 -830 0 1 {name=l28 lab=VCMS}
 C {devices/lab_pin.sym} 660 -830 0 0 {name=l29 lab=VSS}
 N 660 -800 660 -770 {lab=CT}
 C {devices/lab_pin.sym} 660 -770 0 1 {name=l30 lab=CT}
-T {sense half, 10 uA into PXN} 700 -780 0 0 0.2 0.2 {}
+T {sense half, 20 uA into PXN} 700 -780 0 0 0.2 0.2 {}
 T {Integrating capacitors, clear and output sense} -1100 -1100 0 0 0.3 0.3 {}
 N -800 -800 -800 -740 {lab=OUTP}
 N -800 -740 -520 -740 {lab=OUTP}
@@ -331,7 +331,7 @@ C {devices/lab_pin.sym} 1240 -570 0 0 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 1240 -540 0 0 {name=l72 lab=SUMN}
 T {steering} 1200 -500 0 0 0.2 0.2 {}
 T {Output short and common-mode reference} -160 -440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -360 0 0 {name=MQR W=16 L=0.25 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -360 0 0 {name=MQR W=32 L=0.25 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -344,14 +344,14 @@ N -80 -330 -80 -315 {lab=CT}
 N -80 -315 -80 -300 {lab=CT}
 N -80 -315 -40 -315 {lab=CT}
 C {devices/lab_pin.sym} -40 -315 0 1 {name=l76 lab=CT}
-C {sky130_fd_pr/nfet_01v8.sym} -100 -270 0 0 {name=MQT W=20 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -100 -270 0 0 {name=MQT W=40 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -120 -270 0 0 {name=l77 lab=IBIAS}
 C {devices/lab_pin.sym} -80 -270 0 1 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} -80 -240 0 1 {name=l79 lab=VSS}
-T {sense tail, 40 uA} -280 -250 0 0 0.2 0.2 {}
+T {sense tail, 80 uA} -280 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 100 -370 0 0 {name=RD1 W=0.35 L=150 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 -400 0 1 {name=l80 lab=VDD}
 C {devices/lab_pin.sym} 80 -370 0 0 {name=l81 lab=VSS}
@@ -416,18 +416,18 @@ N -560 -30 -560 -10 {lab=VBP}
 N -560 -10 -560 70 {lab=VBP}
 C {devices/lab_pin.sym} -600 -60 0 0 {name=l99 lab=VBP}
 T {tail diode, one finger of MTAIL} -660 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -420 -60 0 0 {name=MB4 W=7 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -420 -60 0 0 {name=MB4 W=5.25 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -440 -60 0 0 {name=l100 lab=VBP}
 C {devices/lab_pin.sym} -400 -90 0 1 {name=l101 lab=VDD}
 C {devices/lab_pin.sym} -400 -60 0 1 {name=l102 lab=VDD}
-T {sink reference from the tail
+T {14 uA sink reference from the tail
 mirror, so the sinks track the tail} -500 -160 0 0 0.2 0.2 {}
 N -400 -30 -400 -10 {lab=VBNS}
 N -400 -10 -400 10 {lab=VBNS}
-C {sky130_fd_pr/nfet_01v8.sym} -420 40 0 0 {name=MB5 W=10 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -420 40 0 0 {name=MB5 W=16 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -435,7 +435,7 @@ C {devices/lab_pin.sym} -440 40 0 0 {name=l103 lab=VBNC}
 C {devices/lab_pin.sym} -400 40 0 1 {name=l104 lab=VSS}
 T {cascode replica} -380 60 0 0 0.2 0.2 {}
 N -400 70 -400 110 {lab=FR}
-C {sky130_fd_pr/nfet_01v8.sym} -420 140 0 0 {name=MB6 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -420 140 0 0 {name=MB6 W=10 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -457,7 +457,7 @@ C {devices/lab_pin.sym} -240 -60 0 1 {name=l109 lab=VDD}
 T {10 uA} -220 -110 0 0 0.2 0.2 {}
 N -240 -30 -240 -10 {lab=VBNC}
 N -240 -10 -240 10 {lab=VBNC}
-C {sky130_fd_pr/nfet_01v8.sym} -260 40 0 0 {name=MB8 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -260 40 0 0 {name=MB8 W=10 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -467,21 +467,21 @@ C {devices/lab_pin.sym} -280 -10 0 0 {name=l180 lab=VBNC}
 C {devices/lab_pin.sym} -240 40 0 1 {name=l110 lab=VSS}
 T {at the n cascode's current density} -220 30 0 0 0.2 0.2 {}
 N -240 70 -240 80 {lab=NCB}
-C {sky130_fd_pr/res_high_po.sym} -240 110 0 0 {name=RNC W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -240 110 0 0 {name=RNC W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -260 110 0 0 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} -240 140 0 1 {name=l112 lab=VSS}
 T {sets the folding nodes
 about 0.2 V above VSS} -220 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 20 -60 0 0 {name=MB11 W=10 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 20 -60 0 0 {name=MB11 W=30 L=0.5 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 40 -90 0 1 {name=l113 lab=VDD}
 C {devices/lab_pin.sym} 40 -60 0 1 {name=l114 lab=VDD}
 T {top source replica,
-one finger of MSP} 60 -110 0 0 0.2 0.2 {}
+three fingers of MSP} 60 -110 0 0 0.2 0.2 {}
 N 40 -30 40 10 {lab=PR}
-C {sky130_fd_pr/pfet_01v8.sym} 20 40 0 0 {name=MB10 W=10 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 20 40 0 0 {name=MB10 W=30 L=0.5 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -494,21 +494,21 @@ N -20 -60 0 -60 {lab=VBPS}
 N -20 -60 -20 90 {lab=VBPS}
 N -20 90 40 90 {lab=VBPS}
 C {devices/lab_pin.sym} -20 90 0 0 {name=l181 lab=VBPS}
-C {sky130_fd_pr/nfet_01v8.sym} 20 140 0 0 {name=MB9 W=2.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 20 140 0 0 {name=MB9 W=5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 0 140 0 0 {name=l117 lab=IBIAS}
 C {devices/lab_pin.sym} 40 140 0 1 {name=l118 lab=VSS}
 C {devices/lab_pin.sym} 40 170 0 1 {name=l119 lab=VSS}
-T {5 uA} 60 160 0 0 0.2 0.2 {}
+T {10 uA} 60 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 220 -60 0 0 {name=RPC W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 220 -90 0 1 {name=l120 lab=VDD}
 C {devices/lab_pin.sym} 200 -60 0 0 {name=l121 lab=VSS}
 T {sets the top source drains
 about 0.2 V below VDD} 260 -80 0 0 0.2 0.2 {}
 N 220 -30 220 10 {lab=PCB}
-C {sky130_fd_pr/pfet_01v8.sym} 200 40 0 0 {name=MB13 W=20 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 200 40 0 0 {name=MB13 W=30 L=0.5 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
