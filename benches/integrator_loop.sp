@@ -1,10 +1,14 @@
 siskin-cds integrator differential loop gain, reset window (PHIR high)
+* The bias cell feeds IBIAS. A1 and the S2D are replaced by their levels at VREF behind 100 Ohm,
+* which is at least their own output impedance up to 10 MHz (2 to 160 Ohm at tt), because their
+* few millivolts of offset would rail the outputs through the 1 TOhm resistors.
+
 .param vdd=1.8
 
 * The loop through Cint lies wholly inside the cell, so it is opened at Cint itself. Each Cint
-* is cancelled by a replica MIM driven from its own terminal voltages, and an equal capacitor
-* is put back behind the probe. Keep w and l equal to CIP and CIN in the schematic.
-.param wint=22.2 lint=22.2
+* unit is cancelled by a replica MIM driven from its own terminal voltages, and equal units are
+* put back behind the probe. Keep w and l equal to CIP1, CIP2, CIN1 and CIN2 in the schematic.
+.param wint=11 lint=11
 
 .subckt cint_cancel a b
 ea ra 0 a 0 1
@@ -19,12 +23,17 @@ fb 0 b vb 1
 vdd vdd 0 {vdd}
 vss vss 0 0
 vref vref 0 0.45
-ibias vdd ibias dc 10u
+ven en 0 {vdd}
 vphir phir 0 {vdd}
 vphis phis 0 0
 vclr clr 0 0
 
-* A1 follower and S2D outputs
+* bias cell, with its other outputs in nfet diodes as in the channel's cells
+xbias en ipre irst is2d ibias vdd vss bias
+xdpre ipre ipre vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrst irst irst vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xds2d is2d is2d vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 vpre pres 0 0.45
 vinv invs 0 0.45
 rpre pres pre 100
@@ -32,15 +41,23 @@ rinv invs inv 100
 
 x1 pre inv vref phir phis clr outp outn ibias vdd vss integrator
 
+* Open ADC switches and wiring on the outputs
+coutp outp 0 20f
+coutn outn 0 20f
+
 * DC feedback across each Cint
 rdcp x1.sump outp 1T
 rdcn x1.sumn outn 1T
 
 * loop opened at Cint, driven differentially
-xcutp x1.sump outp cint_cancel
-xcutn x1.sumn outn cint_cancel
-xcip x1.sump fbp sky130_fd_pr__cap_mim_m3_1 w={wint} l={lint}
-xcin x1.sumn fbn sky130_fd_pr__cap_mim_m3_1 w={wint} l={lint}
+xcutp1 x1.sump outp cint_cancel
+xcutp2 x1.sump outp cint_cancel
+xcutn1 x1.sumn outn cint_cancel
+xcutn2 x1.sumn outn cint_cancel
+xcip1 x1.sump fbp sky130_fd_pr__cap_mim_m3_1 w={wint} l={lint}
+xcip2 x1.sump fbp sky130_fd_pr__cap_mim_m3_1 w={wint} l={lint}
+xcin1 x1.sumn fbn sky130_fd_pr__cap_mim_m3_1 w={wint} l={lint}
+xcin2 x1.sumn fbn sky130_fd_pr__cap_mim_m3_1 w={wint} l={lint}
 vip outp fbp dc 0 ac 0
 vin outn fbn dc 0 ac 0 180
 iip 0 fbp dc 0 ac 0

@@ -233,16 +233,16 @@ C {devices/lab_pin.sym} 680 -460 0 0 {name=l42 lab=VCMS}
 T {averaging resistor} 840 -430 0 0 0.2 0.2 {}
 T {Input resistors and steering} -1560 -1100 0 0 0.3 0.3 {}
 N -1500 -1000 -1500 -930 {lab=PRE}
-C {sky130_fd_pr/res_high_po.sym} -1500 -900 0 0 {name=RA1 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1500 -900 0 0 {name=RA1 W=1 L=59.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -1520 -900 0 0 {name=l43 lab=VSS}
 N -1500 -870 -1500 -850 {}
-C {sky130_fd_pr/res_high_po.sym} -1500 -820 0 0 {name=RA2 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1500 -820 0 0 {name=RA2 W=1 L=59.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -1520 -820 0 0 {name=l44 lab=VSS}
 N -1500 -790 -1500 -770 {}
-C {sky130_fd_pr/res_high_po.sym} -1500 -740 0 0 {name=RA3 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1500 -740 0 0 {name=RA3 W=1 L=59.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -1520 -740 0 0 {name=l45 lab=VSS}
 N -1500 -710 -1500 -690 {}
-C {sky130_fd_pr/res_high_po.sym} -1500 -660 0 0 {name=RA4 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1500 -660 0 0 {name=RA4 W=1 L=59.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -1520 -660 0 0 {name=l46 lab=VSS}
 T {Ra in four equal segments
 for the interleaved layout;
@@ -284,16 +284,16 @@ C {devices/lab_pin.sym} -1240 -540 0 1 {name=l57 lab=SUMP}
 T {steering at virtual ground,
 about 0.5 kOhm, crossed in PHIS} -1340 -500 0 0 0.2 0.2 {}
 N 1500 -1000 1500 -930 {lab=INV}
-C {sky130_fd_pr/res_high_po.sym} 1500 -900 0 1 {name=RB1 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 -900 0 1 {name=RB1 W=1 L=59.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1520 -900 0 1 {name=l58 lab=VSS}
 N 1500 -870 1500 -850 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 -820 0 1 {name=RB2 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 -820 0 1 {name=RB2 W=1 L=59.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1520 -820 0 1 {name=l59 lab=VSS}
 N 1500 -790 1500 -770 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 -740 0 1 {name=RB3 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 -740 0 1 {name=RB3 W=1 L=59.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1520 -740 0 1 {name=l60 lab=VSS}
 N 1500 -710 1500 -690 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 -660 0 1 {name=RB4 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 -660 0 1 {name=RB4 W=1 L=59.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1520 -660 0 1 {name=l61 lab=VSS}
 T {Rb, as Ra} 1360 -900 0 0 0.2 0.2 {}
 N 1500 -630 1500 -600 {lab=RB}
