@@ -7,9 +7,14 @@ cd $out
 
 # Devices
 # Fets: name type finger_w l nf pieces {d g s b}
-# Resistors: name res w l segments {a b}, segments are chained in series from a to b
+# Resistors: name res w l legs {a b}, legs above 1 fold the body into a serpentine
 # MIM units: name mim w l units {top bottom}
-# The pieces, segments and units of one device add up to its schematic size, so LVS merges them.
+# Pieces and units of one device add up to its schematic size, and every finger keeps the
+# schematic's W/nf because the models are binned by finger width. The short lvt nfets are
+# drawn as single fingers, since the generator puts every other gate contact at the bottom.
+# A serpentine's legs are longer than its schematic length divided by the legs, because
+# Magic extracts less length at the bends (600.01 um for 10 x 60.3 um, 150.03 um for
+# 4 x 38.45 um).
 set devices {
     MD1P   p    1.68  0.15  1  1 {PHIRB PHIR VDD VDD}
     MD1N   n    0.84  0.15  1  1 {PHIRB PHIR VSS VSS}
@@ -24,10 +29,16 @@ set devices {
     MD6P   p    1.68  0.15  1  1 {CLRD CLRB VDD VDD}
     MD6N   n    0.84  0.15  1  1 {CLRD CLRB VSS VSS}
 
-    RA     res  1     113.45  4 {RA PRE}
-    RB     res  1     113.45  4 {RB INV}
-    RDUML  res  1     28.3625 1 {VSS VSS}
-    RDUMR  res  1     28.3625 1 {VSS VSS}
+    RA4    res  1     59.6  1  {RA NA3}
+    RA3    res  1     59.6  1  {NA2 NA3}
+    RA2    res  1     59.6  1  {NA2 NA1}
+    RA1    res  1     59.6  1  {PRE NA1}
+    RB4    res  1     59.6  1  {RB NB3}
+    RB3    res  1     59.6  1  {NB2 NB3}
+    RB2    res  1     59.6  1  {NB2 NB1}
+    RB1    res  1     59.6  1  {INV NB1}
+    RDUML  res  1     59.6  1  {VSS VSS}
+    RDUMR  res  1     59.6  1  {VSS VSS}
 
     XMSAP  n    2     0.15  1  1 {RA PHIRD SUMP VSS}
     XMSAN  n    2     0.15  1  1 {RA PHISD SUMN VSS}
@@ -39,63 +50,52 @@ set devices {
     XMPB2  n    1     0.15  1  1 {PB PHISB VREF VSS}
     XMCP   n    8     0.15  1  1 {SUMP CLRD VREF VSS}
     XMCN   n    8     0.15  1  1 {SUMN CLRD VREF VSS}
-    XMCON  nl   20    0.15  1  1 {OUTP CLRD OUTN VSS}
-    XMCOP  pl   20    0.35  1  1 {OUTN CLRB OUTP VDD}
+    XMCON  nl   10    0.15  1  2 {OUTP CLRD OUTN VSS}
+    XMCOP  pl   10    0.35  2  1 {OUTN CLRB OUTP VDD}
 
-    CIP    mim  15.7  15.7  2 {SUMP OUTP}
-    CIN    mim  15.7  15.7  2 {SUMN OUTN}
-    CC     mim  12    12    1 {OUTP OUTN}
-    CDUM   mim  15.7  15.7  12 {VSS VSS}
+    CIP    mim  11    11    2  {SUMP OUTP}
+    CIN    mim  11    11    2  {SUMN OUTN}
+    CDUM   mim  11    11    12 {VSS VSS}
 
-    XMTAIL p    2.5   2     20 4 {TAIL VBP VDD VDD}
-    XMIP   pl   12.5  1     4  2 {FP SUMP TAIL TAIL}
-    XMIN   pl   12.5  1     4  2 {FN SUMN TAIL TAIL}
-    DIN    pl   12.5  1     1  4 {TAIL TAIL TAIL TAIL}
-    XMSP   p    48    2     4  1 {PXP VBPS VDD VDD}
-    XMSN   p    48    2     4  1 {PXN VBPS VDD VDD}
-    XMCPP  p    32    1     4  1 {OUTP VBPC PXP VDD}
-    XMCPN  p    32    1     4  1 {OUTN VBPC PXN VDD}
-    XMCNP  n    16    1     4  1 {OUTP VBNC FP VSS}
-    XMCNN  n    16    1     4  1 {OUTN VBNC FN VSS}
-    XMKP   n    48    2     4  1 {FP VBNS VSS VSS}
-    XMKN   n    48    2     4  1 {FN VBNS VSS VSS}
+    XMTAIL p    8     2     17 1 {TAIL VBP VDD VDD}
+    XMIP   pl   10    0.5   10 2 {FP SUMP TAIL TAIL}
+    XMIN   pl   10    0.5   10 2 {FN SUMN TAIL TAIL}
+    DIN    pl   10    0.5   1  4 {TAIL TAIL TAIL TAIL}
+    XMSP   p    10    0.5   20 1 {PXP VBPS VDD VDD}
+    XMSN   p    10    0.5   20 1 {PXN VBPS VDD VDD}
+    XMCPP  p    10    0.5   14 1 {OUTP VBPC PXP VDD}
+    XMCPN  p    10    0.5   14 1 {OUTN VBPC PXN VDD}
+    XMCNP  n    10    0.5   6  1 {OUTP VBNC FP VSS}
+    XMCNN  n    10    0.5   6  1 {OUTN VBNC FN VSS}
+    XMKP   n    10    0.5   16 1 {FP VBNS VSS VSS}
+    XMKN   n    10    0.5   16 1 {FN VBNS VSS VSS}
 
-    RGP    res  0.35  2     1 {CMP OUTP}
-    RGN    res  0.35  2     1 {CMN OUTN}
-    XMNSP1 nl   8     1     1  1 {PXP CMP SNP VSS}
-    XMNSP2 nl   8     1     1  1 {PXN CMP SNP VSS}
-    XMNSN1 nl   8     1     1  1 {PXP CMN SNN VSS}
-    XMNSN2 nl   8     1     1  1 {PXN CMN SNN VSS}
-    RSNP   res  0.35  6     1 {VSS SNP}
-    RSNN   res  0.35  6     1 {VSS SNN}
-    RSPP   res  0.35  6     1 {SPP VDD}
-    RSPN   res  0.35  6     1 {SPN VDD}
-    XMPSP1 pl   16    1     1  1 {FP CMP SPP SPP}
-    XMPSP2 pl   16    1     1  1 {FN CMP SPP SPP}
-    XMPSN1 pl   16    1     1  1 {FP CMN SPN SPN}
-    XMPSN2 pl   16    1     1  1 {FN CMN SPN SPN}
+    RCP    res  0.35  60.3  10 {VCMS OUTP}
+    RCN    res  0.35  60.3  10 {VCMS OUTN}
+    CCP    mim  7     7     1  {VCMS OUTP}
+    CCN    mim  7     7     1  {VCMS OUTN}
+    XMQP   nl   8     0.25  1  2 {PXP VCMS CT VSS}
+    XMQN   nl   8     0.25  1  2 {PXN VCMS CT VSS}
+    XMQR   nl   8     0.25  1  4 {VDD VCM CT VSS}
+    XMQT   n    5     0.5   8  1 {CT IBIAS VSS VSS}
 
-    XMB0   n    2     1     4  1 {IBIAS IBIAS VSS VSS}
-    XMB1   n    2     1     10 1 {VBP IBIAS VSS VSS}
-    XMB2   n    2     1     5  1 {VBPS IBIAS VSS VSS}
-    XMB3   n    2     1     4  1 {VBPC IBIAS VSS VSS}
-    XMB4   p    2.5   2     10 1 {VBP VBP VDD VDD}
-    XMB5   p    2.5   2     15 1 {VBNS VBP VDD VDD}
-    XMB6   p    2.5   2     4  1 {VBNC VBP VDD VDD}
-    XMB7   n    16    1     3  1 {VBNS VBNC FR VSS}
-    XMB8   n    48    2     1  1 {FR VBNS VSS VSS}
-    XMB9   n    16    1     1  1 {VBNC VBNC NCB VSS}
-    RB9    res  0.35  24    1 {VSS NCB}
-    XMB10  p    48    2     1  1 {PR VBPS VDD VDD}
-    XMB11  p    32    1     1  1 {VBPS VBPC PR VDD}
-    RB12   res  0.35  21    1 {PCB VDD}
-    XMB12  p    32    1     1  1 {VBPC VBPC PCB VDD}
-    RD1    res  0.35  150   5 {VCM VDD}
-    RD2    res  0.35  150   5 {VSS VCM}
-    XMB13  nl   4     1     1  1 {VBPS VCM RNR VSS}
-    RB13   res  0.35  26.904 1 {VSS RNR}
-    RB14   res  0.35  26.904 1 {RPR VDD}
-    XMB14  pl   8     1     1  1 {VBNS VCM RPR RPR}
+    XMB1   n    5     0.5   1  1 {IBIAS IBIAS VSS VSS}
+    XMB2   n    5     0.5   2  1 {VBP IBIAS VSS VSS}
+    XMB3   p    8     2     1  1 {VBP VBP VDD VDD}
+    XMB4   p    5.25  2     1  1 {VBNS VBP VDD VDD}
+    XMB5   n    8     0.5   2  1 {VBNS VBNC FR VSS}
+    XMB6   n    10    0.5   1  1 {FR VBNS VSS VSS}
+    XMB7   p    4     2     1  1 {VBNC VBP VDD VDD}
+    XMB8   n    10    0.5   1  1 {VBNC VBNC NCB VSS}
+    RNC    res  0.35  20    1  {VSS NCB}
+    XMB9   n    5     0.5   1  1 {VBPS IBIAS VSS VSS}
+    XMB10  p    10    0.5   3  1 {VBPS VBPC PR VDD}
+    XMB11  p    10    0.5   3  1 {PR VBPS VDD VDD}
+    XMB12  n    5     0.5   1  1 {VBPC IBIAS VSS VSS}
+    XMB13  p    10    0.5   3  1 {VBPC VBPC PCB VDD}
+    RPC    res  0.35  22    1  {PCB VDD}
+    RD1    res  0.35  38.45 4  {VCM VDD}
+    RD2    res  0.35  38.45 4  {VSS VCM}
 }
 
 # Floorplan, bottom row first
@@ -103,17 +103,15 @@ set devices {
 # A dash abuts two devices so that their guard rings and wells merge. A flipped row has its
 # gate contacts at the bottom.
 set rows {
-    bias_n   0 {XMB13 RB13 XMB9 RB9 XMB8 XMB7 XMB0 XMB1 XMB2 XMB3}
-    bias_p   0 {RD2.1 RD2.2 RD2.3 RD2.4 RD2.5 XMB14 RB14 XMB4 XMB5 XMB6 XMB10 XMB11 XMB12 RB12 RD1.1 RD1.2 RD1.3 RD1.4 RD1.5}
+    bias_n   0 {XMB6 XMB5 XMB8 RNC XMB1 XMB2 XMB9 XMB12}
+    bias_p   0 {RD2 XMB3 XMB4 XMB7 XMB11 XMB10 XMB13 RPC RD1}
     drivers  0 {MD1P MD1N MD2P MD2N MD5P MD5N MD6N MD6P MD4N MD4P MD3N MD3P}
     guard    0 {}
-    sinks    0 {XMKP XMCNP XMCON XMCNN XMKN}
-    sense_n  0 {RSNP XMNSP1 XMNSP2 XMNSN1 XMNSN2 RSNN}
-    sense_p  0 {RSPP XMPSP1 XMPSP2 RGP RGN XMPSN1 XMPSN2 RSPN}
+    sinks    0 {XMKP XMCNP XMCON.1 XMCON.2 XMCNN XMKN}
+    sense    0 {RCP CCP XMQP.1 XMQP.2 XMQR.1 XMQR.2 XMQT XMQR.3 XMQR.4 XMQN.2 XMQN.1 CCN RCN}
     sources  0 {XMSP XMCPP XMCOP XMCPN XMSN}
-    tail_low 0 {XMTAIL.1 XMTAIL.2}
-    tail_up  0 {XMTAIL.3 XMTAIL.4}
-    inputs   0 {RDUML RA.1 RB.1 RA.2 RB.2 RA.3 RB.3 RA.4 RB.4 RDUMR}
+    tail     0 {XMTAIL}
+    inputs   0 {RDUML RA1 RB1 RA2 RB2 RA3 RB3 RA4 RB4 RDUMR}
     switches 0 {XMPA2 XMPA1 XMSAN XMSAP XMCP XMCN XMSBN XMSBP XMPB1 XMPB2}
     pair_low 0 {DIN.1 - XMIP.1 - XMIN.1 - DIN.2}
     pair_up  1 {DIN.3 - XMIN.2 - XMIP.2 - DIN.4}
@@ -121,7 +119,6 @@ set rows {
     mim_1    0 {CDUM.5 CIP.1 CIN.1 CDUM.6}
     mim_2    0 {CDUM.7 CIN.2 CIP.2 CDUM.8}
     mim_3    0 {CDUM.9 CDUM.10 CDUM.11 CDUM.12}
-    comp     0 {CC}
 }
 
 # One well over the whole input quad
@@ -129,16 +126,15 @@ set shared_wells {
     {DIN.1 XMIP.1 XMIN.1 DIN.2 DIN.3 XMIN.2 XMIP.2 DIN.4}
 }
 
-# Mirror pairs of nets, the P side first. A P net's spine runs on the left edge and its N
-# partner's on the right edge at the same distance.
-set mirror {SUMP SUMN OUTP OUTN FP FN PXP PXN CMP CMN SNP SNN SPP SPN RA RB PA PB PRE INV
+# Mirror pairs of nets, the P side first
+set mirror {SUMP SUMN RA RB OUTP OUTN FP FN PXP PXN PA PB NA3 NB3 NA2 NB2 NA1 NB1 PRE INV
     PHIR PHIS PHIRB PHISB PHIRD PHISD}
 
 # Columns of these nets keep a wider space from every other column
 set quiet {SUMP SUMN RA RB}
 
 set ports {PRE INV VREF PHIR PHIS CLR OUTP OUTN IBIAS VDD VSS}
-set probes {SUMP SUMN CMP CMN}
+set probes {SUMP SUMN VCMS}
 
 # Wiring rules, um
 set device_gap 2.2
@@ -201,26 +197,28 @@ proc read_cell {file} {
     return $shapes
 }
 
-proc by_x {a b} { expr {[lindex $a 0] < [lindex $b 0] ? -1 : 1} }
-
+# Bounding box of a list of rectangles
+proc extent {rects} {
+    lassign [lindex $rects 0] x1 y1 x2 y2
+    foreach rect $rects {
+        lassign $rect a b c d
+        set x1 [expr {min($x1, $a)}]
+        set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]
+        set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
 
 # Layout instances from the device table
 set instances [dict create]
 foreach line [split $devices \n] {
     set item [string trim $line]
     if {$item eq ""} continue
-    set name [lindex $item 0]
     set type [lindex $item 1]
     if {$type eq "res"} {
-        lassign $item name type w l count nets
-        set previous [lindex $nets 0]
-        for {set i 1} {$i <= $count} {incr i} {
-            set next [expr {$i == $count ? [lindex $nets 1] : "${name}_$i"}]
-            set key [expr {$count == 1 ? $name : "$name.$i"}]
-            dict set instances $key [dict create type res w $w l [expr {$l / $count}] \
-                nets [list $previous $next] upper [expr {$i % 2}]]
-            set previous $next
-        }
+        lassign $item name type w l legs nets
+        dict set instances $name [dict create type res w $w l $l legs $legs nets $nets]
     } elseif {$type eq "mim"} {
         lassign $item name type w l count nets
         for {set i 1} {$i <= $count} {incr i} {
@@ -265,7 +263,10 @@ foreach key $placed {
     set params [list w [dict get $inst w] l [dict get $inst l]]
     set tie [expr {[dict get $inst side] > 0 ? "viagr" : "viagl"}]
     switch $type {
-        res { lappend params wmax [dict get $inst w] $tie 100 }
+        res {
+            lappend params wmax [dict get $inst w] $tie 100
+            if {[dict get $inst legs] > 1} { lappend params nx [dict get $inst legs] snake 1 }
+        }
         mim { }
         default {
             lappend params nf [dict get $inst nf] $tie 100
@@ -298,41 +299,32 @@ proc terminals {inst} {
     set nets [dict get $inst nets]
     set bbox [dict get $shapes bbox]
     lassign $bbox bx1 by1 bx2 by2
-    set flip [expr {[dict exists $inst flip] ? [dict get $inst flip] : 0}]
+    set flip [dict get $inst flip]
     set side [dict get $inst side]
     set result {}
     switch $type {
         mim {
             # The bottom plate's contact column lies outside the generator's box
-            set bbox [lindex [dict get $shapes metal3] 0]
-            foreach r [dict get $shapes metal3] {
-                lassign $r a b c d
-                set bbox [list [expr {min([lindex $bbox 0], $a)}] [expr {min([lindex $bbox 1], $b)}] \
-                    [expr {max([lindex $bbox 2], $c)}] [expr {max([lindex $bbox 3], $d)}]]
-            }
-            lassign [lindex [dict get $shapes mimcapcontact] 0] x1 y1 x2 y2
-            foreach r [dict get $shapes mimcapcontact] {
-                lassign $r a b c d
-                set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
-                set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
-            }
+            set bbox [extent [dict get $shapes metal3]]
+            lassign [extent [dict get $shapes mimcapcontact]] x1 y1 x2 y2
             lappend result [list [lindex $nets 0] m4 [expr {($x1 + $x2) / 2}] [expr {$y2 - 0.5}] up]
             lassign [lindex [dict get $shapes via3] 0] x1 y1 x2 y2
             lappend result [list [lindex $nets 1] m4 [expr {($x1 + $x2) / 2}] [expr {$y1 + 0.5}] down]
         }
         res {
-            set contacts [lsort -real -index 1 [dict get $shapes xpolycontact]]
-            lassign [lindex $contacts 0] x1 y1 x2 y2
-            set lower [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
-            lassign [lindex $contacts end] x1 y1 x2 y2
-            set upper [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
-            if {[dict get $inst upper]} {
-                lassign $nets top bottom
-            } else {
-                lassign $nets bottom top
+            # The upper end takes the first net. A serpentine has both ends at the bottom, left first.
+            # The serpentine's ends come without mcon, so the stub brings its own.
+            set ends {}
+            set bare [expr {[dict get $inst legs] > 1}]
+            foreach contact [dict get $shapes xpolycontact] {
+                lassign $contact x1 y1 x2 y2
+                lappend ends [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
             }
-            lappend result [list $top m1 {*}$upper up 0.13 0.16]
-            lappend result [list $bottom m1 {*}$lower down 0.13 0.16]
+            set ends [lsort -real -decreasing -index 1 [lsort -real -index 0 $ends]]
+            foreach end $ends net $nets {
+                lassign $end x y
+                lappend result [list $net m1 $x $y [expr {$y > 0 ? "up" : "down"}] 0.13 0.16 $bare]
+            }
             set ring_x [expr {$side > 0 ? $bx2 : $bx1}]
             lappend result [list VSS m1 $ring_x [expr {$by1 + 0.6}] down 0.13 0.16]
         }
@@ -357,8 +349,8 @@ proc terminals {inst} {
             }
             foreach gate [dict get $shapes polycont] {
                 lassign $gate x1 y1 x2 y2
-                lappend result [list $g m1 [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] \
-                    [expr {$flip ? "down" : "up"}] 0.16 0.13]
+                set y [expr {($y1 + $y2) / 2}]
+                lappend result [list $g m1 [expr {($x1 + $x2) / 2}] $y [expr {$y > 0 ? "up" : "down"}] 0.16 0.13]
             }
             set ring_x [expr {$side > 0 ? $bx2 : $bx1}]
             if {$flip} {
@@ -430,13 +422,13 @@ foreach {row flip list} $rows {
         getcell [dict get $instances $key cell] child 0 0 parent [format %.3fum $ox] [format %.3fum $oy]
         dict set instances $key box [list [expr {$ox + $bx1}] [expr {$oy + $by1}] [expr {$ox + $bx2}] [expr {$oy + $by2}]]
         foreach pin $pins {
-            lassign $pin net layer px py direction hx hy
+            lassign $pin net layer px py direction hx hy bare
             if {$direction eq "down"} {
                 set track [expr {$base - $margin - ([lsearch -exact $down_nets $net] + 0.5) * $track_pitch}]
             } else {
                 set track [expr {$top + $margin + ([lsearch -exact $up_nets $net] + 0.5) * $track_pitch}]
             }
-            lappend wires [list $net $layer [expr {$ox + $px}] [expr {$oy + $py}] $track $hx $hy "$row.$direction"]
+            lappend wires [list $net $layer [expr {$ox + $px}] [expr {$oy + $py}] $track $hx $hy "$row.$direction" $bare]
         }
     }
     set up_height [expr {[llength $up_nets] ? [llength $up_nets] * $track_pitch + 2 * $margin : 0}]
@@ -447,7 +439,11 @@ foreach {row flip list} $rows {
 # Stubs from the terminals to their tracks
 set track_span [dict create]
 foreach wire $wires {
-    lassign $wire net layer x y track hx hy channel
+    lassign $wire net layer x y track hx hy channel bare
+    if {$bare eq 1} {
+        paint_box metal1 [expr {$x - 0.16}] [expr {$y - 0.57}] [expr {$x + 0.16}] [expr {$y + 0.57}]
+        paint_box viali [expr {$x - 0.095}] [expr {$y - 0.5}] [expr {$x + 0.095}] [expr {$y + 0.5}]
+    }
     if {$layer eq "m1"} {
         paint_box via1 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
         paint_box metal2 [expr {$x - 0.13}] [expr {min($y, $track)}] [expr {$x + 0.13}] [expr {max($y, $track)}]
