@@ -13,8 +13,8 @@ cd $out
 # schematic's W/nf because the models are binned by finger width. The short lvt nfets are
 # drawn as single fingers, since the generator puts every other gate contact at the bottom.
 # A serpentine's legs are longer than its schematic length divided by the legs, because
-# Magic extracts less length at the bends (600.01 um for 10 x 60.3 um, 150.03 um for
-# 4 x 38.45 um).
+# Magic extracts less length at the bends (599.97 um for 9 x 67.01 um, 150 um for
+# 3 x 51.3 um).
 set devices {
     MD1P   p    1.68  0.15  1  1 {PHIRB PHIR VDD VDD}
     MD1N   n    0.84  0.15  1  1 {PHIRB PHIR VSS VSS}
@@ -70,8 +70,8 @@ set devices {
     XMKP   n    10    0.5   16 1 {FP VBNS VSS VSS}
     XMKN   n    10    0.5   16 1 {FN VBNS VSS VSS}
 
-    RCP    res  0.35  60.3  10 {VCMS OUTP}
-    RCN    res  0.35  60.3  10 {VCMS OUTN}
+    RCP    res  0.35  67.01 9  {VCMS OUTP}
+    RCN    res  0.35  67.01 9  {VCMS OUTN}
     CCP    mim  7     7     1  {VCMS OUTP}
     CCN    mim  7     7     1  {VCMS OUTN}
     XMQP   nl   8     0.25  1  2 {PXP VCMS CT VSS}
@@ -94,8 +94,8 @@ set devices {
     XMB12  n    5     0.5   1  1 {VBPC IBIAS VSS VSS}
     XMB13  p    10    0.5   3  1 {VBPC VBPC PCB VDD}
     RPC    res  0.35  22    1  {PCB VDD}
-    RD1    res  0.35  38.45 4  {VCM VDD}
-    RD2    res  0.35  38.45 4  {VSS VCM}
+    RD1    res  0.35  51.3  3  {VCM VDD}
+    RD2    res  0.35  51.3  3  {VCM VSS}
 }
 
 # Floorplan, bottom row first
@@ -108,7 +108,7 @@ set rows {
     drivers  0 {MD1P MD1N MD2P MD2N MD5P MD5N MD6N MD6P MD4N MD4P MD3N MD3P}
     guard    0 {}
     sinks    0 {XMKP XMCNP XMCON.1 XMCON.2 XMCNN XMKN}
-    sense    0 {RCP CCP XMQP.1 XMQP.2 XMQR.1 XMQR.2 XMQT XMQR.3 XMQR.4 XMQN.2 XMQN.1 CCN RCN}
+    sense    0 {XMQR.1 XMQR.2 CCP RCP XMQP.1 XMQP.2 XMQT XMQN.2 XMQN.1 RCN CCN XMQR.3 XMQR.4}
     sources  0 {XMSP XMCPP XMCOP XMCPN XMSN}
     tail     0 {XMTAIL}
     inputs   0 {RDUML RA1 RB1 RA2 RB2 RA3 RB3 RA4 RB4 RDUMR}
@@ -455,7 +455,7 @@ foreach wire $wires {
     dict lappend track_span "$net $channel" [list $x $track]
 }
 
-# Spine columns for nets that leave their channel, and for ports and probes
+# Spine columns for nets that leave their channel, and for ports
 # Each column runs just outside the widest row that it passes, on the left for a P net and at
 # the mirrored place on the right for its N partner. Nets earlier in the mirror list sit closer,
 # and the nets common to both halves take the two sides in turn.
@@ -465,7 +465,7 @@ dict for {key points} $track_span {
 }
 set spine_nets {}
 dict for {net tracks} $channels_of {
-    if {[llength $tracks] > 1 || $net in $ports || $net in $probes} { lappend spine_nets $net }
+    if {[llength $tracks] > 1 || $net in $ports} { lappend spine_nets $net }
 }
 
 proc span {nets} {
@@ -551,14 +551,21 @@ foreach group $shared_wells {
     paint_box nwell $x1 $y1 $x2 $y2
 }
 
-# Port and probe labels on the spine columns
+# Port and probe labels, on the column or else on the net's only track
 set number 1
 foreach net [concat $ports $probes] {
-    set x [dict get $column $net]
-    set top_track [expr {[tcl::mathfunc::max {*}[dict get $channels_of $net]]}]
-    box [format %.3fum [expr {$x - 0.2}]] [format %.3fum [expr {$top_track - 0.2}]] \
-        [format %.3fum [expr {$x + 0.2}]] [format %.3fum [expr {$top_track + 0.2}]]
-    label $net c metal2
+    if {[dict exists $column $net]} {
+        set x [dict get $column $net]
+        set y [tcl::mathfunc::max {*}[dict get $channels_of $net]]
+        set layer metal2
+    } else {
+        set x [lindex [dict get $track_span [lsearch -inline -glob [dict keys $track_span] "$net *"]] 0 0]
+        set y [lindex [dict get $channels_of $net] 0]
+        set layer metal3
+    }
+    box [format %.3fum [expr {$x - 0.2}]] [format %.3fum [expr {$y - 0.2}]] \
+        [format %.3fum [expr {$x + 0.2}]] [format %.3fum [expr {$y + 0.2}]]
+    label $net c $layer
     if {$net in $ports} {
         port make $number
         incr number

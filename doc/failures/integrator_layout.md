@@ -11,3 +11,11 @@ The first extracted integrator failed the cmfb_loop bench at tt with pm_deg = -9
 ## Gain 7 % low with the extracted integrator
 
 The frame bench at tt gave 14.92 uV/e- with the extracted integrator, against 16.12 uV/e- on the schematic. Two things add up to this. Ra and Rb are drawn as four series segments, and the kit's res_high_po model adds its end resistance to every segment, so 4 x 28.36 um measures 37.50 kOhm against 36.37 kOhm for one 113.45 um resistor (+3.1 %, from an ngspice operating point at tt). Magic also extracts about 22 fF of fringe between the top and bottom plates of every 15.7 um MIM unit on top of the device itself, which puts 45 fF across each Cint (+4.5 %). Both belong in the schematic's sizing: the segments must be drawn in the schematic too, and the Cint units must be sized with the fringe counted. This is not fixed in the layout, which only copies the schematic.
+
+## Open ends of the serpentine resistors
+
+With the frozen device list, RCP, RCN, RD1 and RD2 are drawn as serpentines, and LVS of the extracted layout reported four resistor ends on nets of their own. The generator leaves a serpentine's end contacts in li with no mcon, so the via1 of the stub landed on nothing. The stub now brings its own mcon and metal1 at a serpentine's ends.
+
+## Metal2 spacing at the short lvt nfets
+
+In the same run, both DRC decks flagged metal2 spacing (m2.2, 8 in KLayout and 56 in Magic) at XMQP, XMQN and XMQR, and LVS found their fingers split between two gate nets. At L = 0.25 the generator puts every other gate contact at the bottom, where its stub ran 0.01 um from the source and drain stubs. These devices are now drawn as single fingers, one generator cell each, which keeps the schematic's finger width.

@@ -1,0 +1,62 @@
+# Integrator layout
+
+The integrator is the one drawn cell of the channel. layout/integrator.tcl builds it in Magic from the kit's device generators, and `make layout` writes build/layout/integrator.mag and build/layout/integrator.gds, which are never committed. The script holds the whole cell in two tables at its top. The device table gives every device its generator, finger width, length, fingers, pieces and nets, and the row table gives the floorplan. A change of size in the schematic is an edit of the device table, and nothing else in the script needs to follow.
+
+![Integrator layout](integrator_layout.png)
+
+The picture is drawn by scripts/plot_layout.py from the built GDS.
+
+## Floorplan
+
+Devices sit in rows, and every row is centred on the vertical centre line, with the P half of the differential path on the left and the N half mirrored on the right. From the bottom up:
+
+| Row | Devices | Matching |
+|---|---|---|
+| bias_n, bias_p | bias mirrors, cascode bias generators, VCM divider | behind the substrate ring |
+| drivers | the three inverter pairs for PHIR, CLR and PHIS | PHIR and PHIS drivers mirrored, behind the substrate ring |
+| sinks | XMKP, XMCNP, XMCON, XMCNN, XMKN | pairs mirrored, same orientation |
+| sense | RCP, CCP, XMQP, XMQT, XMQR, XMQN, CCN, RCN | pairs mirrored, same orientation |
+| sources | XMSP, XMCPP, XMCOP, XMCPN, XMSN | pairs mirrored, same orientation |
+| tail | XMTAIL | centred |
+| inputs | RA1 to RA4 and RB1 to RB4 | interleaved ABAB, a dummy strip at each end |
+| switches | steering, park and clear switches | mirrored about the centre line |
+| pair_low, pair_up | XMIP and XMIN in two pieces each | common-centroid quad (A B over B A), a dummy finger at both ends of each row, one n-well tied to TAIL, merged guard rings |
+| mim_0 to mim_3 | CIP and CIN as two 11 um units each | 2 x 2 common centroid (A B over B A) inside a ring of 12 dummy units |
+
+The drivers and the bias stay at the bottom edge, far from the summing nodes, inside a substrate tap ring tied to VSS. The input quad, the switches and the MIM array are neighbours, so that SUMP and SUMN stay short. The dummies are shorted: a dummy pfet has every terminal on TAIL, a dummy resistor both ends on VSS, and a dummy MIM unit both plates on VSS, so LVS drops them.
+
+## Wiring
+
+Every row has a routing channel below it for the terminals that face down (sources and drains, the lower ends of resistors, MIM bottom plates) and one above it for those that face up (gates, upper resistor ends, MIM top plates). A flipped row, such as the upper half of the input quad, has its gates at the bottom. Each terminal drops a straight metal2 stub (metal4 for a MIM plate) to its net's metal3 track, and every net has its own track in each channel that it uses. A net that uses more than one channel, and every port and probed net, also gets a vertical metal2 column beside the rows, which joins its tracks. A P net's column is on the left and its N partner's at the mirrored place on the right, so mirrored switches see the same wire lengths to SUMP and SUMN. The columns of SUMP, SUMN, RA and RB keep three pitches from every other column, to keep control lines and outputs away from them.
+
+The ports (PRE INV VREF PHIR PHIS CLR OUTP OUTN IBIAS VDD VSS) are labelled on their metal2 columns in the top cell, and so are SUMP, SUMN and VCMS, which the loop benches probe.
+
+A few things in the script are there because the generators or the extraction behave in a way one would not expect:
+
+- The layout keeps the schematic's finger width (W/nf) for every device, because the models are binned by finger width and LVS would not notice a different split.
+- The short lvt nfets (XMQP, XMQN, XMQR, L = 0.25) are drawn as single-finger pieces, because the generator alternates their gate contacts between top and bottom.
+- The serpentine resistors get their own mcon at the ends, and their legs are drawn a little longer than the schematic length divided by the number of legs, because Magic extracts less length at the bends (10 x 60.3 um gives 600.01 um).
+- A MIM unit is spaced by its metal3 extent, not by the generator's box, whose bottom plate contact lies outside it.
+
+## Checks
+
+`signoff run signoff/integrator.toml` runs DRC in the kit's KLayout deck and in Magic's full rules, LVS with netgen, capacitance extraction, the cmfb_loop bench on the extracted cell at the four corners, and the planted fault. The fault, tests/faults/integrator_missing_via.patch, leaves out the via3 between the top plate of CIP.1 and its SUMP track, and LVS must then fail. `signoff extract signoff/integrator.toml integrator` is the quick loop while drawing.
+
+## Results
+
+From `signoff run signoff/integrator.toml` on the merged device list, on the extracted integrator:
+
+| Check or row | Result | Bench and corner |
+|---|---|---|
+| DRC, KLayout deck and Magic full rules | 0 errors | |
+| LVS | match | |
+| Area | 50085 um2 | |
+| Planted missing via | LVS fails | |
+| CMFB phase margin | 74.50 deg | cmfb_loop, tt |
+| CMFB phase margin | 74.60 deg | cmfb_loop, ss_cold |
+| CMFB phase margin | 74.92 deg | cmfb_loop, ss_hot |
+| CMFB phase margin | 74.48 deg | cmfb_loop, ff_cold |
+
+The cmfb_loop bench feeds the integrator from the bias cell, which has no layout, so signoff judges the CMFB row on a netlist that is only partly extracted and does not count it as met.
+
+The extracted wiring adds 89 fF to SUMP and 86 fF to SUMN. Of that, 23 fF on each side lies between the summing node and its output, which is the fringe that Magic extracts between the plates of the two MIM units on top of the device itself. It adds about 4.7 % to Cint and lowers the gain by the same amount, so it must be counted when Cint is sized.
