@@ -360,6 +360,13 @@ proc terminals {inst} {
             }
         }
     }
+
+    # MIM units right of the centre line are placed mirrored, with their contact column outside
+    if {$type eq "mim" && $side > 0} {
+        lassign $bbox bx1 by1 bx2 by2
+        set bbox [list [expr {-$bx2}] $by1 [expr {-$bx1}] $by2]
+        set result [lmap pin $result {lreplace $pin 2 2 [expr {-[lindex $pin 2]}]}]
+    }
     return [list $bbox $result]
 }
 
@@ -419,7 +426,9 @@ foreach {row flip list} $rows {
         lassign $bbox bx1 by1 bx2 by2
         set ox [expr {$origin + $shift}]
         set oy [expr {$base - $by1}]
-        getcell [dict get $instances $key cell] child 0 0 parent [format %.3fum $ox] [format %.3fum $oy]
+        set inst [dict get $instances $key]
+        set orientation [expr {[dict get $inst type] eq "mim" && [dict get $inst side] > 0 ? "h" : "0"}]
+        getcell [dict get $inst cell] $orientation child 0 0 parent [format %.3fum $ox] [format %.3fum $oy]
         dict set instances $key box [list [expr {$ox + $bx1}] [expr {$oy + $by1}] [expr {$ox + $bx2}] [expr {$oy + $by2}]]
         foreach pin $pins {
             lassign $pin net layer px py direction hx hy bare
