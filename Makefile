@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 
 .PHONY: all netlists sequencer layout test unit rtl-test signoff clean
 
-all: netlists sequencer
+all: netlists sequencer layout
 
 netlists: $(NETLISTS)
 
