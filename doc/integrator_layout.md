@@ -44,19 +44,22 @@ A few things in the script are there because the generators or the extraction be
 
 ## Results
 
-From `signoff run signoff/integrator.toml` on the merged device list, on the extracted integrator:
+From `signoff run signoff/integrator.toml` on the frozen device list. The cmfb_loop figures are on the extracted integrator with the schematic of the bias cell, and the frame figures are from `signoff sim signoff/channel.toml frame --corner tt`.
 
-| Check or row | Result | Bench and corner |
-|---|---|---|
-| DRC, KLayout deck and Magic full rules | 0 errors | |
-| LVS | match | |
-| Area | 50085 um2 | |
-| Planted missing via | LVS fails | |
-| CMFB phase margin | 74.50 deg | cmfb_loop, tt |
-| CMFB phase margin | 74.60 deg | cmfb_loop, ss_cold |
-| CMFB phase margin | 74.92 deg | cmfb_loop, ss_hot |
-| CMFB phase margin | 74.48 deg | cmfb_loop, ff_cold |
+| Check or row | Extracted integrator | Schematic | Bench and corner |
+|---|---|---|---|
+| DRC, KLayout deck and Magic full rules | 0 errors | | |
+| LVS | match | | |
+| Area | 50746 um2 | | |
+| Planted missing via | LVS fails | | |
+| CMFB phase margin | 72.17 deg | 69.59 deg | cmfb_loop, tt |
+| CMFB phase margin | 72.52 deg | | cmfb_loop, ss_cold |
+| CMFB phase margin | 72.61 deg | | cmfb_loop, ss_hot |
+| CMFB phase margin | 72.25 deg | | cmfb_loop, ff_cold |
+| Charge gain | 15.33 uV/e- | 16.01 uV/e- | frame, tt |
+| Held full scale for 50 ke- | 0.767 V | 0.800 V | frame, tt |
+| Supply current | 2.290 mA | 2.288 mA | frame, tt |
 
-The cmfb_loop bench feeds the integrator from the bias cell, which has no layout, so signoff judges the CMFB row on a netlist that is only partly extracted and does not count it as met.
+The cmfb_loop bench feeds the integrator from the bias cell, which has no layout, so signoff holds the CMFB row to that partly extracted netlist only as cmfb_pm/schematic and does not count it as met.
 
-The extracted wiring adds 89 fF to SUMP and 86 fF to SUMN. Of that, 23 fF on each side lies between the summing node and its output, which is the fringe that Magic extracts between the plates of the two MIM units on top of the device itself. It adds about 4.7 % to Cint and lowers the gain by the same amount, so it must be counted when Cint is sized.
+The extracted wiring adds 90 fF to SUMP and 85 fF to SUMN. Of that, 23 fF on each side lies between the summing node and its output. It is the fringe that Magic extracts between the plates of the two MIM units, on top of the device itself, and it adds about 4.7 % to Cint. This is most of the 4.2 % of gain that the extracted integrator loses at tt, so the fringe must be counted when Cint is sized. The outputs carry 140 to 150 fF of wiring, and VCMS 50 fF.
