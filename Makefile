@@ -22,8 +22,10 @@ sequencer: build/sequencer/sequencer.spice
 
 layout: build/layout/integrator.gds
 
+# Magic goes on after a script error, so a stale cell must not survive a failed run
 build/layout/integrator.gds: layout/integrator.tcl
 	@mkdir -p build/layout
+	@rm -f build/layout/integrator.mag build/layout/integrator.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; false)
 	@test -f build/layout/integrator.mag || (tail -20 build/layout/magic.log; false)
 
