@@ -22,7 +22,8 @@ sequencer: build/sequencer/sequencer.spice
 
 layout: build/layout/integrator.gds
 
-# Magic goes on after a script error, so a stale cell must not survive a failed run
+# Magic exits with status 0 after a script error, so the rule removes the old cell and then
+# checks that a new one was written
 build/layout/integrator.gds: layout/integrator.tcl
 	@mkdir -p build/layout
 	@rm -f build/layout/integrator.mag build/layout/integrator.gds
