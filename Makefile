@@ -23,12 +23,12 @@ sequencer: build/sequencer/sequencer.spice
 layout: build/layout/integrator.gds
 
 # Magic exits with status 0 after a script error, so the rule removes the old cell and then
-# checks that a new one was written
+# checks that new ones were written
 build/layout/integrator.gds: layout/integrator.tcl
 	@mkdir -p build/layout
 	@rm -f build/layout/integrator.mag build/layout/integrator.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; false)
-	@test -f build/layout/integrator.mag || (tail -20 build/layout/magic.log; false)
+	@test -f build/layout/integrator.mag -a -f build/layout/integrator.gds || (tail -20 build/layout/magic.log; false)
 
 build/sequencer/sequencer.json: rtl/sequencer.sv scripts/synth.tcl
 	@mkdir -p build/sequencer
