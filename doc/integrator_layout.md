@@ -44,7 +44,7 @@ A few things in the script are there because the generators or the extraction be
 
 ## Results
 
-From `signoff run signoff/integrator.toml` on the frozen device list. The cmfb_loop figures are on the extracted integrator with the schematic of the bias cell, and the frame figures are from `signoff sim signoff/channel.toml frame --corner tt`.
+From `signoff run signoff/integrator.toml` on the frozen device list. The cmfb_loop figures are on the extracted integrator with the schematic of the bias cell, and the channel figures are from `signoff sim signoff/channel.toml BENCH --corner tt`.
 
 | Check or row | Extracted integrator | Schematic | Bench and corner |
 |---|---|---|---|
@@ -56,6 +56,7 @@ From `signoff run signoff/integrator.toml` on the frozen device list. The cmfb_l
 | CMFB phase margin | 72.52 deg | | cmfb_loop, ss_cold |
 | CMFB phase margin | 72.61 deg | | cmfb_loop, ss_hot |
 | CMFB phase margin | 72.25 deg | | cmfb_loop, ff_cold |
+| Integrator differential phase margin | 64.33 deg | 56.70 deg | integrator_loop, tt |
 | Charge gain | 15.33 uV/e- | 16.01 uV/e- | frame, tt |
 | Held full scale for 50 ke- | 0.767 V | 0.800 V | frame, tt |
 | Supply current | 2.290 mA | 2.288 mA | frame, tt |
