@@ -112,7 +112,7 @@ set rows {
     sources  0 {XMSP XMCPP XMCOP XMCPN XMSN}
     tail     0 {XMTAIL}
     inputs   0 {RDUML RA1 RB1 RA2 RB2 RA3 RB3 RA4 RB4 RDUMR}
-    switches 0 {XMPA2 XMPA1 XMSAN XMSAP XMCP XMCN XMSBN XMSBP XMPB1 XMPB2}
+    switches 0 {XMPA2 XMPA1 XMSAP XMSBP XMCP XMCN XMSAN XMSBN XMPB1 XMPB2}
     pair_low 0 {DIN.1 - XMIP.1 - XMIN.1 - DIN.2}
     pair_up  1 {DIN.3 - XMIN.2 - XMIP.2 - DIN.4}
     mim_0    0 {CDUM.1 CDUM.2 CDUM.3 CDUM.4}
@@ -407,17 +407,39 @@ foreach {row flip list} $rows {
     }
     set shift [expr {-$cursor / 2}]
 
-    # Nets of each channel, the nearest track first
-    set down_nets {}
-    set up_nets {}
+    # Track of each net in the two channels, the nearest first. An N net shares its P
+    # partner's track when the P net stays left of it, so mirrored pins see equal wires.
+    set spans [dict create]
     foreach member $members {
         foreach pin [lindex $member 3] {
-            if {[lindex $pin 4] eq "down"} { lappend down_nets [lindex $pin 0] } else { lappend up_nets [lindex $pin 0] }
+            set x [expr {[lindex $member 1] + $shift + [lindex $pin 2]}]
+            dict lappend spans "[lindex $pin 4] [lindex $pin 0]" $x
         }
     }
-    set down_nets [lsort -unique $down_nets]
-    set up_nets [lsort -unique $up_nets]
-    set down_height [expr {[llength $down_nets] ? [llength $down_nets] * $track_pitch + 2 * $margin : 0}]
+    set track_index [dict create]
+    set tracks [dict create down 0 up 0]
+    set order {}
+    foreach key [dict keys $spans] {
+        lassign $key direction net
+        set partner [lsearch -exact $mirror $net]
+        set name [expr {$partner >= 0 && $partner % 2 == 1 ? "[lindex $mirror $partner-1]~" : $net}]
+        lappend order [list "$direction $name" $key]
+    }
+    foreach key [lmap item [lsort -index 0 $order] {lindex $item 1}] {
+        lassign $key direction net
+        set partner [lsearch -exact $mirror $net]
+        if {$partner >= 0 && $partner % 2 == 1 && [dict exists $track_index "$direction [lindex $mirror $partner-1]"]} {
+            set p_key "$direction [lindex $mirror $partner-1]"
+            if {[tcl::mathfunc::max {*}[dict get $spans $p_key]] + $track_pitch
+                    < [tcl::mathfunc::min {*}[dict get $spans $key]]} {
+                dict set track_index $key [dict get $track_index $p_key]
+                continue
+            }
+        }
+        dict set track_index $key [dict get $tracks $direction]
+        dict incr tracks $direction
+    }
+    set down_height [expr {[dict get $tracks down] ? [dict get $tracks down] * $track_pitch + 2 * $margin : 0}]
     set base [expr {$y + $down_height}]
     set top [expr {$base + $height}]
 
@@ -432,15 +454,16 @@ foreach {row flip list} $rows {
         dict set instances $key box [list [expr {$ox + $bx1}] [expr {$oy + $by1}] [expr {$ox + $bx2}] [expr {$oy + $by2}]]
         foreach pin $pins {
             lassign $pin net layer px py direction hx hy bare
+            set index [dict get $track_index "$direction $net"]
             if {$direction eq "down"} {
-                set track [expr {$base - $margin - ([lsearch -exact $down_nets $net] + 0.5) * $track_pitch}]
+                set track [expr {$base - $margin - ($index + 0.5) * $track_pitch}]
             } else {
-                set track [expr {$top + $margin + ([lsearch -exact $up_nets $net] + 0.5) * $track_pitch}]
+                set track [expr {$top + $margin + ($index + 0.5) * $track_pitch}]
             }
             lappend wires [list $net $layer [expr {$ox + $px}] [expr {$oy + $py}] $track $hx $hy "$row.$direction" $bare]
         }
     }
-    set up_height [expr {[llength $up_nets] ? [llength $up_nets] * $track_pitch + 2 * $margin : 0}]
+    set up_height [expr {[dict get $tracks up] ? [dict get $tracks up] * $track_pitch + 2 * $margin : 0}]
     lappend row_extents [list $row_bottom [expr {$top + $up_height}] [expr {-$shift}]]
     set y [expr {$top + $up_height + $row_gap}]
 }
