@@ -27,7 +27,7 @@ The drivers and the bias stay at the bottom edge, far from the summing nodes, in
 
 ## Wiring
 
-Every row has a routing channel below it for the terminals that face down (sources and drains, the lower ends of resistors, MIM bottom plates) and one above it for those that face up (gates, upper resistor ends, MIM top plates). A flipped row, such as the upper half of the input quad, has its gates at the bottom. Each terminal drops a straight metal2 stub (metal4 for a MIM plate) to its net's metal3 track, and every net has its own track in each channel that it uses. A net that uses more than one channel, and every port and probed net, also gets a vertical metal2 column beside the rows, which joins its tracks. A P net's column is on the left and its N partner's at the mirrored place on the right, so mirrored switches see the same wire lengths to SUMP and SUMN. The columns of SUMP, SUMN, RA and RB keep three pitches from every other column, to keep control lines and outputs away from them.
+Every row has a routing channel below it for the terminals that face down (sources and drains, the lower ends of resistors, MIM bottom plates) and one above it for those that face up (gates, upper resistor ends, MIM top plates). A flipped row, such as the upper half of the input quad, has its gates at the bottom. Each terminal drops a straight metal2 stub (metal4 for a MIM plate) to its net's metal3 track, and every net has its own track in each channel that it uses. A net that uses more than one channel, and every port and probed net, also gets a vertical metal2 column beside the rows, which joins its tracks. A P net's column is on the left and its N partner's at the mirrored place on the right. Where the P net stays left of its partner within a channel, the two share one track height. The switches that feed SUMP sit left of the centre line and those that feed SUMN right of it, so SUMP and SUMN reach them over mirrored wires of equal length. The columns of SUMP, SUMN, RA and RB keep three pitches from every other column, to keep control lines and outputs away from them.
 
 The ports (PRE INV VREF PHIR PHIS CLR OUTP OUTN IBIAS VDD VSS) are labelled on their metal2 columns in the top cell, and so are SUMP, SUMN and VCMS, which the loop benches probe.
 
