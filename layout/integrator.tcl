@@ -370,10 +370,16 @@ proc terminals {inst} {
     return [list $bbox $result]
 }
 
+# P partner of an N net, or nothing
+proc p_partner {net} {
+    global mirror
+    set index [lsearch -exact $mirror $net]
+    return [expr {$index > 0 && $index % 2 == 1 ? [lindex $mirror $index-1] : ""}]
+}
+
 # Place the rows
 load integrator
 set y 0.0
-set channels {}
 set wires {}
 set row_extents {}
 foreach {row flip list} $rows {
@@ -421,20 +427,16 @@ foreach {row flip list} $rows {
     set order {}
     foreach key [dict keys $spans] {
         lassign $key direction net
-        set partner [lsearch -exact $mirror $net]
-        set name [expr {$partner >= 0 && $partner % 2 == 1 ? "[lindex $mirror $partner-1]~" : $net}]
-        lappend order [list "$direction $name" $key]
+        set partner [p_partner $net]
+        lappend order [list [expr {$partner eq "" ? $key : "$direction $partner~"}] $key]
     }
     foreach key [lmap item [lsort -index 0 $order] {lindex $item 1}] {
         lassign $key direction net
-        set partner [lsearch -exact $mirror $net]
-        if {$partner >= 0 && $partner % 2 == 1 && [dict exists $track_index "$direction [lindex $mirror $partner-1]"]} {
-            set p_key "$direction [lindex $mirror $partner-1]"
-            if {[tcl::mathfunc::max {*}[dict get $spans $p_key]] + $track_pitch
-                    < [tcl::mathfunc::min {*}[dict get $spans $key]]} {
-                dict set track_index $key [dict get $track_index $p_key]
-                continue
-            }
+        set p_key "$direction [p_partner $net]"
+        if {[dict exists $track_index $p_key] && [tcl::mathfunc::max {*}[dict get $spans $p_key]] + $track_pitch
+                < [tcl::mathfunc::min {*}[dict get $spans $key]]} {
+            dict set track_index $key [dict get $track_index $p_key]
+            continue
         }
         dict set track_index $key [dict get $tracks $direction]
         dict incr tracks $direction
