@@ -2,7 +2,7 @@
 
 ## MIM units too close to their neighbours
 
-The first layout placed the MIM units 2.2 um apart by the generator's FIXED_BBOX. Magic's full rules then gave 1896 capm.11 errors (MIM cap spacing to unrelated metal3 below 1.34 um) in signoff's DRC of the extracted layout. The bottom plate's via3 column sits outside the generator's box, so the metal3 of one unit came within 0.94 um of its neighbour's capm. layout/integrator.tcl now takes a MIM unit's extent from its metal3, and the same 2.2 um gap leaves 2.4 um.
+The first layout placed the MIM units 2.2 um apart by the generator's FIXED_BBOX. Magic's full rules then gave 1896 capm.11 errors (MIM cap spacing to unrelated metal3 below 1.34 um) in signoff's DRC of the layout. The bottom plate's via3 column sits outside the generator's box, so the metal3 of one unit came within 0.94 um of its neighbour's capm. layout/integrator.tcl now takes a MIM unit's extent from its metal3, and the same 2.2 um gap leaves 2.4 um.
 
 ## Output common mode 114 mV low on the extracted layout
 
@@ -19,3 +19,7 @@ With the frozen device list, RCP, RCN, RD1 and RD2 are drawn as serpentines, and
 ## Metal2 spacing at the short lvt nfets
 
 In the same run, both DRC decks flagged metal2 spacing (m2.2, 8 in KLayout and 56 in Magic) at XMQP, XMQN and XMQR, and LVS found their fingers split between two gate nets. At L = 0.25 the generator puts every other gate contact at the bottom, where its stub ran 0.01 um from the source and drain stubs. These devices are now drawn as single fingers, one generator cell each, which keeps the schematic's finger width.
+
+## Output common mode high just after the clear
+
+With the frozen device list, the frame bench at tt prints out_cm_v = 1.002 V on the extracted integrator against 0.925 V on the schematic. out_cm_v is taken 10 ns after CLR falls. A scratch rerun of the same frame deck, with the common mode printed at more times, gave 0.921 V at 0.2 cycles into the frame, 0.925 V at 3 cycles, 1.003 V at 3.9 cycles, 0.912 V at 5 cycles and 0.923 V from 7 cycles on. So the common mode is right and only recovers more slowly from the release of the output short. The extracted outputs carry about 145 fF of wiring each, against the 10 fF that the schematic once estimated. This is not fixed. No row reads this figure, but the linearity and pedestal benches should be watched on the extracted cell.
