@@ -178,19 +178,20 @@ proc tap_ring {x1 y1 x2 y2} {
 }
 
 # Rectangles of a saved cell by layer, in um
+# A lambda is 0.01 um in this technology, and magscale divides it further.
 proc read_cell {file} {
     set shapes [dict create]
     set layer ""
+    set unit 0.01
     set f [open $file]
     while {[gets $f line] >= 0} {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} { set unit [expr {0.01 * $a / $b}] }
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            dict lappend shapes $layer [list [expr {$a * 0.005}] [expr {$b * 0.005}] \
-                [expr {$c * 0.005}] [expr {$d * 0.005}]]
+            dict lappend shapes $layer [lmap value [list $a $b $c $d] {expr {$value * $unit}}]
         }
         if {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            dict set shapes bbox [list [expr {$a * 0.005}] [expr {$b * 0.005}] \
-                [expr {$c * 0.005}] [expr {$d * 0.005}]]
+            dict set shapes bbox [lmap value [list $a $b $c $d] {expr {$value * $unit}}]
         }
     }
     close $f
