@@ -292,8 +292,9 @@ writeall force
 file delete scratch.mag
 
 # Terminals of each instance in its cell's own coordinates
-# A terminal is {net layer x y direction half_width half_height}: layer m1 takes a via1 pad
-# and a metal2 stub, layer m4 a metal4 stub. Direction is the channel it runs to.
+# A terminal is {net layer x y direction half_width half_height bare}. Layer m1 takes a via1
+# pad of that size and a metal2 stub, layer m4 a metal4 stub, and direction names the channel.
+# A bare terminal is in li and needs its own mcon.
 proc terminals {inst} {
     set shapes [read_cell [dict get $inst cell].mag]
     set type [dict get $inst type]
@@ -313,8 +314,8 @@ proc terminals {inst} {
             lappend result [list [lindex $nets 1] m4 [expr {($x1 + $x2) / 2}] [expr {$y1 + 0.5}] down]
         }
         res {
-            # The upper end takes the first net. A serpentine has both ends at the bottom, left first.
-            # The serpentine's ends come without mcon, so the stub brings its own.
+            # The upper end takes the first net. A serpentine has both ends at the bottom, so there
+            # the left end takes it. Its ends come without mcon, so their stubs bring their own.
             set ends {}
             set bare [expr {[dict get $inst legs] > 1}]
             foreach contact [dict get $shapes xpolycontact] {
@@ -362,7 +363,7 @@ proc terminals {inst} {
         }
     }
 
-    # MIM units right of the centre line are placed mirrored, with their contact column outside
+    # MIM units right of the centre line are placed mirrored, like their partners on the left
     if {$type eq "mim" && $side > 0} {
         lassign $bbox bx1 by1 bx2 by2
         set bbox [list [expr {-$bx2}] $by1 [expr {-$bx1}] $by2]
