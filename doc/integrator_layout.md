@@ -59,7 +59,10 @@ From `signoff run signoff/integrator.toml` on the frozen device list. The cmfb_l
 | Integrator differential phase margin | 63.62 deg | 56.70 deg | integrator_loop, tt |
 | Charge gain | 15.32 uV/e- | 16.01 uV/e- | frame, tt |
 | Held full scale for 50 ke- | 0.766 V | 0.800 V | frame, tt |
+| Held full scale for 50 ke- | 0.502 V | | frame, ss_hot |
+| Held full scale for 50 ke- | 1.214 V | | frame, ff_cold |
 | Supply current | 2.290 mA | 2.288 mA | frame, tt |
+| Supply current | 2.417 mA | | frame, ff_cold |
 | Output common mode 10 ns after CLR falls | 1.002 V | 0.925 V | frame, tt |
 
 The cmfb_loop bench feeds the integrator from the bias cell, which has no layout, so signoff holds the CMFB row to that partly extracted netlist only as cmfb_pm/schematic and does not count it as met.
