@@ -19,19 +19,19 @@ T {Folded-cascode core} -520 -1100 0 0 0.3 0.3 {}
 N -520 -1000 0 -1000 {lab=VDD}
 N 0 -1000 520 -1000 {lab=VDD}
 C {devices/lab_pin.sym} -520 -1000 0 0 {name=l1 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -20 -920 0 0 {name=MTAIL W=136 L=2 nf=17 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -20 -920 0 0 {name=MTAIL W=208 L=2 nf=26 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 0 -950 0 -1000 {lab=VDD}
 C {devices/lab_pin.sym} -40 -920 0 0 {name=l2 lab=VBP}
 C {devices/lab_pin.sym} 0 -920 0 1 {name=l3 lab=VDD}
-T {tail, 340 uA; L = 2 so that its
+T {tail, 520 uA; L = 2 so that its
 drain voltage barely moves the ratio} 60 -960 0 0 0.2 0.2 {}
 N 0 -890 0 -860 {lab=TAIL}
 N -300 -860 0 -860 {lab=TAIL}
 N 0 -860 300 -860 {lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -320 -800 0 0 {name=MIP W=200 L=0.5 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -320 -800 0 0 {name=MIP W=480 L=0.5 nf=48 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -40,9 +40,9 @@ C {devices/lab_pin.sym} -300 -800 0 1 {name=l4 lab=TAIL}
 C {devices/lab_pin.sym} -340 -800 0 0 {name=l5 lab=SUMP}
 N -300 -770 -300 -620 {lab=FP}
 N -520 -620 -300 -620 {lab=FP}
-T {input pair, weak inversion for
-about 2 mS at 170 uA} -280 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -800 0 1 {name=MIN W=200 L=0.5 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {input pair, 3.4 mS at 260 uA near
+weak inversion, for the 1 % summing-node error} -280 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -800 0 1 {name=MIN W=480 L=0.5 nf=48 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -52,48 +52,48 @@ C {devices/lab_pin.sym} 340 -800 0 1 {name=l7 lab=SUMN}
 N 300 -770 300 -620 {lab=FN}
 N 300 -620 520 -620 {lab=FN}
 T {input pair} 100 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -540 -920 0 0 {name=MSP W=200 L=0.5 nf=20 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -540 -920 0 0 {name=MSP W=300 L=0.5 nf=30 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N -520 -950 -520 -1000 {lab=VDD}
 C {devices/lab_pin.sym} -560 -920 0 0 {name=l8 lab=VBPS}
 C {devices/lab_pin.sym} -520 -920 0 1 {name=l9 lab=VDD}
-T {top source, 70 uA;
+T {top source, 75 uA;
 wide for a low vdsat} -760 -980 0 0 0.2 0.2 {}
 N -520 -890 -520 -860 {lab=PXP}
 N -520 -860 -520 -830 {lab=PXP}
-C {sky130_fd_pr/pfet_01v8.sym} -540 -800 0 0 {name=MCPP W=140 L=0.5 nf=14 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -540 -800 0 0 {name=MCPP W=200 L=0.5 nf=20 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -560 -800 0 0 {name=l10 lab=VBPC}
 C {devices/lab_pin.sym} -520 -800 0 1 {name=l11 lab=VDD}
-T {p cascode, 50 uA} -480 -830 0 0 0.2 0.2 {}
+T {p cascode, 55 uA} -480 -830 0 0 0.2 0.2 {}
 N -520 -770 -520 -740 {lab=OUTP}
 N -520 -740 -520 -710 {lab=OUTP}
-C {sky130_fd_pr/nfet_01v8.sym} -540 -680 0 0 {name=MCNP W=60 L=0.5 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -540 -680 0 0 {name=MCNP W=80 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -560 -680 0 0 {name=l12 lab=VBNC}
 C {devices/lab_pin.sym} -520 -680 0 1 {name=l13 lab=VSS}
-T {n cascode, 50 uA} -480 -710 0 0 0.2 0.2 {}
+T {n cascode, 55 uA} -480 -710 0 0 0.2 0.2 {}
 N -520 -650 -520 -620 {lab=FP}
 N -520 -620 -520 -590 {lab=FP}
-C {sky130_fd_pr/nfet_01v8.sym} -540 -560 0 0 {name=MKP W=160 L=0.5 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -540 -560 0 0 {name=MKP W=320 L=1 nf=32 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -560 -560 0 0 {name=l14 lab=VBNS}
 C {devices/lab_pin.sym} -520 -560 0 1 {name=l15 lab=VSS}
-T {folding sink, 220 uA; wide for a low
-vdsat, 10 um fingers as its replica MB6} -480 -590 0 0 0.2 0.2 {}
+T {folding sink, 315 uA; L = 1 for output
+resistance, 10 um fingers as its replica MB6} -480 -590 0 0 0.2 0.2 {}
 N -520 -530 -520 -480 {lab=VSS}
 N -520 -480 0 -480 {lab=VSS}
 N 0 -480 520 -480 {lab=VSS}
 C {devices/lab_pin.sym} 0 -480 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 540 -920 0 1 {name=MSN W=200 L=0.5 nf=20 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 540 -920 0 1 {name=MSN W=300 L=0.5 nf=30 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 520 -920 0 0 {name=l18 lab=VDD}
 T {top source} 600 -980 0 0 0.2 0.2 {}
 N 520 -890 520 -860 {lab=PXN}
 N 520 -860 520 -830 {lab=PXN}
-C {sky130_fd_pr/pfet_01v8.sym} 540 -800 0 1 {name=MCPN W=140 L=0.5 nf=14 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 540 -800 0 1 {name=MCPN W=200 L=0.5 nf=20 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 520 -800 0 0 {name=l20 lab=VDD}
 T {p cascode} 380 -830 0 0 0.2 0.2 {}
 N 520 -770 520 -740 {lab=OUTN}
 N 520 -740 520 -710 {lab=OUTN}
-C {sky130_fd_pr/nfet_01v8.sym} 540 -680 0 1 {name=MCNN W=60 L=0.5 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 540 -680 0 1 {name=MCNN W=80 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 520 -680 0 0 {name=l22 lab=VSS}
 T {n cascode} 380 -710 0 0 0.2 0.2 {}
 N 520 -650 520 -620 {lab=FN}
 N 520 -620 520 -590 {lab=FN}
-C {sky130_fd_pr/nfet_01v8.sym} 540 -560 0 1 {name=MKN W=160 L=0.5 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 540 -560 0 1 {name=MKN W=320 L=1 nf=32 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -131,7 +131,7 @@ T {folding sink} 380 -590 0 0 0.2 0.2 {}
 N 520 -530 520 -480 {lab=VSS}
 T {Common-mode sense and injection} -760 -1100 0 0 0.3 0.3 {}
 N -660 -860 -520 -860 {lab=PXP}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -680 -830 0 0 {name=MQP W=16 L=0.25 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -680 -830 0 0 {name=MQP W=16 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} -660 -770 0 0 {name=l27 lab=CT}
 T {sense half, 20 uA into PXP;
 short, to keep its gate load small} -900 -780 0 0 0.2 0.2 {}
 N 520 -860 660 -860 {lab=PXN}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 -830 0 1 {name=MQN W=16 L=0.25 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 -830 0 1 {name=MQN W=16 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -182,7 +182,7 @@ T {clear to VREF} -1200 -700 0 0 0.2 0.2 {}
 N -800 -580 -800 -550 {lab=OUTP}
 N -800 -580 -720 -580 {lab=OUTP}
 N -720 -580 -720 -550 {lab=OUTP}
-C {sky130_fd_pr/res_high_po.sym} -800 -520 0 0 {name=RCP W=0.35 L=600 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -800 -520 0 0 {name=RCP W=0.35 L=800 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -820 -520 0 0 {name=l35 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -720 -520 2 0 {name=CCP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 N -800 -490 -800 -460 {lab=VCMS}
@@ -190,7 +190,7 @@ N -720 -490 -720 -460 {lab=VCMS}
 N -800 -460 -720 -460 {lab=VCMS}
 N -720 -460 -680 -460 {lab=VCMS}
 C {devices/lab_pin.sym} -680 -460 0 1 {name=l36 lab=VCMS}
-T {averaging resistor, about 0.55 MOhm;
+T {averaging resistor, about 0.73 MOhm;
 linear over the whole output swing} -1000 -430 0 0 0.2 0.2 {}
 T {speeds up the sense} -700 -530 0 0 0.2 0.2 {}
 N 800 -800 800 -740 {lab=OUTN}
@@ -222,7 +222,7 @@ T {clear to VREF} 1100 -700 0 0 0.2 0.2 {}
 N 800 -580 800 -550 {lab=OUTN}
 N 720 -580 800 -580 {lab=OUTN}
 N 720 -580 720 -550 {lab=OUTN}
-C {sky130_fd_pr/res_high_po.sym} 800 -520 0 1 {name=RCN W=0.35 L=600 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 -520 0 1 {name=RCN W=0.35 L=800 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 -520 0 1 {name=l41 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -520 2 0 {name=CCN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 N 800 -490 800 -460 {lab=VCMS}
@@ -331,20 +331,20 @@ C {devices/lab_pin.sym} 1240 -570 0 0 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 1240 -540 0 0 {name=l72 lab=SUMN}
 T {steering} 1200 -500 0 0 0.2 0.2 {}
 T {Output short and common-mode reference} -160 -440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -360 0 0 {name=MQR W=32 L=0.25 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -360 0 0 {name=MQR W=32 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -80 -390 0 1 {name=l73 lab=VDD}
 C {devices/lab_pin.sym} -120 -360 0 0 {name=l74 lab=VCM}
 C {devices/lab_pin.sym} -80 -360 0 1 {name=l75 lab=VSS}
-T {reference half,
-both halves of the sense} -320 -420 0 0 0.2 0.2 {}
+T {reference half, as wide
+as both sense halves} -320 -420 0 0 0.2 0.2 {}
 N -80 -330 -80 -315 {lab=CT}
 N -80 -315 -80 -300 {lab=CT}
 N -80 -315 -40 -315 {lab=CT}
 C {devices/lab_pin.sym} -40 -315 0 1 {name=l76 lab=CT}
-C {sky130_fd_pr/nfet_01v8.sym} -100 -270 0 0 {name=MQT W=40 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -100 -270 0 0 {name=MQT W=80 L=1 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -363,13 +363,13 @@ C {sky130_fd_pr/res_high_po.sym} 100 -290 0 0 {name=RD2 W=0.35 L=150 model=res_h
 C {devices/lab_pin.sym} 80 -290 0 0 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 100 -260 0 1 {name=l84 lab=VSS}
 T {VDD/2 divider, 7 uA} 130 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -360 0 0 {name=MCON W=20 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -360 0 0 {name=MCON W=14 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 280 -360 0 0 {name=l85 lab=CLRD}
 C {devices/lab_pin.sym} 320 -360 0 1 {name=l86 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -360 0 0 {name=MCOP W=20 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -360 0 0 {name=MCOP W=14 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -384,7 +384,7 @@ C {devices/lab_pin.sym} 540 -330 0 1 {name=l90 lab=OUTN}
 T {output short, lvt pair
 conducts near mid-rail at 1.62 V} 340 -300 0 0 0.2 0.2 {}
 T {Bias from IBIAS} -760 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -700 100 0 0 {name=MB1 W=5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -700 100 0 0 {name=MB1 W=10 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -396,7 +396,7 @@ C {devices/lab_pin.sym} -680 0 0 1 {name=l91 lab=IBIAS}
 C {devices/lab_pin.sym} -680 100 0 1 {name=l92 lab=VSS}
 C {devices/lab_pin.sym} -680 130 0 1 {name=l93 lab=VSS}
 T {input diode, 10 uA} -780 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -580 100 0 0 {name=MB2 W=10 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -580 100 0 0 {name=MB2 W=20 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -416,14 +416,14 @@ N -560 -30 -560 -10 {lab=VBP}
 N -560 -10 -560 70 {lab=VBP}
 C {devices/lab_pin.sym} -600 -60 0 0 {name=l99 lab=VBP}
 T {tail diode, one finger of MTAIL} -660 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -420 -60 0 0 {name=MB4 W=5.25 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -420 -60 0 0 {name=MB4 W=3.75 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -440 -60 0 0 {name=l100 lab=VBP}
 C {devices/lab_pin.sym} -400 -90 0 1 {name=l101 lab=VDD}
 C {devices/lab_pin.sym} -400 -60 0 1 {name=l102 lab=VDD}
-T {14 uA sink reference from the tail
+T {9.4 uA sink reference from the tail
 mirror, so the sinks track the tail} -500 -160 0 0 0.2 0.2 {}
 N -400 -30 -400 -10 {lab=VBNS}
 N -400 -10 -400 10 {lab=VBNS}
@@ -435,7 +435,7 @@ C {devices/lab_pin.sym} -440 40 0 0 {name=l103 lab=VBNC}
 C {devices/lab_pin.sym} -400 40 0 1 {name=l104 lab=VSS}
 T {cascode replica} -380 60 0 0 0.2 0.2 {}
 N -400 70 -400 110 {lab=FR}
-C {sky130_fd_pr/nfet_01v8.sym} -420 140 0 0 {name=MB6 W=10 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -420 140 0 0 {name=MB6 W=10 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -467,21 +467,21 @@ C {devices/lab_pin.sym} -280 -10 0 0 {name=l180 lab=VBNC}
 C {devices/lab_pin.sym} -240 40 0 1 {name=l110 lab=VSS}
 T {at the n cascode's current density} -220 30 0 0 0.2 0.2 {}
 N -240 70 -240 80 {lab=NCB}
-C {sky130_fd_pr/res_high_po.sym} -240 110 0 0 {name=RNC W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -240 110 0 0 {name=RNC W=0.35 L=19.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -260 110 0 0 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} -240 140 0 1 {name=l112 lab=VSS}
 T {sets the folding nodes
 about 0.2 V above VSS} -220 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 20 -60 0 0 {name=MB11 W=30 L=0.5 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 20 -60 0 0 {name=MB11 W=40 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 40 -90 0 1 {name=l113 lab=VDD}
 C {devices/lab_pin.sym} 40 -60 0 1 {name=l114 lab=VDD}
 T {top source replica,
-three fingers of MSP} 60 -110 0 0 0.2 0.2 {}
+four fingers of MSP} 60 -110 0 0 0.2 0.2 {}
 N 40 -30 40 10 {lab=PR}
-C {sky130_fd_pr/pfet_01v8.sym} 20 40 0 0 {name=MB10 W=30 L=0.5 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 20 40 0 0 {name=MB10 W=40 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -494,7 +494,7 @@ N -20 -60 0 -60 {lab=VBPS}
 N -20 -60 -20 90 {lab=VBPS}
 N -20 90 40 90 {lab=VBPS}
 C {devices/lab_pin.sym} -20 90 0 0 {name=l181 lab=VBPS}
-C {sky130_fd_pr/nfet_01v8.sym} 20 140 0 0 {name=MB9 W=5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 20 140 0 0 {name=MB9 W=10 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -508,7 +508,7 @@ C {devices/lab_pin.sym} 200 -60 0 0 {name=l121 lab=VSS}
 T {sets the top source drains
 about 0.2 V below VDD} 260 -80 0 0 0.2 0.2 {}
 N 220 -30 220 10 {lab=PCB}
-C {sky130_fd_pr/pfet_01v8.sym} 200 40 0 0 {name=MB13 W=30 L=0.5 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 200 40 0 0 {name=MB13 W=40 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -519,7 +519,7 @@ N 220 90 220 110 {lab=VBPC}
 N 180 40 180 90 {lab=VBPC}
 N 180 90 220 90 {lab=VBPC}
 C {devices/lab_pin.sym} 180 90 0 0 {name=l182 lab=VBPC}
-C {sky130_fd_pr/nfet_01v8.sym} 200 140 0 0 {name=MB12 W=5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 140 0 0 {name=MB12 W=10 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
