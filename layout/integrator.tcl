@@ -13,7 +13,7 @@ cd $out
 # schematic's W/nf because the models are binned by finger width. The short lvt nfets are
 # drawn as single fingers, since the generator puts every other gate contact at the bottom.
 # A serpentine's legs are longer than its schematic length divided by the legs, because
-# Magic extracts less length at the bends (599.97 um for 9 x 67.01 um, 150 um for
+# Magic extracts less length at the bends (799.92 um for 11 x 72.98 um, 150 um for
 # 3 x 51.3 um).
 set devices {
     MD1P   p    1.68  0.15  1  1 {PHIRB PHIR VDD VDD}
@@ -50,49 +50,49 @@ set devices {
     XMPB2  n    1     0.15  1  1 {PB PHISB VREF VSS}
     XMCP   n    8     0.15  1  1 {SUMP CLRD VREF VSS}
     XMCN   n    8     0.15  1  1 {SUMN CLRD VREF VSS}
-    XMCON  nl   10    0.15  1  2 {OUTP CLRD OUTN VSS}
-    XMCOP  pl   10    0.35  2  1 {OUTN CLRB OUTP VDD}
+    XMCON  nl   7     0.15  1  2 {OUTP CLRD OUTN VSS}
+    XMCOP  pl   7     0.35  2  1 {OUTN CLRB OUTP VDD}
 
     CIP    mim  11    11    2  {SUMP OUTP}
     CIN    mim  11    11    2  {SUMN OUTN}
     CDUM   mim  11    11    12 {VSS VSS}
 
-    XMTAIL p    8     2     17 1 {TAIL VBP VDD VDD}
-    XMIP   pl   10    0.5   10 2 {FP SUMP TAIL TAIL}
-    XMIN   pl   10    0.5   10 2 {FN SUMN TAIL TAIL}
+    XMTAIL p    8     2     26 1 {TAIL VBP VDD VDD}
+    XMIP   pl   10    0.5   24 2 {FP SUMP TAIL TAIL}
+    XMIN   pl   10    0.5   24 2 {FN SUMN TAIL TAIL}
     DIN    pl   10    0.5   1  4 {TAIL TAIL TAIL TAIL}
-    XMSP   p    10    0.5   20 1 {PXP VBPS VDD VDD}
-    XMSN   p    10    0.5   20 1 {PXN VBPS VDD VDD}
-    XMCPP  p    10    0.5   14 1 {OUTP VBPC PXP VDD}
-    XMCPN  p    10    0.5   14 1 {OUTN VBPC PXN VDD}
-    XMCNP  n    10    0.5   6  1 {OUTP VBNC FP VSS}
-    XMCNN  n    10    0.5   6  1 {OUTN VBNC FN VSS}
-    XMKP   n    10    0.5   16 1 {FP VBNS VSS VSS}
-    XMKN   n    10    0.5   16 1 {FN VBNS VSS VSS}
+    XMSP   p    10    0.5   30 1 {PXP VBPS VDD VDD}
+    XMSN   p    10    0.5   30 1 {PXN VBPS VDD VDD}
+    XMCPP  p    10    0.5   20 1 {OUTP VBPC PXP VDD}
+    XMCPN  p    10    0.5   20 1 {OUTN VBPC PXN VDD}
+    XMCNP  n    10    0.5   8  1 {OUTP VBNC FP VSS}
+    XMCNN  n    10    0.5   8  1 {OUTN VBNC FN VSS}
+    XMKP   n    10    1     32 1 {FP VBNS VSS VSS}
+    XMKN   n    10    1     32 1 {FN VBNS VSS VSS}
 
-    RCP    res  0.35  67.01 9  {VCMS OUTP}
-    RCN    res  0.35  67.01 9  {VCMS OUTN}
+    RCP    res  0.35  72.98 11 {VCMS OUTP}
+    RCN    res  0.35  72.98 11 {VCMS OUTN}
     CCP    mim  7     7     1  {VCMS OUTP}
     CCN    mim  7     7     1  {VCMS OUTN}
-    XMQP   nl   8     0.25  1  2 {PXP VCMS CT VSS}
-    XMQN   nl   8     0.25  1  2 {PXN VCMS CT VSS}
-    XMQR   nl   8     0.25  1  4 {VDD VCM CT VSS}
-    XMQT   n    5     0.5   8  1 {CT IBIAS VSS VSS}
+    XMQP   nl   8     0.15  1  2 {PXP VCMS CT VSS}
+    XMQN   nl   8     0.15  1  2 {PXN VCMS CT VSS}
+    XMQR   nl   8     0.15  1  4 {VDD VCM CT VSS}
+    XMQT   n    10    1     8  1 {CT IBIAS VSS VSS}
 
-    XMB1   n    5     0.5   1  1 {IBIAS IBIAS VSS VSS}
-    XMB2   n    5     0.5   2  1 {VBP IBIAS VSS VSS}
+    XMB1   n    10    1     1  1 {IBIAS IBIAS VSS VSS}
+    XMB2   n    10    1     2  1 {VBP IBIAS VSS VSS}
     XMB3   p    8     2     1  1 {VBP VBP VDD VDD}
-    XMB4   p    5.25  2     1  1 {VBNS VBP VDD VDD}
+    XMB4   p    3.75  2     1  1 {VBNS VBP VDD VDD}
     XMB5   n    8     0.5   2  1 {VBNS VBNC FR VSS}
-    XMB6   n    10    0.5   1  1 {FR VBNS VSS VSS}
+    XMB6   n    10    1     1  1 {FR VBNS VSS VSS}
     XMB7   p    4     2     1  1 {VBNC VBP VDD VDD}
     XMB8   n    10    0.5   1  1 {VBNC VBNC NCB VSS}
-    RNC    res  0.35  20    1  {VSS NCB}
-    XMB9   n    5     0.5   1  1 {VBPS IBIAS VSS VSS}
-    XMB10  p    10    0.5   3  1 {VBPS VBPC PR VDD}
-    XMB11  p    10    0.5   3  1 {PR VBPS VDD VDD}
-    XMB12  n    5     0.5   1  1 {VBPC IBIAS VSS VSS}
-    XMB13  p    10    0.5   3  1 {VBPC VBPC PCB VDD}
+    RNC    res  0.35  19.5  1  {VSS NCB}
+    XMB9   n    10    1     1  1 {VBPS IBIAS VSS VSS}
+    XMB10  p    10    0.5   4  1 {VBPS VBPC PR VDD}
+    XMB11  p    10    0.5   4  1 {PR VBPS VDD VDD}
+    XMB12  n    10    1     1  1 {VBPC IBIAS VSS VSS}
+    XMB13  p    10    0.5   4  1 {VBPC VBPC PCB VDD}
     RPC    res  0.35  22    1  {PCB VDD}
     RD1    res  0.35  51.3  3  {VCM VDD}
     RD2    res  0.35  51.3  3  {VCM VSS}

@@ -34,8 +34,8 @@ The ports (PRE INV VREF PHIR PHIS CLR OUTP OUTN IBIAS VDD VSS) are labelled on t
 A few things in the script are there because the generators or the extraction behave in a way one would not expect:
 
 - The layout keeps the schematic's finger width (W/nf) for every device, because the models are binned by finger width and LVS would not notice a different split.
-- The short lvt nfets (XMQP, XMQN, XMQR, L = 0.25) are drawn as single-finger pieces, because the generator alternates their gate contacts between top and bottom.
-- The serpentine resistors get their own mcon at the ends, and their legs are drawn a little longer than the schematic length divided by the number of legs, because Magic extracts less length at the bends (10 x 60.3 um gives 600.01 um).
+- The short lvt nfets (XMQP, XMQN, XMQR, now L = 0.15) are drawn as single-finger pieces, because the generator alternates their gate contacts between top and bottom.
+- The serpentine resistors get their own mcon at the ends, and their legs are drawn a little longer than the schematic length divided by the number of legs, because Magic extracts less length at the bends (11 x 72.98 um gives 799.92 um).
 - A MIM unit is spaced by its metal3 extent, not by the generator's box, whose bottom plate contact lies outside it.
 
 ## Checks
