@@ -44,27 +44,26 @@ A few things in the script are there because the generators or the extraction be
 
 ## Results
 
-From `signoff run signoff/integrator.toml` on the frozen device list. The cmfb_loop figures are on the extracted integrator with the schematic of the bias cell, and the channel figures are from `signoff sim signoff/channel.toml BENCH --corner tt`.
+From `signoff run signoff/integrator.toml` on the frozen device list. The cmfb_loop figures are on the extracted integrator with the schematic of the bias cell, and the channel figures are from `signoff sim signoff/channel.toml BENCH --corner CORNER`, with `--schematic` for the schematic column.
 
 | Check or row | Extracted integrator | Schematic | Bench and corner |
 |---|---|---|---|
 | DRC, KLayout deck and Magic full rules | 0 errors | | |
 | LVS | match | | |
-| Area | 49432 um2 | | |
+| Area | 65898 um2 | | |
 | Planted missing via | LVS fails | | |
-| CMFB phase margin | 72.06 deg | 69.59 deg | cmfb_loop, tt |
-| CMFB phase margin | 72.43 deg | | cmfb_loop, ss_cold |
-| CMFB phase margin | 72.52 deg | | cmfb_loop, ss_hot |
-| CMFB phase margin | 72.14 deg | | cmfb_loop, ff_cold |
-| Integrator differential phase margin | 63.62 deg | 56.70 deg | integrator_loop, tt |
-| Charge gain | 15.32 uV/e- | 16.01 uV/e- | frame, tt |
-| Held full scale for 50 ke- | 0.766 V | 0.800 V | frame, tt |
-| Held full scale for 50 ke- | 0.502 V | | frame, ss_hot |
-| Held full scale for 50 ke- | 1.214 V | | frame, ff_cold |
-| Supply current | 2.290 mA | 2.288 mA | frame, tt |
-| Supply current | 2.417 mA | | frame, ff_cold |
-| Output common mode 10 ns after CLR falls | 1.002 V | 0.925 V | frame, tt |
+| CMFB phase margin | 75.06 deg | 78.29 deg | cmfb_loop, tt |
+| CMFB phase margin | 74.33 deg | | cmfb_loop, ss_cold |
+| CMFB phase margin | 77.10 deg | | cmfb_loop, ss_hot |
+| CMFB phase margin | 72.13 deg | | cmfb_loop, ff_cold |
+| Integrator differential phase margin | 57.45 deg | 52.16 deg | integrator_loop, tt |
+| Charge gain | 15.41 uV/e- | 16.09 uV/e- | frame, tt |
+| Held full scale for 50 ke- | 0.770 V | 0.804 V | frame, tt |
+| Held full scale for 50 ke- | 0.504 V | | frame, ss_hot |
+| Held full scale for 50 ke- | 1.221 V | | frame, ff_cold |
+| Supply current | 2.502 mA | 2.500 mA | frame, tt |
+| Output common mode 10 ns after CLR falls | 0.951 V | 0.898 V | frame, tt |
 
 The cmfb_loop bench feeds the integrator from the bias cell, which has no layout, so signoff holds the CMFB row to that partly extracted netlist only as cmfb_pm/schematic and does not count it as met.
 
-The extracted wiring adds 84 fF to SUMP and 89 fF to SUMN. Of that, 23 fF on each side lies between the summing node and its output. It is the fringe that Magic extracts between the plates of the two MIM units, on top of the device itself, and it adds about 4.6 % to the 0.50 pF of each Cint. That alone would explain the 4.3 % of gain that the extracted integrator loses at tt, so the fringe must be counted when Cint is sized. The outputs carry 140 to 150 fF of wiring, and VCMS 50 fF.
+The extracted wiring adds 115 fF to SUMP and 122 fF to SUMN. Of that, 23 fF on each side lies between the summing node and its output. It is the fringe that Magic extracts between the plates of the two MIM units, on top of the device itself, and it adds about 4.6 % to the 0.50 pF of each Cint. That alone would explain the 4.2 % of gain that the extracted integrator loses at tt, so the fringe must be counted when Cint is sized. The outputs carry about 166 fF of wiring each, and VCMS 53 fF.
