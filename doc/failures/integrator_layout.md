@@ -22,4 +22,4 @@ In the same run, both DRC decks flagged metal2 spacing (m2.2, 8 in KLayout and 5
 
 ## Output common mode high just after the clear
 
-With the frozen device list, the frame bench at tt prints out_cm_v = 1.002 V on the extracted integrator against 0.925 V on the schematic. out_cm_v is taken 10 ns after CLR falls. A scratch rerun of the frame deck on an earlier cut of this layout (out_cm_v = 1.003 V), with the common mode printed at more times, gave 0.921 V at 0.2 cycles into the frame, 0.925 V at 3 cycles, 1.003 V at 3.9 cycles, 0.912 V at 5 cycles and 0.923 V from 7 cycles on. So the common mode is right and only recovers more slowly from the release of the output short. The extracted outputs carry about 145 fF of wiring each, against the 10 fF that the schematic once estimated. This is not fixed. No row reads this figure, but the linearity and pedestal benches should be watched on the extracted cell.
+With the frozen device list, the frame bench at tt prints out_cm_v = 1.002 V on the extracted integrator against 0.925 V on the schematic. out_cm_v is taken 10 ns after CLR falls. A scratch rerun of the frame deck on an earlier cut of this layout (out_cm_v = 1.003 V), with the common mode printed at more times, gave 0.921 V at 0.2 cycles into the frame, 0.925 V at 3 cycles, 1.003 V at 3.9 cycles, 0.912 V at 5 cycles and 0.923 V from 7 cycles on. So the common mode is right and only recovers more slowly from the release of the output short. The extracted outputs carry about 145 fF of wiring each, against the 10 fF that the schematic once estimated (about 166 fF after the resizing). After the integrator's later resizing (520 uA tail, wider input pair), the same figure is 0.951 V extracted against 0.898 V on the schematic at tt. This is not fixed. No row reads this figure, but the linearity and pedestal benches should be watched on the extracted cell.
