@@ -63,6 +63,10 @@ From `signoff run signoff/integrator.toml` on the frozen device list. The cmfb_l
 | Held full scale for 50 ke- | 1.221 V | | frame, ff_cold |
 | Supply current | 2.502 mA | 2.500 mA | frame, tt |
 | Output common mode 10 ns after CLR falls | 0.951 V | 0.898 V | frame, tt |
+| Input-referred noise (estimate) | 95.58 e- rms | 96.43 e- rms | noise, tt |
+| Input-referred noise (estimate) | 120.34 e- rms | 121.77 e- rms | noise, ss_hot |
+
+The noise row (at most 120 e- rms) is missed at ss_hot on the schematic and on the extracted integrator alike, so the layout does not cause it.
 
 The cmfb_loop bench feeds the integrator from the bias cell, which has no layout, so signoff holds the CMFB row to that partly extracted netlist only as cmfb_pm/schematic and does not count it as met.
 
