@@ -33,9 +33,9 @@ eout dout 0 outp outn 1
 esum integrated dout xch.xint.sump xch.xint.sumn -1
 
 * DC paths across Cf and each Cint. Across Cf 1 GOhm rather than 1 TOhm, because the disabled A2
-* leaks about a picoampere into IN. Across Cint 1 MOhm puts the pole at 160 kHz, below the
-* windows' band, and a DC gain of 25 keeps the offset of PRE - INV (13 mV at ss_hot) within the
-* outputs' range. 4 MOhm read 1 % lower at tt and rails the outputs at ss_hot.
+* leaks about a picoampere into IN. Across each 0.5 pF Cint 1 MOhm puts the pole at 320 kHz,
+* below the windows' band, and a DC gain of 13 keeps the offset of PRE - INV (13 mV at ss_hot)
+* within the outputs' range.
 rcf xch.pre in 1g noisy=0
 rcintp xch.xint.sump outp 1meg noisy=0
 rcintn xch.xint.sumn outn 1meg noisy=0

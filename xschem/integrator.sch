@@ -31,7 +31,7 @@ drain voltage barely moves the ratio} 60 -960 0 0 0.2 0.2 {}
 N 0 -890 0 -860 {lab=TAIL}
 N -300 -860 0 -860 {lab=TAIL}
 N 0 -860 300 -860 {lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -320 -800 0 0 {name=MIP W=480 L=0.5 nf=48 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -320 -800 0 0 {name=MIP W=480 L=0.35 nf=48 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -40,9 +40,9 @@ C {devices/lab_pin.sym} -300 -800 0 1 {name=l4 lab=TAIL}
 C {devices/lab_pin.sym} -340 -800 0 0 {name=l5 lab=SUMP}
 N -300 -770 -300 -620 {lab=FP}
 N -520 -620 -300 -620 {lab=FP}
-T {input pair, 3.4 mS at 260 uA near
-weak inversion, for the 1 % summing-node error} -280 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -800 0 1 {name=MIN W=480 L=0.5 nf=48 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {input pair, about 3.4 mS at 260 uA; short,
+because its gate capacitance over Cint adds noise} -280 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -800 0 1 {name=MIN W=480 L=0.35 nf=48 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -182,7 +182,7 @@ T {clear to VREF} -1200 -700 0 0 0.2 0.2 {}
 N -800 -580 -800 -550 {lab=OUTP}
 N -800 -580 -720 -580 {lab=OUTP}
 N -720 -580 -720 -550 {lab=OUTP}
-C {sky130_fd_pr/res_high_po.sym} -800 -520 0 0 {name=RCP W=0.35 L=800 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -800 -520 0 0 {name=RCP W=0.35 L=1200 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -820 -520 0 0 {name=l35 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -720 -520 2 0 {name=CCP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 N -800 -490 -800 -460 {lab=VCMS}
@@ -190,7 +190,7 @@ N -720 -490 -720 -460 {lab=VCMS}
 N -800 -460 -720 -460 {lab=VCMS}
 N -720 -460 -680 -460 {lab=VCMS}
 C {devices/lab_pin.sym} -680 -460 0 1 {name=l36 lab=VCMS}
-T {averaging resistor, about 0.73 MOhm;
+T {averaging resistor, about 1.1 MOhm;
 linear over the whole output swing} -1000 -430 0 0 0.2 0.2 {}
 T {speeds up the sense} -700 -530 0 0 0.2 0.2 {}
 N 800 -800 800 -740 {lab=OUTN}
@@ -222,7 +222,7 @@ T {clear to VREF} 1100 -700 0 0 0.2 0.2 {}
 N 800 -580 800 -550 {lab=OUTN}
 N 720 -580 800 -580 {lab=OUTN}
 N 720 -580 720 -550 {lab=OUTN}
-C {sky130_fd_pr/res_high_po.sym} 800 -520 0 1 {name=RCN W=0.35 L=800 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 -520 0 1 {name=RCN W=0.35 L=1200 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 -520 0 1 {name=l41 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -520 2 0 {name=CCN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 N 800 -490 800 -460 {lab=VCMS}
