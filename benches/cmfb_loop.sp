@@ -9,7 +9,7 @@ siskin-cds integrator common-mode loop gain in the integrate, clear and hold sta
 * and CCP, RCN and CCN) to the sense gates, all inside the cell. Each of these parts is cancelled
 * by a replica driven from its own terminal voltages, and equal parts are put back behind the
 * probe. Keep w and l equal to the schematic.
-.param wavg=0.35 lavg=600 wbyp=7 lbyp=7
+.param wavg=0.35 lavg=1200 wbyp=9 lbyp=9
 
 .subckt avg_cancel a b
 ea ra 0 a 0 1

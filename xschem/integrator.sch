@@ -184,7 +184,7 @@ N -800 -580 -720 -580 {lab=OUTP}
 N -720 -580 -720 -550 {lab=OUTP}
 C {sky130_fd_pr/res_high_po.sym} -800 -520 0 0 {name=RCP W=0.35 L=1200 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -820 -520 0 0 {name=l35 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -720 -520 2 0 {name=CCP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -720 -520 2 0 {name=CCP model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 N -800 -490 -800 -460 {lab=VCMS}
 N -720 -490 -720 -460 {lab=VCMS}
 N -800 -460 -720 -460 {lab=VCMS}
@@ -224,7 +224,7 @@ N 720 -580 800 -580 {lab=OUTN}
 N 720 -580 720 -550 {lab=OUTN}
 C {sky130_fd_pr/res_high_po.sym} 800 -520 0 1 {name=RCN W=0.35 L=1200 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 -520 0 1 {name=l41 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -520 2 0 {name=CCN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -520 2 0 {name=CCN model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 N 800 -490 800 -460 {lab=VCMS}
 N 720 -490 720 -460 {lab=VCMS}
 N 720 -460 800 -460 {lab=VCMS}
