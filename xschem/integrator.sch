@@ -192,7 +192,8 @@ N -720 -460 -680 -460 {lab=VCMS}
 C {devices/lab_pin.sym} -680 -460 0 1 {name=l36 lab=VCMS}
 T {averaging resistor, about 1.1 MOhm;
 linear over the whole output swing} -1000 -430 0 0 0.2 0.2 {}
-T {speeds up the sense} -700 -530 0 0 0.2 0.2 {}
+T {bypass, large against the sense gates
+and the resistor's own capacitance} -700 -540 0 0 0.2 0.2 {}
 N 800 -800 800 -740 {lab=OUTN}
 N 520 -740 800 -740 {lab=OUTN}
 N 800 -740 800 -580 {lab=OUTN}
