@@ -13,7 +13,7 @@ cd $out
 # schematic's W/nf because the models are binned by finger width. The short lvt nfets are
 # drawn as single fingers, since the generator puts every other gate contact at the bottom.
 # A serpentine's legs are longer than its schematic length divided by the legs, because
-# Magic extracts less length at the bends (799.92 um for 11 x 72.98 um, 150 um for
+# Magic extracts less length at the bends (1200.06 um for 15 x 80.16 um, 150 um for
 # 3 x 51.3 um).
 set devices {
     MD1P   p    1.68  0.15  1  1 {PHIRB PHIR VDD VDD}
@@ -58,9 +58,9 @@ set devices {
     CDUM   mim  11    11    12 {VSS VSS}
 
     XMTAIL p    8     2     26 1 {TAIL VBP VDD VDD}
-    XMIP   pl   10    0.5   24 2 {FP SUMP TAIL TAIL}
-    XMIN   pl   10    0.5   24 2 {FN SUMN TAIL TAIL}
-    DIN    pl   10    0.5   1  4 {TAIL TAIL TAIL TAIL}
+    XMIP   pl   10    0.35  24 2 {FP SUMP TAIL TAIL}
+    XMIN   pl   10    0.35  24 2 {FN SUMN TAIL TAIL}
+    DIN    pl   10    0.35  1  4 {TAIL TAIL TAIL TAIL}
     XMSP   p    10    0.5   30 1 {PXP VBPS VDD VDD}
     XMSN   p    10    0.5   30 1 {PXN VBPS VDD VDD}
     XMCPP  p    10    0.5   20 1 {OUTP VBPC PXP VDD}
@@ -70,10 +70,10 @@ set devices {
     XMKP   n    10    1     32 1 {FP VBNS VSS VSS}
     XMKN   n    10    1     32 1 {FN VBNS VSS VSS}
 
-    RCP    res  0.35  72.98 11 {VCMS OUTP}
-    RCN    res  0.35  72.98 11 {VCMS OUTN}
-    CCP    mim  7     7     1  {VCMS OUTP}
-    CCN    mim  7     7     1  {VCMS OUTN}
+    RCP    res  0.35  80.16 15 {VCMS OUTP}
+    RCN    res  0.35  80.16 15 {VCMS OUTN}
+    CCP    mim  9     9     1  {VCMS OUTP}
+    CCN    mim  9     9     1  {VCMS OUTN}
     XMQP   nl   8     0.15  1  2 {PXP VCMS CT VSS}
     XMQN   nl   8     0.15  1  2 {PXN VCMS CT VSS}
     XMQR   nl   8     0.15  1  4 {VDD VCM CT VSS}

@@ -35,7 +35,7 @@ A few things in the script are there because the generators or the extraction be
 
 - The layout keeps the schematic's finger width (W/nf) for every device, because the models are binned by finger width and LVS would not notice a different split.
 - The short lvt nfets (XMQP, XMQN, XMQR, now L = 0.15) are drawn as single-finger pieces, because the generator alternates their gate contacts between top and bottom.
-- The serpentine resistors get their own mcon at the ends, and their legs are drawn a little longer than the schematic length divided by the number of legs, because Magic extracts less length at the bends (11 x 72.98 um gives 799.92 um).
+- The serpentine resistors get their own mcon at the ends, and their legs are drawn a little longer than the schematic length divided by the number of legs, because Magic extracts less length at the bends (15 x 80.16 um gives 1200.06 um).
 - A MIM unit is spaced by its metal3 extent, not by the generator's box, whose bottom plate contact lies outside it.
 
 ## Checks
