@@ -50,24 +50,22 @@ From `signoff run signoff/integrator.toml` on the frozen device list. The cmfb_l
 |---|---|---|---|
 | DRC, KLayout deck and Magic full rules | 0 errors | | |
 | LVS | match | | |
-| Area | 65898 um2 | | |
+| Area | 66870 um2 | | |
 | Planted missing via | LVS fails | | |
-| CMFB phase margin | 75.06 deg | 78.29 deg | cmfb_loop, tt |
-| CMFB phase margin | 74.33 deg | | cmfb_loop, ss_cold |
-| CMFB phase margin | 77.10 deg | | cmfb_loop, ss_hot |
-| CMFB phase margin | 72.13 deg | | cmfb_loop, ff_cold |
-| Integrator differential phase margin | 57.45 deg | 52.16 deg | integrator_loop, tt |
-| Charge gain | 15.41 uV/e- | 16.09 uV/e- | frame, tt |
+| CMFB phase margin | 83.87 deg | 83.95 deg | cmfb_loop, tt |
+| CMFB phase margin | 84.66 deg | | cmfb_loop, ss_cold |
+| CMFB phase margin | 84.60 deg | | cmfb_loop, ss_hot |
+| CMFB phase margin | 83.47 deg | | cmfb_loop, ff_cold |
+| Integrator differential phase margin | 57.35 deg | 51.73 deg | integrator_loop, tt |
+| Charge gain | 15.39 uV/e- | 16.08 uV/e- | frame, tt |
 | Held full scale for 50 ke- | 0.770 V | 0.804 V | frame, tt |
 | Held full scale for 50 ke- | 0.504 V | | frame, ss_hot |
-| Held full scale for 50 ke- | 1.221 V | | frame, ff_cold |
+| Held full scale for 50 ke- | 1.220 V | | frame, ff_cold |
 | Supply current | 2.502 mA | 2.500 mA | frame, tt |
-| Output common mode 10 ns after CLR falls | 0.951 V | 0.898 V | frame, tt |
-| Input-referred noise (estimate) | 95.58 e- rms | 96.43 e- rms | noise, tt |
-| Input-referred noise (estimate) | 120.34 e- rms | 121.77 e- rms | noise, ss_hot |
-
-The noise row (at most 120 e- rms) is missed at ss_hot on the schematic and on the extracted integrator alike, so the layout does not cause it.
+| Output common mode 10 ns after CLR falls | 0.952 V | 0.900 V | frame, tt |
+| Input-referred noise (estimate) | 93.01 e- rms | 93.44 e- rms | noise, tt |
+| Input-referred noise (estimate) | 115.74 e- rms | 116.41 e- rms | noise, ss_hot |
 
 The cmfb_loop bench feeds the integrator from the bias cell, which has no layout, so signoff holds the CMFB row to that partly extracted netlist only as cmfb_pm/schematic and does not count it as met.
 
-The extracted wiring adds 115 fF to SUMP and 122 fF to SUMN. Of that, 23 fF on each side lies between the summing node and its output. It is the fringe that Magic extracts between the plates of the two MIM units, on top of the device itself, and it adds about 4.6 % to the 0.50 pF of each Cint. That alone would explain the 4.2 % of gain that the extracted integrator loses at tt, so the fringe must be counted when Cint is sized. The outputs carry about 166 fF of wiring each, and VCMS 53 fF.
+The extracted wiring adds 103 fF to SUMP and 109 fF to SUMN. Of that, 23 fF on each side lies between the summing node and its output. It is the fringe that Magic extracts between the plates of the two MIM units, on top of the device itself, and it adds about 4.6 % to the 0.50 pF of each Cint. That alone would explain the 4.3 % of gain that the extracted integrator loses at tt, so the fringe must be counted when Cint is sized. The outputs carry about 170 fF of wiring each, and VCMS 63 fF.
