@@ -567,8 +567,8 @@ N -1280 30 -1280 50 {lab=PHIRD}
 N -1280 50 -1280 70 {lab=PHIRD}
 N -1280 50 -1200 50 {lab=PHIRD}
 C {devices/lab_pin.sym} -1200 50 0 1 {name=l136 lab=PHIRD}
-T {window drivers, minimum
-inverters matched between PHIR and PHIS} -1160 20 0 0 0.2 0.2 {}
+T {window drivers, the same for PHIR and PHIS
+so that both windows get equal edges} -1160 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1500 220 0 0 {name=MD3P W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -646,6 +646,18 @@ N -1280 490 -1280 510 {lab=CLRD}
 N -1280 490 -1200 490 {lab=CLRD}
 C {devices/lab_pin.sym} -1200 490 0 1 {name=l158 lab=CLRD}
 T {clear driver} -1160 460 0 0 0.2 0.2 {}
+T {minimum inverter,
+pfet twice the nfet} -1470 140 0 0 0.15 0.15 {}
+T {minimum inverter,
+pfet twice the nfet} -1270 140 0 0 0.15 0.15 {}
+T {minimum inverter,
+pfet twice the nfet} -1470 360 0 0 0.15 0.15 {}
+T {minimum inverter,
+pfet twice the nfet} -1270 360 0 0 0.15 0.15 {}
+T {minimum inverter,
+pfet twice the nfet} -1470 580 0 0 0.15 0.15 {}
+T {minimum inverter,
+pfet twice the nfet} -1270 580 0 0 0.15 0.15 {}
 T {Estimated wire loads, dropped once the extracted layout is simulated} 500 -160 0 0 0.3 0.3 {}
 C {devices/capa.sym} 520 0 0 0 {name=CP1 value=5f m=1}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l159 lab=SUMP}
