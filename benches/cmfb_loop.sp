@@ -74,14 +74,14 @@ voff off 0 0
 * Integrate copies have 1 MOhm across each Cint when they carry a differential output, so that
 * the output is -(1 MOhm/Ra) times the input difference. Hold copies keep the summing nodes near
 * VREF through 1 GOhm, which is far below the band of the loop, and the 1 TOhm across each Cint
-* turn a summing-node difference dv into about -370 dv at the outputs at tt.
+* turn a summing-node difference dv into about -460 dv at the outputs at tt.
 xint0 on off off int0p int0n vdd vss cm_probe
-xint1 on off off int1p int1n vdd vss cm_probe dv=-31m rfb=1meg
-xint2 on off off int2p int2n vdd vss cm_probe dv=-50m rfb=1meg
+xint1 on off off int1p int1n vdd vss cm_probe dv=-32.6m rfb=1meg
+xint2 on off off int2p int2n vdd vss cm_probe dv=-53m rfb=1meg
 xclr off off on clrp clrn vdd vss cm_probe
 xhld0 off off off hld0p hld0n vdd vss cm_probe rhold=1g
-xhld1 off off off hld1p hld1n vdd vss cm_probe rhold=1g dv=-1.08m
-xhld2 off off off hld2p hld2n vdd vss cm_probe rhold=1g dv=-1.76m
+xhld1 off off off hld1p hld1n vdd vss cm_probe rhold=1g dv=-0.87m
+xhld2 off off off hld2p hld2n vdd vss cm_probe rhold=1g dv=-1.44m
 xadc0 hld0p hld0n on off vdd vss adc_load
 xadc1 hld1p hld1n on off vdd vss adc_load
 xadc2 hld2p hld2n on off vdd vss adc_load
