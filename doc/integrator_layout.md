@@ -53,8 +53,8 @@ From `signoff run signoff/integrator.toml` on the frozen device list. The cmfb_l
 | Area | 66870 um2 | | |
 | Planted missing via | LVS fails | | |
 | CMFB phase margin | 83.87 deg | 83.95 deg | cmfb_loop, tt |
-| CMFB phase margin | 84.66 deg | | cmfb_loop, ss_cold |
-| CMFB phase margin | 84.60 deg | | cmfb_loop, ss_hot |
+| CMFB phase margin | 84.75 deg | | cmfb_loop, ss_cold |
+| CMFB phase margin | 84.65 deg | | cmfb_loop, ss_hot |
 | CMFB phase margin | 83.47 deg | | cmfb_loop, ff_cold |
 | Integrator differential phase margin | 57.35 deg | 51.73 deg | integrator_loop, tt |
 | Charge gain | 15.39 uV/e- | 16.08 uV/e- | frame, tt |
