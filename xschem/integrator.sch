@@ -468,11 +468,21 @@ C {devices/lab_pin.sym} -280 -10 0 0 {name=l180 lab=VBNC}
 C {devices/lab_pin.sym} -240 40 0 1 {name=l110 lab=VSS}
 T {at the n cascode's current density} -220 30 0 0 0.2 0.2 {}
 N -240 70 -240 80 {lab=NCB}
-C {sky130_fd_pr/res_high_po.sym} -240 110 0 0 {name=RNC W=0.35 L=19.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -240 110 0 0 {name=RNC W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -260 110 0 0 {name=l111 lab=VSS}
-C {devices/lab_pin.sym} -240 140 0 1 {name=l112 lab=VSS}
-T {sets the folding nodes
-about 0.2 V above VSS} -220 100 0 0 0.2 0.2 {}
+N -240 140 -240 170 {lab=NCR}
+C {sky130_fd_pr/nfet_01v8.sym} -260 200 0 0 {name=MB14 W=0.42 L=1.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -280 200 0 0 {name=l202 lab=VDD}
+C {devices/lab_pin.sym} -240 200 0 1 {name=l203 lab=VSS}
+C {devices/lab_pin.sym} -240 230 0 1 {name=l112 lab=VSS}
+T {triode, gate at VDD; its resistance rises at the
+slow corner and falls with a high supply, where
+IBIAS times RNC runs the other way} -220 200 0 0 0.2 0.2 {}
+T {with MB14, sets the folding
+nodes 0.16 to 0.25 V above VSS} -220 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 20 -60 0 0 {name=MB11 W=40 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -503,11 +513,20 @@ C {devices/lab_pin.sym} 0 140 0 0 {name=l117 lab=IBIAS}
 C {devices/lab_pin.sym} 40 140 0 1 {name=l118 lab=VSS}
 C {devices/lab_pin.sym} 40 170 0 1 {name=l119 lab=VSS}
 T {10 uA} 60 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 220 -60 0 0 {name=RPC W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 220 -90 0 1 {name=l120 lab=VDD}
+C {sky130_fd_pr/res_high_po.sym} 220 -60 0 0 {name=RPC W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+N 220 -130 220 -90 {lab=PCR}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -160 0 0 {name=MB15 W=1 L=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 180 -160 0 0 {name=l204 lab=VSS}
+C {devices/lab_pin.sym} 220 -160 0 1 {name=l205 lab=VDD}
+C {devices/lab_pin.sym} 220 -190 0 1 {name=l120 lab=VDD}
+T {triode, gate at VSS,
+as MB14 for the p side} 260 -180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 200 -60 0 0 {name=l121 lab=VSS}
-T {sets the top source drains
-about 0.2 V below VDD} 260 -80 0 0 0.2 0.2 {}
+T {with MB15, sets the top
+source drains below VDD} 260 -80 0 0 0.2 0.2 {}
 N 220 -30 220 10 {lab=PCB}
 C {sky130_fd_pr/pfet_01v8.sym} 200 40 0 0 {name=MB13 W=40 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -671,6 +690,8 @@ C {devices/lab_pin.sym} -400 110 0 0 {name=l192 lab=FR}
 C {devices/lab_pin.sym} -240 80 0 1 {name=l193 lab=NCB}
 C {devices/lab_pin.sym} 40 10 0 1 {name=l194 lab=PR}
 C {devices/lab_pin.sym} 220 10 0 1 {name=l195 lab=PCB}
+C {devices/lab_pin.sym} -240 170 0 1 {name=l206 lab=NCR}
+C {devices/lab_pin.sym} 220 -130 0 0 {name=l207 lab=PCR}
 C {devices/lab_pin.sym} -1500 -850 0 0 {name=l196 lab=NA1}
 C {devices/lab_pin.sym} -1500 -770 0 0 {name=l197 lab=NA2}
 C {devices/lab_pin.sym} -1500 -690 0 0 {name=l198 lab=NA3}
