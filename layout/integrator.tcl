@@ -87,13 +87,15 @@ set devices {
     XMB6   n    10    1     1  1 {FR VBNS VSS VSS}
     XMB7   p    4     2     1  1 {VBNC VBP VDD VDD}
     XMB8   n    10    0.5   1  1 {VBNC VBNC NCB VSS}
-    RNC    res  0.35  19.5  1  {VSS NCB}
+    RNC    res  0.35  8     1  {NCR NCB}
+    XMB14  n    0.42  1.4   1  1 {NCR VDD VSS VSS}
     XMB9   n    10    1     1  1 {VBPS IBIAS VSS VSS}
     XMB10  p    10    0.5   4  1 {VBPS VBPC PR VDD}
     XMB11  p    10    0.5   4  1 {PR VBPS VDD VDD}
     XMB12  n    10    1     1  1 {VBPC IBIAS VSS VSS}
     XMB13  p    10    0.5   4  1 {VBPC VBPC PCB VDD}
-    RPC    res  0.35  22    1  {PCB VDD}
+    RPC    res  0.35  10    1  {PCB PCR}
+    XMB15  p    1     0.6   1  1 {PCR VSS VDD VDD}
     RD1    res  0.35  51.3  3  {VCM VDD}
     RD2    res  0.35  51.3  3  {VCM VSS}
 }
@@ -103,8 +105,8 @@ set devices {
 # A dash abuts two devices so that their guard rings and wells merge. A flipped row has its
 # gate contacts at the bottom.
 set rows {
-    bias_n   0 {XMB6 XMB5 XMB8 RNC XMB1 XMB2 XMB9 XMB12}
-    bias_p   0 {RD2 XMB3 XMB4 XMB7 XMB11 XMB10 XMB13 RPC RD1}
+    bias_n   0 {XMB6 XMB5 XMB8 RNC XMB14 XMB1 XMB2 XMB9 XMB12}
+    bias_p   0 {RD2 XMB3 XMB4 XMB7 XMB11 XMB10 XMB13 XMB15 RPC RD1}
     drivers  0 {MD1P MD1N MD2P MD2N MD5P MD5N MD6N MD6P MD4N MD4P MD3N MD3P}
     guard    0 {}
     sinks    0 {XMKP XMCNP XMCON.1 XMCON.2 XMCNN XMKN}
