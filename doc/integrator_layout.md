@@ -50,12 +50,12 @@ From `signoff run signoff/integrator.toml` on the frozen device list. The cmfb_l
 |---|---|---|---|
 | DRC, KLayout deck and Magic full rules | 0 errors | | |
 | LVS | match | | |
-| Area | 66870 um2 | | |
+| Area | 65747 um2 | | |
 | Planted missing via | LVS fails | | |
-| CMFB phase margin | 83.87 deg | 83.95 deg | cmfb_loop, tt |
-| CMFB phase margin | 84.75 deg | | cmfb_loop, ss_cold |
-| CMFB phase margin | 84.65 deg | | cmfb_loop, ss_hot |
-| CMFB phase margin | 83.47 deg | | cmfb_loop, ff_cold |
+| CMFB phase margin | 84.11 deg | | cmfb_loop, tt |
+| CMFB phase margin | 85.02 deg | | cmfb_loop, ss_cold |
+| CMFB phase margin | 85.26 deg | | cmfb_loop, ss_hot |
+| CMFB phase margin | 83.68 deg | | cmfb_loop, ff_cold |
 | Integrator differential phase margin | 57.35 deg | 51.73 deg | integrator_loop, tt |
 | Charge gain | 15.39 uV/e- | 16.08 uV/e- | frame, tt |
 | Held full scale for 50 ke- | 0.770 V | 0.804 V | frame, tt |
