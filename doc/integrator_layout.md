@@ -52,20 +52,20 @@ From `signoff run signoff/integrator.toml` on the frozen device list. The cmfb_l
 | LVS | match | | |
 | Area | 65747 um2 | | |
 | Planted missing via | LVS fails | | |
-| CMFB phase margin | 84.11 deg | | cmfb_loop, tt |
+| CMFB phase margin | 84.11 deg | 84.03 deg | cmfb_loop, tt |
 | CMFB phase margin | 85.02 deg | | cmfb_loop, ss_cold |
 | CMFB phase margin | 85.26 deg | | cmfb_loop, ss_hot |
 | CMFB phase margin | 83.68 deg | | cmfb_loop, ff_cold |
-| Integrator differential phase margin | 57.35 deg | 51.73 deg | integrator_loop, tt |
+| Integrator differential phase margin | 57.49 deg | 52.89 deg | integrator_loop, tt |
 | Charge gain | 15.39 uV/e- | 16.08 uV/e- | frame, tt |
 | Held full scale for 50 ke- | 0.770 V | 0.804 V | frame, tt |
-| Held full scale for 50 ke- | 0.504 V | | frame, ss_hot |
+| Held full scale for 50 ke- | 0.503 V | | frame, ss_hot |
 | Held full scale for 50 ke- | 1.220 V | | frame, ff_cold |
 | Supply current | 2.502 mA | 2.500 mA | frame, tt |
-| Output common mode 10 ns after CLR falls | 0.952 V | 0.900 V | frame, tt |
-| Input-referred noise (estimate) | 93.01 e- rms | 93.44 e- rms | noise, tt |
-| Input-referred noise (estimate) | 115.74 e- rms | 116.41 e- rms | noise, ss_hot |
+| Output common mode 10 ns after CLR falls | 0.923 V | 0.900 V | frame, tt |
+| Input-referred noise (estimate) | 93.01 e- rms | 93.47 e- rms | noise, tt |
+| Input-referred noise (estimate) | 115.84 e- rms | 116.53 e- rms | noise, ss_hot |
 
 The cmfb_loop bench feeds the integrator from the bias cell, which has no layout, so signoff holds the CMFB row to that partly extracted netlist only as cmfb_pm/schematic and does not count it as met.
 
-The extracted wiring adds 103 fF to SUMP and 109 fF to SUMN. Of that, 23 fF on each side lies between the summing node and its output. It is the fringe that Magic extracts between the plates of the two MIM units, on top of the device itself, and it adds about 4.6 % to the 0.50 pF of each Cint. That alone would explain the 4.2 % of gain that the extracted integrator loses at tt, so the fringe must be counted when Cint is sized. The outputs carry about 170 fF of wiring each, and VCMS 63 fF.
+The extracted wiring adds 104 fF to SUMP and 108 fF to SUMN. Of that, 23 fF on each side lies between the summing node and its output. It is the fringe that Magic extracts between the plates of the two MIM units, on top of the device itself, and it adds about 4.6 % to the 0.50 pF of each Cint. That alone would explain the 4.2 % of gain that the extracted integrator loses at tt, so the fringe must be counted when Cint is sized. The outputs carry 166 fF (OUTP) and 177 fF (OUTN) of wiring, and VCMS 63 fF. Part of the difference between the P and N sides comes from the track order, because where SUMP and SUMN (or OUTP and OUTN) cross in one channel, the N net takes the farther track.
