@@ -68,4 +68,4 @@ From `signoff run signoff/integrator.toml` on the frozen device list. The cmfb_l
 
 The cmfb_loop bench feeds the integrator from the bias cell, which has no layout, so signoff holds the CMFB row to that partly extracted netlist only as cmfb_pm/schematic and does not count it as met.
 
-The extracted wiring adds 104 fF to SUMP and 108 fF to SUMN. Of that, 23 fF on each side lies between the summing node and its output. It is the fringe that Magic extracts between the plates of the two MIM units, on top of the device itself, and it adds about 4.6 % to the 0.50 pF of each Cint. That alone would explain the 4.2 % of gain that the extracted integrator loses at tt, so the fringe must be counted when Cint is sized. The outputs carry 166 fF (OUTP) and 177 fF (OUTN) of wiring, and VCMS 63 fF. Part of the difference between the P and N sides comes from the track order, because where SUMP and SUMN (or OUTP and OUTN) cross in one channel, the N net takes the farther track.
+The extracted wiring adds 104 fF to SUMP and 108 fF to SUMN. Of that, 23 fF on each side lies between the summing node and its output. It is the fringe that Magic extracts between the plates of the two MIM units, on top of the device itself, and it adds about 4.6 % to the 0.50 pF of each Cint. That alone would explain the 4.2 % of gain that the extracted integrator loses at tt, so the fringe must be counted when Cint is sized. The outputs carry 166 fF (OUTP) and 177 fF (OUTN) of wiring, and VCMS 63 fF. The N side carries 4 to 7 % more than the P side, which we have not traced yet. One candidate is the track order, since where SUMP and SUMN (or OUTP and OUTN) cross in one channel, the N net takes the farther track.
