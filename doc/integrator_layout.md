@@ -1,6 +1,6 @@
 # Integrator layout
 
-The integrator is the one drawn cell of the channel. layout/integrator.tcl builds it in Magic from the kit's device generators, and `make layout` writes build/layout/integrator.mag and build/layout/integrator.gds, which are never committed. The script holds the whole cell in two tables at its top. The device table gives every device its generator, finger width, length, fingers, pieces and nets, and the row table gives the floorplan. A change of size in the schematic is an edit of the device table, and nothing else in the script needs to follow.
+The integrator is the one drawn cell of the channel. layout/integrator.tcl builds it in Magic from the kit's device generators, and `make layout` writes build/layout/integrator.mag and build/layout/integrator.gds, which are never committed. The script holds the whole cell in two tables at its top. The device table gives every device its generator, finger width, length, fingers, pieces and nets, and the row table gives the floorplan. A change of size in the schematic is an edit of the device table, and a new device also needs a place in the row table.
 
 ![Integrator layout](integrator_layout.png)
 
@@ -15,7 +15,7 @@ Devices sit in rows, and every row is centred on the vertical centre line, with 
 | bias_n, bias_p | bias mirrors, cascode bias generators, VCM divider | behind the substrate ring |
 | drivers | the three inverter pairs for PHIR, CLR and PHIS | PHIR and PHIS drivers mirrored, behind the substrate ring |
 | sinks | XMKP, XMCNP, XMCON, XMCNN, XMKN | pairs mirrored, same orientation |
-| sense | RCP, CCP, XMQP, XMQT, XMQR, XMQN, CCN, RCN | pairs mirrored, same orientation |
+| sense | XMQR, CCP, RCP, XMQP, XMQT, XMQN, RCN, CCN | pairs mirrored, same orientation |
 | sources | XMSP, XMCPP, XMCOP, XMCPN, XMSN | pairs mirrored, same orientation |
 | tail | XMTAIL | centred |
 | inputs | RA1 to RA4 and RB1 to RB4 | interleaved ABAB, a dummy strip at each end |
@@ -27,14 +27,14 @@ The drivers and the bias stay at the bottom edge, far from the summing nodes, in
 
 ## Wiring
 
-Every row has a routing channel below it for the terminals that face down (sources and drains, the lower ends of resistors, MIM bottom plates) and one above it for those that face up (gates, upper resistor ends, MIM top plates). A flipped row, such as the upper half of the input quad, has its gates at the bottom. Each terminal drops a straight metal2 stub (metal4 for a MIM plate) to its net's metal3 track, and every net has its own track in each channel that it uses. A net that uses more than one channel, and every port and probed net, also gets a vertical metal2 column beside the rows, which joins its tracks. A P net's column is on the left and its N partner's at the mirrored place on the right. Where the P net stays left of its partner within a channel, the two share one track height. The switches that feed SUMP sit left of the centre line and those that feed SUMN right of it, so SUMP and SUMN reach them over mirrored wires of equal length. The columns of SUMP, SUMN, RA and RB keep three pitches from every other column, to keep control lines and outputs away from them.
+Every row has a routing channel below it for the terminals that face down (sources and drains, the lower ends of resistors, MIM bottom plates) and one above it for those that face up (gates, upper resistor ends, MIM top plates). A flipped row, such as the upper half of the input quad, has its gates at the bottom. Each terminal drops a straight metal2 stub (metal4 for a MIM plate) to its net's metal3 track, and every net has its own track in each channel that it uses. A net that uses more than one channel, and every port, also gets a vertical metal2 column beside the rows, which joins its tracks. A P net's column is on the left and its N partner's at the mirrored place on the right. Where the P net stays left of its partner within a channel, the two share one track height. The switches that feed SUMP sit left of the centre line and those that feed SUMN right of it, so SUMP and SUMN reach them over mirrored wires of equal length. The columns of SUMP, SUMN, RA and RB keep three pitches from every other column, to keep control lines and outputs away from them.
 
-The ports (PRE INV VREF PHIR PHIS CLR OUTP OUTN IBIAS VDD VSS) are labelled on their metal2 columns in the top cell, and so are SUMP, SUMN and VCMS, which the loop benches probe.
+The ports (PRE INV VREF PHIR PHIS CLR OUTP OUTN IBIAS VDD VSS) are labelled on their metal2 columns in the top cell. SUMP, SUMN and VCMS, which the loop and noise benches probe, are labelled too, on their column or on their only track.
 
 A few things in the script are there because the generators or the extraction behave in a way one would not expect:
 
 - The layout keeps the schematic's finger width (W/nf) for every device, because the models are binned by finger width and LVS would not notice a different split.
-- The short lvt nfets (XMQP, XMQN, XMQR, now L = 0.15) are drawn as single-finger pieces, because the generator alternates their gate contacts between top and bottom.
+- The short lvt nfets (XMQP, XMQN, XMQR) are drawn as single-finger pieces, because at L = 0.25 the generator put every other gate contact at the bottom.
 - The serpentine resistors get their own mcon at the ends, and their legs are drawn a little longer than the schematic length divided by the number of legs, because Magic extracts less length at the bends (15 x 80.16 um gives 1200.06 um).
 - A MIM unit is spaced by its metal3 extent, not by the generator's box, whose bottom plate contact lies outside it.
 
