@@ -16,7 +16,9 @@ When the integrator_loop bench took PRE and INV from the whole analog path, A1 a
 
 ## Summing-node error of 1.5 %
 
-With 77 kOhm and 0.5 pF, a 340 uA tail and 0.55 MOhm averaging resistors, the summing nodes sat 3.6 mV apart at the start of the signal window and 4.8 mV at its end, 1.5 % of the 322 mV input (scratch frame at tt). Three things set it. The input pair gave only 2.0 mS, 15 % of its signal current was lost in the output resistance at the folding node, and the averaging resistors with the folded cascode's output resistance gave only 56 dB of gain, so the error grew with the output. We raised the tail to 520 uA, widened the input pair, lengthened the sinks to L = 1 and the averaging resistors to 1.1 MOhm. The same scratch frame now gives 1.07 % at tt, 0.98 % at ss_cold, 0.99 % at ss_hot and 1.19 % at ff_cold. The supply current of the channel rose from 2.30 to 2.50 mA at tt (frame bench). The error is still above 1 % at tt and ff_cold.
+With 77 kOhm and 0.5 pF, a 340 uA tail and 0.55 MOhm averaging resistors, the summing nodes sat 3.6 mV apart at the start of the signal window and 4.8 mV at its end, 1.5 % of the 322 mV input (scratch frame at tt). Three things set it. The input pair gave only 2.0 mS, 15 % of its signal current was lost in the output resistance at the folding node, and the averaging resistors with the folded cascode's output resistance gave only 56 dB of gain, so the error grew with the output. We raised the tail to 520 uA, widened the input pair, lengthened the sinks to L = 1 and the averaging resistors to 1.1 MOhm. The same scratch frame then gave 1.07 % at tt, 0.98 % at ss_cold, 0.99 % at ss_hot and 1.19 % at ff_cold. The supply current of the channel rose from 2.30 to 2.50 mA at tt (frame bench).
+
+With the cascode bias of the next section and without the estimated wire loads, the scratch frame gives 1.07 % at tt, 0.96 % at ss_cold, 1.03 % at ss_hot and 1.18 % at ff_cold. This is open. Two thirds to three quarters of the error is present from the start of the window and comes from the ramp current into Cint and the output load, and the rest grows with the output through the finite DC gain. The output load is mostly CCP and CCN, the averaging resistors' own capacitance and the drains of the cascodes, so the one size that helps most here, a smaller CCP, is the one the common mode in HOLD needs larger (see below).
 
 ## Noise row lost to the input pair's capacitance
 
@@ -26,10 +28,43 @@ The wider input pair (480/0.5) took the noise bench to 121.6 e- at ss_hot. The .
 
 The shorter input pair raised the feedback factor, and integrator_loop fell to 45.6 deg at ss_cold. Larger common-mode bypass capacitors (CCP and CCN, 9 by 9 um) load the outputs a little more and bring it back to 48.7 deg.
 
+## Headroom at ss_cold and ff_cold
+
+The folding nodes and the top-source drains were set by IBIAS times a poly resistor (RNC and RPC). From the bias cell that product is about 15 % lower at ss_cold than at ff_cold, while the sinks' vdsat is nearly the same at the two cold corners (68 and 78 mV at full scale) and ff_cold has the widest swing. In a scratch operating point at each corner's full scale, the top sources kept 87 to 89 mV and the sinks 88 to 94 mV at ss_cold, and at ff_cold the p cascode kept 93 mV and the n cascode 96 mV. So the folding nodes had to rise by at least 12 mV at ss_cold and fall by at least 4 mV at ff_cold, and the top-source drains likewise.
+
+A triode nfet with its gate at VBNC in place of RNC did not help. Its resistance follows the same overdrive as IBIAS times a resistor, and ss_cold stayed about 30 mV below ff_cold. We kept a shorter resistor and put a small triode device with its gate at the rail in series with it (MB14 under RNC, MB15 above RPC). That device's resistance is highest at the slow process corner and the low supply, where IBIAS times the resistor is lowest, so the sum holds across the two cold corners. RNC went from 19.5 to 8 um and RPC from 22 to 10 um. The scratch operating point (schematic, at zero output and at each corner's full scale) now gives these worst margins between vds and vdsat, in mV:
+
+| Devices | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| MSP, MSN | 142 | 110 | 184 | 106 |
+| MCPP, MCPN | 199 | 344 | 173 | 107 |
+| MCNP, MCNN | 164 | 260 | 107 | 104 |
+| MKP, MKN | 168 | 104 | 264 | 107 |
+| MIP, MIN | 451 | 767 | 328 | 566 |
+| MTAIL | 631 | 361 | 427 | 829 |
+
+The triode devices also gain resistance with temperature, so at ss_hot the folding nodes sit about 0.14 V higher than before and the n cascode keeps 107 mV at full scale instead of 244 mV. Its output resistance drops, and the summing-node error at ss_hot rose from 0.98 % to 1.04 % in a cell-level ramp deck. A gate at VBNC instead of VDD keeps ss_hot low but brings back the spread between the cold corners, so this is a trade we have not closed.
+
+The channel rows are unchanged within their noise: integrator_pm 48.9 deg at ss_cold (52.9 deg at tt, 53.4 deg at ss_hot, 50.4 deg at ff_cold), cmfb_pm 82.9 to 85.9 deg, noise 116.5 e- at ss_hot, supply 2.50 mA at tt, all on the schematic.
+
+## Open: headroom during the HOLD kick
+
+The static margins above hold, but in a scratch frame transient (schematic) some devices still dip below 100 mV for 10 to 20 ns after HOLD rises, and one after the common mode overshoots later in HOLD:
+
+| Device | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| MIP | -70 | 415 | 13 | -132 |
+| MCNN | 118 | 263 | 100 | -6 |
+| MKN | 121 | 80 | 217 | 69 |
+| MCPP | 180 | 328 | 163 | 85 |
+| MSP | 130 | 109 | 178 | 97 |
+
+Every other signal-path device keeps at least 100 mV through the windows, the clear and HOLD. The dips come from the common-mode kick below, and they close with it.
+
 ## Open: common mode in HOLD
 
-When HOLD connects the ADC's 2 pF per side, which sit at VDD/2, the outputs are kicked by about 0.3 V each. The side that must rise gets only the p cascode current (about 55 uA) while the side that must fall gets half the tail, so the common mode dips by 100 to 200 mV. The averaging network then recovers slowly, because the resistors' own capacitance and the sense gates form a slow doublet with RCP and CCP. In the last 12.5 ns before HOLD falls the common mode still moves by -0.9 mV at tt, -1.5 mV at ss_cold, 1.0 mV at ss_hot and 2.8 mV at ff_cold (scratch frame). During the kick at ff_cold the input device MIP leaves saturation by 133 mV and MCNN by 13 mV. Sizes alone do not fix this. A larger p cascode current costs headroom at ff_cold, and a faster averaging network costs gain in the summing-node error above.
+When HOLD connects the ADC's 2 pF per side, which sit at VDD/2, the outputs are kicked by about 0.3 V each. The side that must rise gets only the p cascode current (about 55 uA) while the side that must fall gets half the tail, so the common mode dips by 100 to 200 mV. In the last 12.5 ns before HOLD falls the common mode still moves by -1.4 mV at tt, -1.3 mV at ss_cold, 1.0 mV at ss_hot and 2.8 mV at ff_cold (scratch frame, schematic, with the bias change above).
 
-## Open: headroom at ss_cold and ff_cold
+The slow part is the averaging network. In a cell-level ramp and HOLD deck at ff_cold the common mode dips by 200 mV while VCMS dips by only 150 mV, and 50 ns into HOLD the common mode is still 20 mV above its level before HOLD and 7 mV above VCMS. The resistors' own capacitance to the substrate keeps about a quarter of a fast common-mode step away from VCMS, and that part reaches it only through RCP and RCN, which takes microseconds. With the resistors' body terminal moved from VSS to VCMS the movement at ff_cold falls from 2.5 to -0.5 mV. That needs an nwell under the resistors, however, and its junction capacitance then sits on VCMS. With an estimated 0.4 pF added there the movement grew to 10.9 mV. Tying the body to CT, which follows VCMS through the sense pair, gave only 2.0 mV at ff_cold and made tt worse (-2.0 mV). Larger bypass capacitors (CCP and CCN 12 by 12 um) give 0.7 mV at ff_cold, but the summing-node error rises to 1.30 %.
 
-The folding nodes and the top-source drains are set by IBIAS times a poly resistor (RNC and RPC). From the bias cell that product is about 15 % lower at ss_cold than at ff_cold, while ff_cold also has the largest swing. In a scratch operating point at the real full scale of each corner, the top sources keep 87 to 89 mV at ss_cold, the sinks 88 to 94 mV at ss_cold, and at ff_cold with 1.28 V of differential output the p cascode keeps 93 mV and the n cascode 96 mV. Every other signal-path device keeps at least 100 mV at all four corners. A level shift that tracks vdsat rather than IBIAS times a resistor would close this.
+So the common mode in HOLD and the summing-node error pull CCP in opposite directions, and the averaging resistors' capacitance is the root of both. What is left is to take the resistors out of the signal load, either with a well under them driven by a common-mode follower or with a switched-capacitor common-mode sense refreshed outside the windows. Both change the cell and its layout beyond this revision.
