@@ -478,11 +478,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -280 200 0 0 {name=l202 lab=VDD}
 C {devices/lab_pin.sym} -240 200 0 1 {name=l203 lab=VSS}
 C {devices/lab_pin.sym} -240 230 0 1 {name=l112 lab=VSS}
-T {triode, gate at VDD; its resistance rises at the
-slow corner and falls with a high supply, where
-IBIAS times RNC runs the other way} -220 200 0 0 0.2 0.2 {}
+T {triode at VDD, most resistive at the slow
+corner and low supply, where IBIAS times
+RNC is lowest} -220 200 0 0 0.2 0.2 {}
 T {with MB14, sets the folding
-nodes 0.16 to 0.25 V above VSS} -220 100 0 0 0.2 0.2 {}
+nodes 0.17 to 0.38 V above VSS} -220 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 20 -60 0 0 {name=MB11 W=40 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -522,7 +522,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 180 -160 0 0 {name=l204 lab=VSS}
 C {devices/lab_pin.sym} 220 -160 0 1 {name=l205 lab=VDD}
 C {devices/lab_pin.sym} 220 -190 0 1 {name=l120 lab=VDD}
-T {triode, gate at VSS,
+T {triode at VSS,
 as MB14 for the p side} 260 -180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 200 -60 0 0 {name=l121 lab=VSS}
 T {with MB15, sets the top
