@@ -18,7 +18,7 @@ When the integrator_loop bench took PRE and INV from the whole analog path, A1 a
 
 With 77 kOhm and 0.5 pF, a 340 uA tail and 0.55 MOhm averaging resistors, the summing nodes sat 3.6 mV apart at the start of the signal window and 4.8 mV at its end, 1.5 % of the 322 mV input (scratch frame at tt). Three things set it. The input pair gave only 2.0 mS, 15 % of its signal current was lost in the output resistance at the folding node, and the averaging resistors with the folded cascode's output resistance gave only 56 dB of gain, so the error grew with the output. We raised the tail to 520 uA, widened the input pair, lengthened the sinks to L = 1 and the averaging resistors to 1.1 MOhm. The same scratch frame then gave 1.07 % at tt, 0.98 % at ss_cold, 0.99 % at ss_hot and 1.19 % at ff_cold. The supply current of the channel rose from 2.30 to 2.50 mA at tt (frame bench).
 
-With the cascode bias of the next section and without the estimated wire loads, the scratch frame gives 1.07 % at tt, 0.96 % at ss_cold, 1.03 % at ss_hot and 1.18 % at ff_cold. This is open. Two thirds to three quarters of the error is present from the start of the window and comes from the ramp current into Cint and the output load, and the rest grows with the output through the finite DC gain. The output load is mostly CCP and CCN, the averaging resistors' own capacitance and the drains of the cascodes, so the one size that helps most here, a smaller CCP, is the one the common mode in HOLD needs larger (see below).
+With the cascode bias of the next section and without the estimated wire loads, the scratch frame gives 1.07 % at tt, 0.96 % at ss_cold, 1.03 % at ss_hot and 1.18 % at ff_cold. This is open. Two thirds to three quarters of the error is present from the start of the window and comes from the ramp current into Cint and the output load, and the rest grows with the output through the finite DC gain. The output load is mostly CCP and CCN, the averaging resistors' own capacitance and the drains of the cascodes, so a smaller CCP would help here, while the common mode in HOLD needs a larger one (see below).
 
 ## Noise row lost to the input pair's capacitance
 
@@ -63,8 +63,8 @@ Every other signal-path device keeps at least 100 mV through the windows, the cl
 
 ## Open: common mode in HOLD
 
-When HOLD connects the ADC's 2 pF per side, which sit at VDD/2, the outputs are kicked by about 0.3 V each. The side that must rise gets only the p cascode current (about 55 uA) while the side that must fall gets half the tail, so the common mode dips by 100 to 200 mV. In the last 12.5 ns before HOLD falls the common mode still moves by -1.4 mV at tt, -1.3 mV at ss_cold, 1.0 mV at ss_hot and 2.8 mV at ff_cold (scratch frame, schematic, with the bias change above).
+When HOLD connects the ADC's 2 pF per side, which sit at VDD/2, the outputs are kicked by 0.3 to 0.5 V each. The side that must rise gets only the p cascode current (about 55 uA) while the side that must fall gets half the tail, so the common mode dips by 100 to 200 mV. In the last 12.5 ns before HOLD falls the common mode still moves by -1.4 mV at tt, -1.3 mV at ss_cold, 1.0 mV at ss_hot and 2.8 mV at ff_cold (scratch frame, schematic, with the bias change above). In the cell-level ramp and HOLD deck the bias change moved tt from -1.1 to -1.6 mV and the other corners by at most 0.2 mV.
 
-The slow part is the averaging network. In a cell-level ramp and HOLD deck at ff_cold the common mode dips by 200 mV while VCMS dips by only 150 mV, and 50 ns into HOLD the common mode is still 20 mV above its level before HOLD and 7 mV above VCMS. The resistors' own capacitance to the substrate keeps about a quarter of a fast common-mode step away from VCMS, and that part reaches it only through RCP and RCN, which takes microseconds. With the resistors' body terminal moved from VSS to VCMS the movement at ff_cold falls from 2.5 to -0.5 mV. That needs an nwell under the resistors, however, and its junction capacitance then sits on VCMS. With an estimated 0.4 pF added there the movement grew to 10.9 mV. Tying the body to CT, which follows VCMS through the sense pair, gave only 2.0 mV at ff_cold and made tt worse (-2.0 mV). Larger bypass capacitors (CCP and CCN 12 by 12 um) give 0.7 mV at ff_cold, but the summing-node error rises to 1.30 %.
+The slow part is the averaging network. In a cell-level ramp and HOLD deck at ff_cold the common mode dips by 200 mV while VCMS dips by only 150 mV, and 50 ns into HOLD the common mode is still 20 mV above its level before HOLD and 7 mV above VCMS. The resistors' own capacitance to the substrate keeps about a quarter of a fast common-mode step away from VCMS, and that part reaches it only through RCP and RCN, with a time constant of a few hundred nanoseconds. With the resistors' body terminal moved from VSS to VCMS the movement at ff_cold falls from 2.5 to -0.5 mV. That needs an nwell under the resistors, however, and its junction capacitance then sits on VCMS. With an estimated 0.4 pF added there the movement grew to 10.9 mV. Tying the body to CT, which follows VCMS through the sense pair, gave only 2.0 mV at ff_cold and made tt worse (-2.0 mV). Larger bypass capacitors (CCP and CCN 12 by 12 um) give 0.7 mV at ff_cold, but the summing-node error rises to 1.30 %.
 
 So the common mode in HOLD and the summing-node error pull CCP in opposite directions, and the averaging resistors' capacitance is the root of both. What is left is to take the resistors out of the signal load, either with a well under them driven by a common-mode follower or with a switched-capacitor common-mode sense refreshed outside the windows. Both change the cell and its layout beyond this revision.
