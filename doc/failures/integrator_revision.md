@@ -18,7 +18,7 @@ When the integrator_loop bench took PRE and INV from the whole analog path, A1 a
 
 With 77 kOhm and 0.5 pF, a 340 uA tail and 0.55 MOhm averaging resistors, the summing nodes sat 3.6 mV apart at the start of the signal window and 4.8 mV at its end, 1.5 % of the 322 mV input (scratch frame at tt). Three things set it. The input pair gave only 2.0 mS, 15 % of its signal current was lost in the output resistance at the folding node, and the averaging resistors with the folded cascode's output resistance gave only 56 dB of gain, so the error grew with the output. We raised the tail to 520 uA, widened the input pair, lengthened the sinks to L = 1 and the averaging resistors to 1.1 MOhm. The same scratch frame then gave 1.07 % at tt, 0.98 % at ss_cold, 0.99 % at ss_hot and 1.19 % at ff_cold. The supply current of the channel rose from 2.30 to 2.50 mA at tt (frame bench).
 
-With the cascode bias of the next section and without the estimated wire loads, the scratch frame gives 1.07 % at tt, 0.96 % at ss_cold, 1.03 % at ss_hot and 1.18 % at ff_cold. This is open. Two thirds to three quarters of the error is present from the start of the window and comes from the ramp current into Cint and the output load, and the rest grows with the output through the finite DC gain. The output load is mostly CCP and CCN, the averaging resistors' own capacitance and the drains of the cascodes, so a smaller CCP would help here, while the common mode in HOLD needs a larger one (see below).
+With the cascode bias of the next section and without the estimated wire loads, the scratch frame gives 1.07 % at tt, 0.96 % at ss_cold, 1.03 % at ss_hot and 1.18 % at ff_cold. This is open. Two thirds to three quarters of the error is present from the start of the window and comes from the ramp current into Cint and the output load, and the rest grows with the output through the finite DC gain. The output load is mostly CCP and CCN, the averaging resistors' own capacitance and the drains of the cascodes, so a smaller CCP helps here, while the common mode in HOLD needs a larger one (see below). In the cell-level ramp and HOLD deck at ff_cold, CCP and CCN at 7 by 7 um give 1.13 % and 5.1 mV of common-mode movement in HOLD, against 1.18 % and 2.5 mV at 9 by 9 um.
 
 ## Noise row lost to the input pair's capacitance
 
