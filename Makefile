@@ -7,15 +7,11 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all netlists schematics sequencer test unit rtl-test signoff oppoint crossed clean
+.PHONY: all netlists sequencer layout test unit rtl-test signoff oppoint crossed clean
 
-all: netlists sequencer
+all: netlists sequencer layout
 
 netlists: $(NETLISTS)
-
-# The integrator's schematic is drawn from a device table
-schematics:
-	$(PYTHON) scripts/draw_integrator.py xschem/integrator.sch
 
 # xschem exits non-zero on a warning too, such as an unconnected pin
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
@@ -23,6 +19,16 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build/netlist -N $*.spice $<
 
 sequencer: build/sequencer/sequencer.spice
+
+layout: build/layout/integrator.gds
+
+# Magic exits with status 0 after a script error, so the rule removes the old cell and then
+# checks that new ones were written
+build/layout/integrator.gds: layout/integrator.tcl
+	@mkdir -p build/layout
+	@rm -f build/layout/integrator.mag build/layout/integrator.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; false)
+	@test -f build/layout/integrator.mag -a -f build/layout/integrator.gds || (tail -20 build/layout/magic.log; false)
 
 build/sequencer/sequencer.json: rtl/sequencer.sv scripts/synth.tcl
 	@mkdir -p build/sequencer
