@@ -46,6 +46,7 @@ rtl-test:
 	SIGNOFF_DIR=build/rtl bash benches/sequencer.sh
 
 signoff: all
+	signoff run signoff/integrator.toml
 	signoff run signoff/channel.toml
 
 clean:

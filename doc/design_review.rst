@@ -3,7 +3,7 @@ Design review
 
 The findings below came from reading the plan against the specification before any circuit
 existed, with concrete cases worked through it and no circuit simulated. Each one comes with
-its failing case. The fixes are in the architecture and in the circuits, and no limit of the
+its failing case. The fixes are in the plan and in the circuits, and no limit of the
 specification was eased for any of them. A second reading of the plan added R10 and R11, and
 each of those was then checked on the built circuit by the test or run named beside it.
 
@@ -104,3 +104,122 @@ each of those was then checked on the built circuit by the test or run named bes
 One point was raised and not taken. Printing the gain row as missed after three attempts was
 said to come close to easing it. The limit is unchanged and the row is printed as unmet at
 every run.
+
+
+Review of the first channel
+---------------------------
+
+The first whole channel was then read as a designer would read it: its netlists, its operating
+points at tt, ss_cold and ff_cold, its frame waveforms, its loop, noise and start-up benches, its
+tests and its documents. The findings below came with their failing cases, and each was mended at
+its cause or is stated as open with its best figure. The figures are from the schematic unless
+the entry says that the integrator was extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The integrator's top sources kept 19 to 53 mV between vds and vdsat at every corner (PXP
+       at 1.48 V on a 1.62 V supply at ss_cold), and the p cascode under 85 mV at ff_cold full
+       scale.
+     - degrades gain, INL and mismatch tolerance
+     - Folding devices widened for a lower vdsat, and each cascode bias taken from IBIAS
+       through a poly resistor in series with a triode device (MB14, MB15), whose resistance
+       rises at the slow corner where IBIAS times the resistor falls. Steady margins are now
+       at least 104 mV at every corner at zero and full-scale output. Open: 10 to 20 ns after
+       HOLD rises, the ADC's kick still takes MIP out of saturation at tt and ff_cold and MKN
+       to 69 to 80 mV.
+     - ``make oppoint`` (doc/operating_points.md, schematic); inl at every corner
+   * - R13
+     - A1's folding sinks kept 37 to 53 mV (16 to 28 mV at the RST edge), its mirror loads 14
+       to 57 mV, and the loads entered triode just after RST rose.
+     - degrades gain and mismatch tolerance
+     - Cascode bias VCN raised and the mirror loads widened; see the preamp's failure notes.
+     - ``make oppoint``; injection and preamp_pm at every corner
+   * - R14
+     - The CMFB sense pairs carried no current at full scale at ff_cold, and the output common
+       mode was still moving 17 mV in the last 12.5 ns before HOLD fell.
+     - degrades function, INL and pedestal at ff_cold
+     - Resistive averaging of the outputs, linear over any swing, compared with the VDD/2
+       divider by a small pair that injects current at the top-source drains only. cmfb_loop
+       runs 0, 0.4 and 0.65 V of differential output in the integrate and hold states. Open:
+       in the last 12.5 ns of HOLD the common mode still moves by 1.0 to 1.4 mV at tt,
+       ss_cold and ss_hot and 2.8 mV at ff_cold against 1 mV, because the averaging
+       resistors' own capacitance delays part of the ADC's kick.
+     - cmfb_pm at every corner, on the extracted integrator alone too
+   * - R15
+     - The summing nodes sat 15 to 22 mV apart in the signal window, 5 to 7 % of the 320 mV
+       input, so the gain followed the OTA's gm.
+     - degrades gain and INL
+     - Ra and Rb of about 77 kOhm in four segments, each Cint two 0.25 pF MIM units, no
+       compensation capacitor across the outputs, a 520 uA tail and a 480/0.35 input pair.
+       The error is now 0.96 to 1.18 % against 1 %, open at tt (1.07 %), ss_hot (1.03 %)
+       and ff_cold (1.18 %). The noise row holds at 116.5 e- at ss_hot.
+     - linearity and noise at every corner; supply_current
+   * - R16
+     - The bench's ADC switch, a transmission gate of unequal devices, put 0.3 to 0.6 % of full
+       scale of signal-dependent charge into the held value.
+     - falsifies gain, INL and pedestal
+     - The harness models the ADC as bottom-plate sampling on 2 pF MIM per side, the
+       bottom-plate switch opening about 1 ns before the top-plate switches. The frame,
+       linearity and pedestal benches print the output difference just before HOLD falls
+       (direct_) beside the sampled value.
+     - frame, linearity and pedestal
+   * - R17
+     - The follower's isolated p-well needs a deep n-well, whose junctions load PRE, and the
+       schematic had neither.
+     - understates PRE's load
+     - The kit's p-well to deep n-well and deep n-well to substrate diodes are in the preamp
+       schematic, sized from the drawn well.
+     - preamp_pm at 0.5 pF at every corner
+   * - R18
+     - The loop benches fed IBIAS from ideal 10 uA sources and loaded PRE with resistors.
+     - hides margin
+     - Every loop bench takes IBIAS from the bias cell and loads each block with its real next
+       stage. The integrator's loop benches drive PRE and INV from VREF through 100 Ohm, at
+       least the preamp's and S2D's own output impedance up to 10 MHz, because their offset
+       rails the integrator through the bench's 1 TOhm resistors.
+     - the five loop benches at every corner
+   * - R19
+     - Two measurement tests could not fail: no INL test put the worst point above the
+       endpoint line, and the window weight was checked at a null within an absolute
+       tolerance.
+     - a wrong INL sign or weighting would pass
+     - A bow of each sign, a worst point on either side of the line, and the weight checked
+       at three frequencies of known non-zero value with no absolute tolerance.
+     - the unit tests
+   * - R20
+     - The plan's model fit drove the integrator with a DC input over both windows, which the
+       crossed steering cancels.
+     - blocks model_gain
+     - The integrator's block run sits at the reset level in PHIR and steps in the gap; the
+       gain is g_pre (1 - g_s2d) g_int.
+     - model_gain (the model is not built yet)
+   * - R21
+     - The fault meant to move the model was aimed where the model bench never runs.
+     - the faults check cannot pass
+     - The model's fault is a slip that only the assembled channel shows (a slow S2D), aimed
+       at model_gain.
+     - faults (not planted yet, with the model)
+   * - R22
+     - The plan's frame table disagreed with the built sequencer.
+     - plan and circuit disagreed
+     - The frame as built (RST 12.5 to 87.5 ns, HOLD 12.5 to 62.5 ns, CLR 75 to 87.5 ns) is
+       what the sequencer test checks.
+     - the sequencer test
+   * - W1
+     - With EN low for a while and the clock running, the channel presented wrong held
+       results for several frames after EN rose, because A1's bias filter and cascode bias
+       lines took about 3 us to settle, and it drew 0.26 mA while EN was low.
+     - wrong results after every enable
+     - The sequencer keeps RST and CLR high for a wake-up count of 128 cycles after EN and
+       holds HOLD low until the second frame, and A1's bias filter bypass is an nfet that
+       conducts well at 1.62 V. The integrator no longer draws current from its own
+       resistor dividers when IBIAS is off.
+     - wakeup at every corner (wake_error_pct, idd_off_ua); the sequencer test
