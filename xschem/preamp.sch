@@ -19,8 +19,8 @@ T {replica unit} 560 540 0 0 0.2 0.2 {}
 T {replica unit} 560 690 0 0 0.2 0.2 {}
 T {replica unit} 560 840 0 0 0.2 0.2 {}
 T {10 uA into the pmos cascode replica} 860 290 0 0 0.2 0.2 {}
-T {46 k, 0.45 V across the mirror} 860 -610 0 0 0.2 0.2 {}
-T {pmos cascode replica} 860 -360 0 0 0.2 0.2 {}
+T {40 k, keeps 0.25 to 0.45 V across the mirror} 860 -610 0 0 0.2 0.2 {}
+T {pmos cascode replica, density of MP3} 860 -360 0 0 0.2 0.2 {}
 T {0.8 pF on VCP} 860 -110 0 0 0.2 0.2 {}
 T {folded-cascode input stage} 1200 -900 0 0 0.4 0.4 {}
 T {tail, 820 uA, 82 bias units} 1410 -660 0 0 0.2 0.2 {}
@@ -30,21 +30,21 @@ T {cascode, 80 uA, wide for gm} 1260 -10 0 0 0.2 0.2 {}
 T {cascode} 1610 -10 0 0 0.2 0.2 {}
 T {sink cascode, keeps F at high impedance} 1260 290 0 0 0.2 0.2 {}
 T {sink cascode} 1610 290 0 0 0.2 0.2 {}
-T {folding sink, 17 units, 500 uA} 1260 440 0 0 0.2 0.2 {}
+T {folding sink, 26 units, 500 uA} 1260 440 0 0 0.2 0.2 {}
 T {folding sink} 1610 440 0 0 0.2 0.2 {}
-T {mirror, short for a pole near 1 GHz} 2060 -660 0 0 0.2 0.2 {}
+T {mirror, wide for 0.15 to 0.3 V of vdsat} 2060 -660 0 0 0.2 0.2 {}
 T {mirror} 2410 -660 0 0 0.2 0.2 {}
-T {mirror cascode} 2060 -410 0 0 0.2 0.2 {}
+T {mirror cascode, wide so that it fits under VSG of MP1} 2060 -410 0 0 0.2 0.2 {}
 T {mirror cascode} 2410 -410 0 0 0.2 0.2 {}
 T {second stage and follower} 2800 -900 0 0 0.4 0.4 {}
-T {second stage load, 160 uA} 2910 -660 0 0 0.2 0.2 {}
-T {second stage, X near 0.78 V} 2910 -10 0 0 0.2 0.2 {}
+T {second stage load, 200 uA} 2910 -660 0 0 0.2 0.2 {}
+T {second stage, long so that X sits near 0.85 V} 2910 -10 0 0 0.2 0.2 {}
 T {follower, 3 mS, body on PRE in its own p-well} 3310 -410 0 0 0.2 0.2 {}
 T {follower sink, 150 uA} 3310 -10 0 0 0.2 0.2 {}
 T {Ahuja capacitor into F2, 1.6 pF} 2440 -10 0 0 0.2 0.2 {}
 T {extra compensation in reset} 2000 350 0 0 0.4 0.4 {}
-T {Miller capacitor from PRE, 0.75 pF} 2090 540 0 0 0.2 0.2 {}
-T {nulling resistor, 2.6 k} 2090 790 0 0 0.2 0.2 {}
+T {Miller capacitor from PRE, 1.15 pF} 2090 540 0 0 0.2 0.2 {}
+T {nulling resistor, 1.8 k} 2090 790 0 0 0.2 0.2 {}
 T {connects CC2 in reset} 2090 1040 0 0 0.2 0.2 {}
 T {feedback} 3900 -900 0 0 0.4 0.4 {}
 T {Cf, 50 fF} 3990 -610 0 0 0.2 0.2 {}
@@ -159,11 +159,11 @@ C {devices/lab_pin.sym} 820 270 0 1 {name=l48 lab=VCP}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l49 lab=IBIAS}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l51 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 820 -600 0 0 {name=RB2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 820 -600 0 0 {name=RB2 W=0.35 L=44 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 -630 0 1 {name=l52 lab=VDD}
 C {devices/lab_pin.sym} 820 -570 0 1 {name=l53 lab=VPR}
 C {devices/lab_pin.sym} 800 -600 0 0 {name=l54 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -350 0 0 {name=MB6 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -350 0 0 {name=MB6 W=10 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -227,7 +227,7 @@ C {devices/lab_pin.sym} 1220 270 0 1 {name=l83 lab=F1}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l904 lab=VSC}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l905 lab=N1}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l906 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1220 450 0 0 {name=RS1 W=1.41 L=58 model=res_high_po spiceprefix=X mult=17}
+C {sky130_fd_pr/res_high_po.sym} 1220 450 0 0 {name=RS1 W=1.41 L=58 model=res_high_po spiceprefix=X mult=26}
 C {devices/lab_pin.sym} 1220 420 0 1 {name=l907 lab=N1}
 C {devices/lab_pin.sym} 1220 480 0 1 {name=l84 lab=VSS}
 C {devices/lab_pin.sym} 1200 450 0 0 {name=l85 lab=VSS}
@@ -239,11 +239,11 @@ C {devices/lab_pin.sym} 1570 270 0 1 {name=l86 lab=F2}
 C {devices/lab_pin.sym} 1530 300 0 0 {name=l908 lab=VSC}
 C {devices/lab_pin.sym} 1570 330 0 1 {name=l909 lab=N2}
 C {devices/lab_pin.sym} 1570 300 0 1 {name=l910 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1570 450 0 0 {name=RS2 W=1.41 L=58 model=res_high_po spiceprefix=X mult=17}
+C {sky130_fd_pr/res_high_po.sym} 1570 450 0 0 {name=RS2 W=1.41 L=58 model=res_high_po spiceprefix=X mult=26}
 C {devices/lab_pin.sym} 1570 420 0 1 {name=l911 lab=N2}
 C {devices/lab_pin.sym} 1570 480 0 1 {name=l87 lab=VSS}
 C {devices/lab_pin.sym} 1550 450 0 0 {name=l88 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -650 0 0 {name=MP1 W=10 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -650 0 0 {name=MP1 W=30 L=0.5 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -251,7 +251,7 @@ C {devices/lab_pin.sym} 2020 -620 0 1 {name=l89 lab=P1}
 C {devices/lab_pin.sym} 1980 -650 0 0 {name=l90 lab=D1}
 C {devices/lab_pin.sym} 2020 -680 0 1 {name=l91 lab=VDD}
 C {devices/lab_pin.sym} 2020 -650 0 1 {name=l92 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2350 -650 0 0 {name=MP2 W=10 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2350 -650 0 0 {name=MP2 W=30 L=0.5 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 2370 -620 0 1 {name=l93 lab=P2}
 C {devices/lab_pin.sym} 2330 -650 0 0 {name=l94 lab=D1}
 C {devices/lab_pin.sym} 2370 -680 0 1 {name=l95 lab=VDD}
 C {devices/lab_pin.sym} 2370 -650 0 1 {name=l96 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -400 0 0 {name=MP3 W=10 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -400 0 0 {name=MP3 W=90 L=0.35 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -267,7 +267,7 @@ C {devices/lab_pin.sym} 2020 -370 0 1 {name=l97 lab=D1}
 C {devices/lab_pin.sym} 1980 -400 0 0 {name=l98 lab=VCP}
 C {devices/lab_pin.sym} 2020 -430 0 1 {name=l99 lab=P1}
 C {devices/lab_pin.sym} 2020 -400 0 1 {name=l100 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2350 -400 0 0 {name=MP4 W=10 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2350 -400 0 0 {name=MP4 W=90 L=0.35 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -275,7 +275,7 @@ C {devices/lab_pin.sym} 2370 -370 0 1 {name=l101 lab=X}
 C {devices/lab_pin.sym} 2330 -400 0 0 {name=l102 lab=VCP}
 C {devices/lab_pin.sym} 2370 -430 0 1 {name=l103 lab=P2}
 C {devices/lab_pin.sym} 2370 -400 0 1 {name=l104 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2850 -650 0 0 {name=MP5 W=64 L=1 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2850 -650 0 0 {name=MP5 W=80 L=1 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -283,7 +283,7 @@ C {devices/lab_pin.sym} 2870 -620 0 1 {name=l105 lab=O2}
 C {devices/lab_pin.sym} 2830 -650 0 0 {name=l106 lab=BP}
 C {devices/lab_pin.sym} 2870 -680 0 1 {name=l107 lab=VDD}
 C {devices/lab_pin.sym} 2870 -650 0 1 {name=l108 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2850 0 0 0 {name=MN2 W=20 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2850 0 0 0 {name=MN2 W=24 L=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -291,7 +291,7 @@ C {devices/lab_pin.sym} 2870 -30 0 1 {name=l109 lab=O2}
 C {devices/lab_pin.sym} 2830 0 0 0 {name=l110 lab=X}
 C {devices/lab_pin.sym} 2870 30 0 1 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} 2870 0 0 1 {name=l112 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3250 -400 0 0 {name=MF W=80 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3250 -400 0 0 {name=MF W=80 L=0.35 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -310,10 +310,10 @@ C {devices/lab_pin.sym} 3270 0 0 1 {name=l120 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=CC1 model=cap_mim_m3_1 W=27.5 L=27.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -30 0 1 {name=l121 lab=O2}
 C {devices/lab_pin.sym} 2400 30 0 1 {name=l122 lab=F2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2050 550 0 0 {name=CC2 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2050 550 0 0 {name=CC2 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2050 520 0 1 {name=l123 lab=X}
 C {devices/lab_pin.sym} 2050 580 0 1 {name=l124 lab=CCS}
-C {sky130_fd_pr/res_high_po.sym} 2050 800 0 0 {name=RZ W=1.41 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2050 800 0 0 {name=RZ W=1.41 L=7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2050 770 0 1 {name=l125 lab=CCS}
 C {devices/lab_pin.sym} 2050 830 0 1 {name=l126 lab=CCR}
 C {devices/lab_pin.sym} 2030 800 0 0 {name=l127 lab=VSS}
@@ -451,7 +451,7 @@ C {devices/lab_pin.sym} 1520 1320 0 1 {name=l916 lab=VSC}
 C {devices/lab_pin.sym} 1480 1350 0 0 {name=l917 lab=VSC}
 C {devices/lab_pin.sym} 1520 1380 0 1 {name=l918 lab=VS1}
 C {devices/lab_pin.sym} 1520 1350 0 1 {name=l919 lab=VSS}
-T {3 units, N near 0.41 V and 0.14 V across MS1} 1560 1590 0 0 0.2 0.2 {}
+T {2 units, N near 0.27 V and 0.25 V across MS1} 1560 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1520 1600 0 0 {name=RB3A W=1.41 L=58 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1520 1570 0 1 {name=l920 lab=VS1}
 C {devices/lab_pin.sym} 1520 1630 0 1 {name=l921 lab=VS2}
@@ -459,13 +459,8 @@ C {devices/lab_pin.sym} 1500 1600 0 0 {name=l922 lab=VSS}
 T {replica unit} 1560 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1520 1750 0 0 {name=RB3B W=1.41 L=58 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1520 1720 0 1 {name=l923 lab=VS2}
-C {devices/lab_pin.sym} 1520 1780 0 1 {name=l924 lab=VS3}
+C {devices/lab_pin.sym} 1520 1780 0 1 {name=l924 lab=VSS}
 C {devices/lab_pin.sym} 1500 1750 0 0 {name=l925 lab=VSS}
-T {replica unit} 1560 1890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1520 1900 0 0 {name=RB3C W=1.41 L=58 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1520 1870 0 1 {name=l926 lab=VS3}
-C {devices/lab_pin.sym} 1520 1930 0 1 {name=l927 lab=VSS}
-C {devices/lab_pin.sym} 1500 1900 0 0 {name=l928 lab=VSS}
 T {5 pF on VSC} 2360 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 1350 0 0 {name=MD5 W=30 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -481,3 +476,11 @@ C {devices/parax_cap.sym} 3050 1600 0 0 {name=CP11 gnd=VSS value=5f m=1}
 C {devices/lab_pin.sym} 3050 1590 0 1 {name=l934 lab=N2}
 C {devices/parax_cap.sym} 3250 1600 0 0 {name=CP12 gnd=VSS value=5f m=1}
 C {devices/lab_pin.sym} 3250 1590 0 1 {name=l935 lab=VSC}
+T {isolated p-well of MF, 14 x 13 um} 3360 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 3300 -250 0 0 {name=DPW model=model__parasitic__diode_pw2dn area=182 perim=54 spiceprefix=X}
+C {devices/lab_pin.sym} 3300 -220 0 1 {name=l936 lab=PRE}
+C {devices/lab_pin.sym} 3300 -280 0 1 {name=l937 lab=VDD}
+T {deep n-well under it, 19 x 18 um} 3360 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 3300 -100 0 0 {name=DNW model=model__parasitic__diode_ps2dn area=342 perim=74 spiceprefix=X}
+C {devices/lab_pin.sym} 3300 -70 0 1 {name=l938 lab=VSS}
+C {devices/lab_pin.sym} 3300 -130 0 1 {name=l939 lab=VDD}
