@@ -5,36 +5,45 @@
 
 vdd vdd 0 {vdd}
 vref vref 0 0.45
-vload vload 0 0.45
 vhigh high 0 {vdd}
 
 * Cf is bridged by 1 GOhm for the operating point. The disabled reset amplifier leaks about
 * 1 pA into IN, which 1 TOhm would turn into a volt on PRE.
 
-* RST low: Cf alone
-ibias1 vdd ibias1 10u
-ibias2 vdd ibias2 10u
+* Each copy runs from its own bias cell and drives the reset amplifier, the S2D and the
+* integrator, which takes PRE through Ra and the S2D's output through Rb. 1 TOhm across each
+* Cint gives the integrator a DC point.
+
+* RST low: Cf alone, integrator in the reset-level window
+xbias1 vdd ipre1 irst1 is2d1 iint1 vdd 0 bias
 rdet1 in1 det1 50
 cdet1 det1 0 {cdet}
-xlow in1 pre1 vref 0 ibias1 vdd 0 preamp
-xrlow pre1 vref in1 0 ibias2 vdd 0 reset_amp
+xlow in1 pre1 vref 0 ipre1 vdd 0 preamp
+xrlow pre1 vref in1 0 irst1 vdd 0 reset_amp
+xslow pre1 vref inv1 is2d1 vdd 0 s2d
+xilow pre1 inv1 vref high 0 0 outp1 outn1 iint1 vdd 0 integrator
 rcf1 pre1 in1 1G noisy=0
-rs2d1 pre1 vload 40k
-ra1 pre1 vload 40k
-cpre1 pre1 0 0.1p
+rip1 xilow.sump outp1 1T noisy=0
+rin1 xilow.sumn outn1 1T noisy=0
+cwin1 in1 0 10f
+cwpre1 pre1 0 15f
+cwinv1 inv1 0 15f
 iinj1 0 in1 dc 0 ac 0
 
-* RST high: Cf with Cr and the extra Miller capacitor, reset amplifier off
-ibias3 vdd ibias3 10u
-ibias4 vdd ibias4 10u
+* RST high: Cf with Cr and the extra Miller capacitor, reset amplifier off, integrator parked
+xbias2 vdd ipre2 irst2 is2d2 iint2 vdd 0 bias
 rdet2 in2 det2 50
 cdet2 det2 0 {cdet}
-xhigh in2 pre2 vref high ibias3 vdd 0 preamp
-xrhigh pre2 vref in2 0 ibias4 vdd 0 reset_amp
+xhigh in2 pre2 vref high ipre2 vdd 0 preamp
+xrhigh pre2 vref in2 0 irst2 vdd 0 reset_amp
+xshigh pre2 vref inv2 is2d2 vdd 0 s2d
+xihigh pre2 inv2 vref 0 0 0 outp2 outn2 iint2 vdd 0 integrator
 rcf2 pre2 in2 1G noisy=0
-rs2d2 pre2 vload 40k
-ra2 pre2 vload 40k
-cpre2 pre2 0 0.1p
+rip2 xihigh.sump outp2 1T noisy=0
+rin2 xihigh.sumn outn2 1T noisy=0
+cwin2 in2 0 10f
+cwpre2 pre2 0 15f
+cwinv2 inv2 0 15f
 iinj2 0 in2 dc 0 ac 0
 
 .control

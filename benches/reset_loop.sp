@@ -5,18 +5,22 @@
 
 vdd vdd 0 {vdd}
 vref vref 0 0.45
-vload vload 0 0.45
 vrst rst 0 {vdd}
 
-ibias1 vdd ibias1 10u
-ibias2 vdd ibias2 10u
+* The bias cell feeds every block. A1 drives the S2D and the integrator, which is parked as in
+* the first cycles of reset, with 1 TOhm across each Cint for its DC point.
+xbias vdd ipre irst is2d iint vdd 0 bias
 rdet in det 50
 cdet det 0 {cdet}
-xpre in pre vref rst ibias1 vdd 0 preamp
-xreset pre vref aout rst ibias2 vdd 0 reset_amp
-rs2d pre vload 40k
-ra pre vload 40k
-cpre pre 0 0.1p
+xpre in pre vref rst ipre vdd 0 preamp
+xreset pre vref aout rst irst vdd 0 reset_amp
+xs2d pre vref inv is2d vdd 0 s2d
+xint pre inv vref 0 0 0 outp outn iint vdd 0 integrator
+rip xint.sump outp 1T noisy=0
+rin xint.sumn outn 1T noisy=0
+cwin in 0 10f
+cwpre pre 0 15f
+cwinv inv 0 15f
 
 * Tian's method: aout drives, in feeds back through the preamp
 vi aout in dc 0 ac 0

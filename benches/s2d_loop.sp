@@ -6,48 +6,54 @@ S2D loop gain, DC transfer and output noise
 * The feedback resistor sits inside the cell, so the loop cannot be cut at a port. We drive the
 * summing node of one copy and the output of another through 1 F (open at DC, so both copies keep
 * their closed-loop operating point). T = -A*B, with A = INV/SUM and B = SUM/INV.
+* Every copy runs from its own bias cell and drives Rb of a parked integrator, with 1 TOhm across
+* each Cint for its DC point. The bias outputs that no block here takes are tied to VDD.
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 vref vref 0 {vrefdc}
 
 * forward copy, summing node driven
-ibias_a vdd bias_a 10u
+xbias_a vdd vdd vdd bias_a iint_a vdd vss bias
 vpre_a pre_a_src 0 {vrefdc}
 rpre_a pre_a_src pre_a 100
 xa pre_a vref inv_a bias_a vdd vss s2d
-rb_a inv_a vref 40k
-cl_a inv_a 0 0.1p
+xint_a pre_a inv_a vref 0 0 0 outp_a outn_a iint_a vdd vss integrator
+rip_a xint_a.sump outp_a 1T noisy=0
+rin_a xint_a.sumn outn_a 1T noisy=0
+cwinv_a inv_a 0 15f
 vdrive_a drive_a 0 dc 0 ac 0
 cdrive_a drive_a xa.sum 1
 
 * return copy, output driven
-ibias_b vdd bias_b 10u
+xbias_b vdd vdd vdd bias_b iint_b vdd vss bias
 vpre_b pre_b_src 0 {vrefdc}
 rpre_b pre_b_src pre_b 100
 xb pre_b vref inv_b bias_b vdd vss s2d
-rb_b inv_b vref 40k
-cl_b inv_b 0 0.1p
+xint_b pre_b inv_b vref 0 0 0 outp_b outn_b iint_b vdd vss integrator
+rip_b xint_b.sump outp_b 1T noisy=0
+rin_b xint_b.sumn outn_b 1T noisy=0
+cwinv_b inv_b 0 15f
 vdrive_b drive_b 0 dc 0 ac 0
 cdrive_b drive_b inv_b 1
 
 * free copy for the transfer curve and noise
-ibias_c vdd bias_c 10u
+xbias_c vdd vdd vdd bias_c iint_c vdd vss bias
 vpre_c pre_c_src 0 dc {vrefdc} ac 1
 rpre_c pre_c_src pre_c 100
 xc pre_c vref inv_c bias_c vdd vss s2d
-rb_c inv_c vref 40k
-cl_c inv_c 0 0.1p
+xint_c pre_c inv_c vref 0 0 0 outp_c outn_c iint_c vdd vss integrator
+rip_c xint_c.sump outp_c 1T noisy=0
+rin_c xint_c.sumn outn_c 1T noisy=0
+cwinv_c inv_c 0 15f
 
 .control
-save v(inv_a) v(inv_b) v(inv_c) v(pre_c) v(xa.sum) v(xb.sum) i(vdd)
+save v(inv_a) v(inv_b) v(inv_c) v(pre_c) v(xa.sum) v(xb.sum)
 
 * operating point
 op
 let inv_v = v(inv_c)
-let idd_ua = -i(vdd)/3*1e6
 echo inv_v = $&inv_v
-echo idd_ua = $&idd_ua
 let op_ok = abs(v(inv_a)-0.45) lt 0.02 and abs(v(inv_b)-0.45) lt 0.02 and abs(v(inv_c)-0.45) lt 0.02
 
 * loop gain
