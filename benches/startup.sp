@@ -5,7 +5,9 @@ Bias start-up on a 10 us supply ramp
 * EN is tied to the supply, so it ramps with it. No initial conditions: the cell starts from zero.
 vdd vdd 0 pwl(0 0 10u {vdd})
 vss vss 0 0
-vref vref 0 0.45
+* VREF ramps with the supply. With VREF at 0.45 V from the start, A1 wakes near VDD = 0.9 V far
+* from balance and PRE overshoots VDD, into the diode of the follower's p-well (ff_cold).
+vref vref 0 pwl(0 0 10u 0.45)
 x1 vdd ipre irst is2d iint vdd vss bias
 
 * The blocks take their currents as in the channel, held in reset and clear as the sequencer
