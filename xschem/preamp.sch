@@ -257,7 +257,7 @@ N 1720 -770 1720 -740 {lab=D1}
 N 1720 -740 1720 -630 {lab=D1}
 N 2080 -770 2080 -680 {lab=X}
 N 2080 -680 2080 -630 {lab=X}
-T {cascode, 80 uA, wide for gm} 1440 -650 0 0 0.2 0.2 {}
+T {cascode, 130 uA at tt, wide for gm} 1440 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 -600 0 1 {name=MC1 W=80 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -335,7 +335,7 @@ N 2080 -270 2080 -250 {lab=N2}
 N 2080 -250 2080 -230 {lab=N2}
 N 2080 -250 2140 -250 {lab=N2}
 C {devices/lab_wire.sym} 2110 -250 0 1 {name=l70 lab=N2}
-T {folding sink, 26 units, 500 uA} 1420 -190 0 0 0.2 0.2 {}
+T {folding sink, 26 units, 520 uA} 1420 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1720 -200 0 0 {name=RS1 W=1.41 L=58 model=res_high_po spiceprefix=X mult=26}
 C {devices/lab_pin.sym} 1700 -200 0 0 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 1720 -170 0 0 {name=l72 lab=VSS}
@@ -344,7 +344,7 @@ C {sky130_fd_pr/res_high_po.sym} 2080 -200 0 1 {name=RS2 W=1.41 L=58 model=res_h
 C {devices/lab_pin.sym} 2100 -200 0 1 {name=l73 lab=VSS}
 C {devices/lab_pin.sym} 2080 -170 0 1 {name=l74 lab=VSS}
 T {second stage and follower} 2360 -1060 0 0 0.4 0.4 {}
-T {second stage load, 200 uA} 2440 -770 0 0 0.2 0.2 {}
+T {second stage load, 190 uA} 2440 -770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -700 0 0 {name=MP5 W=80 L=1 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -401,7 +401,7 @@ T {deep n-well under it, 19 x 18 um} 2920 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 2900 -620 0 0 {name=DNW model=model__parasitic__diode_ps2dn area=342 perim=74 spiceprefix=X}
 C {devices/lab_pin.sym} 2900 -650 0 1 {name=l82 lab=VDD}
 C {devices/lab_pin.sym} 2900 -590 0 1 {name=l83 lab=VSS}
-T {follower sink, 150 uA} 2740 -260 0 0 0.2 0.2 {}
+T {follower sink, 175 uA} 2740 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 -300 0 0 {name=MNF W=30 L=2 nf=15 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
