@@ -11,17 +11,18 @@ vhigh high 0 {vdd}
 * 1 pA into IN, which 1 TOhm would turn into a volt on PRE.
 
 * Each copy runs from its own bias cell and drives the reset amplifier, the S2D and the
-* integrator, which takes PRE through Ra and the S2D's output through Rb. 1 TOhm across each
-* Cint gives the integrator a DC point.
+* integrator, which takes PRE through Ra and the S2D's output through Rb. The integrator is
+* parked, so Ra and Rb end at VREF as they end at the virtual ground of a window, and 1 TOhm
+* across each Cint gives it a DC point. In a window A1's offset would rail it through 1 TOhm.
 
-* RST low: Cf alone, integrator in the reset-level window
+* RST low: Cf alone
 xbias1 vdd ipre1 irst1 is2d1 iint1 vdd 0 bias
 rdet1 in1 det1 50
 cdet1 det1 0 {cdet}
 xlow in1 pre1 vref 0 ipre1 vdd 0 preamp
 xrlow pre1 vref in1 0 irst1 vdd 0 reset_amp
 xslow pre1 vref inv1 is2d1 vdd 0 s2d
-xilow pre1 inv1 vref high 0 0 outp1 outn1 iint1 vdd 0 integrator
+xilow pre1 inv1 vref 0 0 0 outp1 outn1 iint1 vdd 0 integrator
 rcf1 pre1 in1 1G noisy=0
 rip1 xilow.sump outp1 1T noisy=0
 rin1 xilow.sumn outn1 1T noisy=0
@@ -30,7 +31,7 @@ cwpre1 pre1 0 15f
 cwinv1 inv1 0 15f
 iinj1 0 in1 dc 0 ac 0
 
-* RST high: Cf with Cr and the extra Miller capacitor, reset amplifier off, integrator parked
+* RST high: Cf with Cr and the extra Miller capacitor, reset amplifier off
 xbias2 vdd ipre2 irst2 is2d2 iint2 vdd 0 bias
 rdet2 in2 det2 50
 cdet2 det2 0 {cdet}
