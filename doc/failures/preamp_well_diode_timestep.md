@@ -4,6 +4,6 @@ After the p-well to deep n-well diode of MF went into the schematic, the frame b
 
 A larger chgtol brings the frame back to its old speed (3e-14 C was enough), but it is not accurate enough here. On this channel it moved the empty-frame output from -0.45 to +3.2 mV, the frame gain from 15.98 to 15.88 uV/e- and the supply current from 2.389 to 2.370 mA, although on the channel without the diode it changed the gain by only 0.01 %. It also left the inject bench slow (636 s at 1e-13). We kept the default options.
 
-This is open. The diode stays at the size of the drawn well, because its load on PRE is what the loop benches must see, and the transient benches pay for it in run time.
+This is open. With the default options and a loaded machine, signoff sim stopped the frame at tt and the inject bench at ss_hot at its 30-minute limit, so the channel's transient benches can time out in CI. The diode stays at the size of the drawn well, because its load on PRE is what the loop benches must see.
 
 Seen in the frame and inject benches at tt, run directly in ngspice with the run folder's netlists, schematic.
