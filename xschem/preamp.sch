@@ -69,6 +69,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 120 -20 0 0 {name=l7 lab=RSTB}
 C {devices/lab_pin.sym} 160 -20 0 1 {name=l8 lab=VDD}
+N 160 -50 280 -50 {lab=BPD}
+N 160 10 280 10 {lab=BP}
+T {nfet half, which conducts at 1.62 V and -40 C} 300 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 -20 0 0 {name=MBYN W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 240 -20 0 0 {name=l250 lab=RSTI}
+C {devices/lab_pin.sym} 280 -20 0 1 {name=l251 lab=VSS}
 N 60 10 160 10 {lab=BP}
 N 60 10 60 100 {lab=BP}
 N 60 100 180 100 {lab=BP}
@@ -393,10 +402,7 @@ N 2900 -400 3100 -400 {lab=PRE}
 N 3100 -400 3250 -400 {lab=PRE}
 N 3250 -400 3350 -400 {lab=PRE}
 N 3350 -400 3450 -400 {lab=PRE}
-T {isolated p-well of MF, 14 x 13 um} 2820 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 2800 -470 0 0 {name=DPW model=model__parasitic__diode_pw2dn area=182 perim=54 spiceprefix=X}
-C {devices/lab_pin.sym} 2800 -500 0 1 {name=l81 lab=VDD}
-N 2800 -440 2800 -400 {lab=PRE}
+T {isolated p-well of MF, 14 x 13 um; its junction to the deep n-well is not drawn, because the kit model stalls transients} 2820 -490 0 0 0.2 0.2 {}
 T {deep n-well under it, 19 x 18 um} 2920 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 2900 -620 0 0 {name=DNW model=model__parasitic__diode_ps2dn area=342 perim=74 spiceprefix=X}
 C {devices/lab_pin.sym} 2900 -650 0 1 {name=l82 lab=VDD}
