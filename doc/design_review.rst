@@ -140,7 +140,11 @@ the entry says that the integrator was extracted.
      - A1's folding sinks kept 37 to 53 mV (16 to 28 mV at the RST edge), its mirror loads 14
        to 57 mV, and the loads entered triode just after RST rose.
      - degrades gain and mismatch tolerance
-     - Cascode bias VCN raised and the mirror loads widened; see the preamp's failure notes.
+     - Folding-sink resistors from 17 to 26 units with a 2-unit VSC replica, the mirror at
+       30/0.5 with 90/0.35 cascodes, MN2 at 24/0.8 and the second stage near 190 uA. Over
+       PRE from 0.45 to 0.63 V and through the RST fall every device keeps at least 105 mV.
+       Open: at the RST rise with 50 ke- still held, MP1 and MP2 keep 51 to 71 mV and MS1
+       98 mV at ss_cold, because Cr and CC2 join PRE at the last reset level.
      - ``make oppoint``; injection and preamp_pm at every corner
    * - R14
      - The CMFB sense pairs carried no current at full scale at ff_cold, and the output common
@@ -175,8 +179,11 @@ the entry says that the integrator was extracted.
      - The follower's isolated p-well needs a deep n-well, whose junctions load PRE, and the
        schematic had neither.
      - understates PRE's load
-     - The kit's p-well to deep n-well and deep n-well to substrate diodes are in the preamp
-       schematic, sized from the drawn well.
+     - The kit's p-well to deep n-well (182 um2) and deep n-well to substrate (342 um2)
+       diodes were put into the preamp schematic, and preamp_pm held at 61.0 deg worst with
+       them. The p-well junction at PRE then stalled every channel transient, because its
+       kit model has femtoohms in series, so it is out of the schematic again and open. The
+       deep n-well diode between the supplies stays.
      - preamp_pm at 0.5 pF at every corner
    * - R18
      - The loop benches fed IBIAS from ideal 10 uA sources and loaded PRE with resistors.
@@ -223,3 +230,31 @@ the entry says that the integrator was extracted.
        conducts well at 1.62 V. The integrator no longer draws current from its own
        resistor dividers when IBIAS is off.
      - wakeup at every corner (wake_error_pct, idd_off_ua); the sequencer test
+
+The gain row
+------------
+
+The charge gain is (T / (R Cint)) * 2 / Cf with no trim, so it follows the kit's passive
+corners directly. Worked through the kit's models, res_high_po moves by 13.8 % with its sheet
+corner, by about 3 % with temperature between 27 C and either end of the range (0.514e-3/K and
+1.22e-6/K2), and by about 1 % with the poly width at W = 1 um. A MIM capacitor moves by 11.5 %
+in area plus its edge term, about 1.7 % for the 11 um Cint units and 1.9 % for the 9.9 um Cf
+units. R, Cint and Cf all move the same way, so the gain factor comes to about 0.71 at ss_cold,
+0.67 at ss_hot and 1.55 at ff_cold, against 0.85 to 1.15 for the row.
+
+Three attempts were made.
+
+1. The first cut, with Cf as one 5 um MIM unit: 16.11 uV/e- at tt, 11.23 at ss_cold, 10.54 at
+   ss_hot and 25.53 at ff_cold (linearity bench, schematic).
+2. Cf built from four 9.93 um units in series, which cuts the edge term, with the typical gain
+   kept at 16 uV/e-. Cf's spread fell from +15.7 and -14.4 % to +13.6 and -12.7 % in the
+   preamp_loop fit. This is the design that is kept, and the sign-off run's linearity figures
+   in the README are its figures.
+3. Ra and Rb segments twice as wide (W = 2 um, twice the length), which halves the poly width
+   term, the largest term left inside the specified blocks. Its frame figures at ss_cold,
+   ss_hot and ff_cold on the schematic are in the open items beside those of attempt 2.
+
+What remains is the sheet resistance, its temperature coefficient and the MIM area term,
+which no choice of size inside the specified blocks can cancel, because all three parts of the
+gain move together. Closing the row needs a trim or a loop that locks R Cint to the clock,
+which lies outside the specified blocks.

@@ -1,5 +1,7 @@
 # Integrator cell: failures met while sizing
 
+Superseded. These notes belong to the first integrator (37 kOhm, 1 pF Cint, a compensation capacitor across the outputs and degenerated sense pairs). Its revision is described in the integrator revision note. All figures here are from the schematic.
+
 ## DC gain short of 70 dB
 
 The first cut (input pair 40/0.5, sinks and top sources at L = 1) gave only about 60 dB of differential DC gain at tt in a scratch open-loop DC sweep. The sinks sit at 0.22 V, close to their saturation edge, so their output conductance dominates the folding node. We lengthened the input pair to 100/1, the sinks and top sources to L = 2 and the cascodes to L = 1, which brought the gain to 69 dB at tt.

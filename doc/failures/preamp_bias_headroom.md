@@ -4,4 +4,4 @@ The first cut of A1 used pfet_01v8 for the PMOS bias diode, the top mirror and i
 
 We moved every PMOS of the bias, tail, mirror and second-stage load to pfet_01v8_lvt and derived both cascode biases from replicas. VCN is an lvt diode at the cascode current density standing on a copy of the folding sink resistor, and VCP is an lvt diode below a 46 kOhm resistor from VDD, which leaves about 0.45 V across the mirror. IN now sits within 2 mV of VREF at every corner.
 
-Seen in a scratch operating-point run of the preamp with Cf bridged by 1 TOhm, tt.
+Seen in a scratch operating-point run of the preamp with Cf bridged by 1 TOhm, tt, schematic.

@@ -6,4 +6,4 @@ A separate common-gate buffer for Cc was tried next. Its sink and source put the
 
 The fix keeps the Ahuja capacitor CC1 (1.3 pF) into F2 for the integrating state, where beta is small, and in reset switches in CC2 (0.2 pF) from PRE, behind the follower, to X through a 5 kOhm nulling resistor. The follower's gm carries the compensation current there, and the resistor puts a zero under the crossover.
 
-Seen in a scratch loop deck cut at the PRE side of Cf (Tian's method), tt, cdet 1 pF.
+Seen in a scratch loop deck cut at the PRE side of Cf (Tian's method), tt, cdet 1 pF, schematic.

@@ -14,4 +14,4 @@ Seen in scratch .noise runs of the channel with per-device weighting, ss_hot.
 
 The higher effective transconductance raised the loop gain by 2.8 dB at every frequency, and with RST high the phase margin at cdet 0.5p fell to 44.6 degrees at ss_hot (fc near 170 MHz). Making CC2 larger alone hardly helped, because at the crossover its 5 kOhm nulling resistor dominates the branch. CC1 went from 1.3 to 1.6 pF, CC2 from 0.2 to 0.75 pF and RZ from 5 to 2.6 kOhm. The margin is now at least 58.6 degrees over corners and detector capacitances, and the Cf-only crossover at 1 pF stays at 16 MHz or more.
 
-Seen in scratch copies of the preamp_loop deck, ss_hot, cdet 0.5p.
+Seen in scratch copies of the preamp_loop deck, ss_hot, cdet 0.5p, schematic.

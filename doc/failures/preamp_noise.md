@@ -8,4 +8,4 @@ The bias chain added 240 e- through the tail. Tail current noise moves TAIL, and
 
 With 85 uA and wider cascodes the estimate is 95 e- at tt and 115 e- at ss_hot for A1 alone (detector resistor excluded). The input pair is 72 e- of that at tt, and the mirror, cascodes and sink resistors together are about 63 e-.
 
-Seen in scratch .noise runs of A1 with a 1 pF detector, weighted by the dual-slope windows, tt and ss_hot.
+Seen in scratch .noise runs of A1 with a 1 pF detector, weighted by the dual-slope windows, tt and ss_hot, schematic.

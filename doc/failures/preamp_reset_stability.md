@@ -4,4 +4,4 @@ With 1.2 pF of extra Miller capacitance in reset, A1 crossed over at 41 MHz with
 
 Three changes restored both. The mirror devices went from 20/1 to 10/0.5, which moves the mirror pole from about 250 MHz towards 1 GHz. The second stage went from 120 uA to 160 uA. The reset capacitor CC2 shrank to 0.2 pF and gained a 5 kOhm nulling resistor. The margins are now at least 59 degrees for A1 in reset and 51 degrees for the reset loop over all corners and detector capacitances.
 
-Seen in scratch Tian loop decks for A1 and for the reset loop, tt, cdet 0.5 pF and 1.5 pF.
+Seen in scratch Tian loop decks for A1 and for the reset loop, tt, cdet 0.5 pF and 1.5 pF, schematic.

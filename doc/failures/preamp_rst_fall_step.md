@@ -6,4 +6,4 @@ RSTI, which opens the Cr and CC2 switches, now falls about 4 ns after RST throug
 
 The step is now 1 to 8 mV over corners and detector capacitances, and 1 to 2.6 mV of it is left at 12.5 ns. It is the same in every frame.
 
-Seen in a scratch transient of preamp and reset amplifier with the detector and RST edges of 0.2 ns, tt, cdet 1 pF.
+Seen in a scratch transient of preamp and reset amplifier with the detector and RST edges of 0.2 ns, tt, cdet 1 pF, schematic.

@@ -4,6 +4,8 @@ After the p-well to deep n-well diode of MF went into the schematic, the frame b
 
 A larger chgtol brings the frame back to its old speed (3e-14 C was enough), but it is not accurate enough here. On this channel it moved the empty-frame output from -0.45 to +3.2 mV, the frame gain from 15.98 to 15.88 uV/e- and the supply current from 2.389 to 2.370 mA, although on the channel without the diode it changed the gain by only 0.01 %. It also left the inject bench slow (636 s at 1e-13). We kept the default options.
 
-This is open. With the default options and a loaded machine, signoff sim stopped the frame at tt and the inject bench at ss_hot at its 30-minute limit, so the channel's transient benches can time out in CI. The diode stays at the size of the drawn well, because its load on PRE is what the loop benches must see.
+With the default options and a loaded machine, signoff sim stopped the frame at tt and the inject bench at ss_hot at its 30-minute limit. With the sequencer now clocking through its wake-up count in every channel bench, a scratch run of the first microsecond of the frame bench at tt took more than 6.5 minutes with the diode and 2.7 minutes without it, and chgtol of 3e-14 did not bring it back. The channel's transient benches would then not finish in CI.
+
+We therefore took the p-well to deep n-well junction at PRE out of the schematic again, and kept the deep n-well to substrate diode, which sits between the supplies. This leaves PRE about one junction lighter than drawn. The preamp_pm row was met with the junction in place (61.03 deg worst, ss_hot at 0.5 pF, preamp_loop, schematic), and the junction is open in the list of open items. Because the kit diode at a tenth of the area runs at the old speed, ten kit diodes of a tenth of the well each are the next thing to try.
 
 Seen in the frame and inject benches at tt, run directly in ngspice with the run folder's netlists, schematic.

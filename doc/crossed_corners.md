@@ -1,0 +1,37 @@
+# Crossed corners
+
+The locked corners pair slow transistors with low supply and high passives, and fast transistors with high supply and low passives. We also ran each block's shortest bench once at the crossings that the specification's ranges allow, with `make crossed` (benches/crossed.toml) on 2026-12-20, on the schematic netlists. The frame bench was run at fs_cold only. These runs are outside CI.
+
+| Crossing | Process, supply, temperature, passives |
+|---|---|
+| ss_cold_hv | ss, 1.98 V, -40 C, typical R and C |
+| ff_hot_lv | ff, 1.62 V, 85 C, typical R and C |
+| tt_rc_high | tt, 1.8 V, 27 C, high R and C |
+| tt_rc_low | tt, 1.8 V, 27 C, low R and C |
+| ss_cold_rc_low | ss, 1.62 V, -40 C, low R and C |
+| ff_cold_rc_high | ff, 1.98 V, -40 C, high R and C |
+| sf_cold, sf_hot | sf, 1.8 V, -40 C and 85 C |
+| fs_cold, fs_hot | fs, 1.8 V, -40 C and 85 C |
+
+Each figure is the lowest over the bench's cases (for the preamp and reset loops, RST low and high and 0.5, 1 and 1.5 pF at the input). A dash marks a run whose bench rejected its own operating point, so it printed no margin.
+
+| Crossing | Preamp (deg, min 55) | Reset loop (deg, min 45) | S2D (deg, min 45) | Integrator (deg, min 45) | CMFB (deg, min 55) | Bias start-up (uA, min 1) |
+|---|---|---|---|---|---|---|
+| ss_cold_hv | 62.6 | 54.0 | 70.6 | 47.7 | 84.0 | 8.58 |
+| ff_hot_lv | 65.2 | 55.8 | - | 58.8 | - | 11.16 |
+| tt_rc_high | 64.8 | 57.1 | 76.3 | 52.8 | 83.9 | 8.46 |
+| tt_rc_low | 62.5 | 49.6 | 65.7 | 53.3 | 84.4 | 12.55 |
+| ss_cold_rc_low | 60.3 | 52.2 | 62.6 | 48.8 | 87.1 | 10.31 |
+| ff_cold_rc_high | 66.1 | 57.1 | 76.1 | 50.2 | 83.1 | 7.09 |
+| sf_cold | 65.5 | 54.2 | 70.6 | 46.2 | 83.1 | 8.27 |
+| sf_hot | 62.2 | 53.6 | 71.6 | 52.1 | 82.6 | 11.38 |
+| fs_cold | 64.0 | 54.4 | 71.3 | - | - | 8.42 |
+| fs_hot | 68.6 | 60.2 | - | 62.2 | - | 11.52 |
+
+Every margin that was measured holds its row. Three cases fail a bench's own operating-point check:
+
+- At fs_cold the integrator's output common mode sits at 0.788 V, 120 mV below VDD/2, and both integrator benches reject the point (they allow 100 mV). The CMFB margins there are still 78.8 to 99 deg. The frame bench at fs_cold, run before the preamp's last repairs were merged, gives 16.37 uV/e-, 0.819 V for 50 ke- and 2.13 mA, so the channel works, but the common-mode sense runs out of range when the nfet sinks are fast and the pfet sources slow. This is open.
+- At ff_hot_lv and fs_hot the S2D's output sits 21 and 53 mV below VREF with PRE at VREF, against the 20 mV that s2d_loop allows, although the loop margin is 77 deg at fs_hot. The dual slope cancels a static offset, but 53 mV takes that much from INV's swing. This is open.
+- At ff_hot_lv and fs_hot the cmfb_loop bench's hold copies reach only 0.27 to 0.30 V of differential output, under the 0.3 V that the bench requires, because their gain is set by a fixed summing-node difference. Their margins were 84 to 85 deg, so this is a limit of the bench rather than of the circuit.
+
+The sf_cold integrator margin (46.2 deg) and the ss_cold_hv one (47.7 deg) are the closest to a row. These cases are listed in the open items and were not turned into rows of the configuration.
