@@ -31,7 +31,8 @@ rdet src det 50
 cdetector det in {cdet}
 
 * ADC input: bottom-plate sampling on 2 pF per side. While HOLD is high each capacitor sits
-* between OUT and VDD/2. The bottom-plate switch to VDD/2 opens first, so the charge it
+* between OUT and VDD/2 through two 24 um switches, because two 8 um switches in series left
+* the capacitors up to 2.9 mV from OUT when HOLD fell at 1.62 V and 85 C. The bottom-plate switch to VDD/2 opens first, so the charge it
 * freezes does not depend on the signal, and the top-plate switch opens about 1 ns later
 * through a kit delay cell. A little later the top plates are tied to VDD/2 until HOLD rises
 * again, as a flip-around ADC would do, and the bottom plates then carry the sampled
@@ -46,20 +47,20 @@ xreadon hold read_late 0 0 vdda vdda read_on sky130_fd_sc_hd__nor2_1
 xreadb read_on 0 0 vdda vdda read_off sky130_fd_sc_hd__inv_2
 
 * top-plate switches
-xsnp outp top_on adcp 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xspp outp top_off adcp vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsnn outn top_on adcn 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xspn outn top_off adcn vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsnp outp top_on adcp 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xspp outp top_off adcp vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xsnn outn top_on adcn 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xspn outn top_off adcn vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * sampling capacitors, 2 pF each
 xcsp adcp adcbp sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcsn adcn adcbn sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * bottom-plate switches to VDD/2
-xbnp adcbp bot_on vmid 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbpp adcbp bot_off vmid vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbnn adcbn bot_on vmid 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbpn adcbn bot_off vmid vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbnp adcbp bot_on vmid 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xbpp adcbp bot_off vmid vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xbnn adcbn bot_on vmid 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xbpn adcbn bot_off vmid vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * top plates to VDD/2 between samples
 xrnp vmid read_on adcp 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -248,11 +248,12 @@ Three attempts were made.
    ss_hot and 25.53 at ff_cold (linearity bench, schematic).
 2. Cf built from four 9.93 um units in series, which cuts the edge term, with the typical gain
    kept at 16 uV/e-. Cf's spread fell from +15.7 and -14.4 % to +13.6 and -12.7 % in the
-   preamp_loop fit. This is the design that is kept, and the sign-off run's linearity figures
-   in the README are its figures.
+   preamp_loop fit. This is the design that is kept: 15.09 uV/e- at tt, 10.73 at ss_cold,
+   10.05 at ss_hot and 23.42 at ff_cold (frame bench, extracted integrator).
 3. Ra and Rb segments twice as wide (W = 2 um, twice the length), which halves the poly width
-   term, the largest term left inside the specified blocks. Its frame figures at ss_cold,
-   ss_hot and ff_cold on the schematic are in the open items beside those of attempt 2.
+   term, the largest term left inside the specified blocks. The analysis above puts its
+   effect near 1 % at each end. Its runs on the schematic did not finish in this landing,
+   so its figures are still to be recorded.
 
 What remains is the sheet resistance, its temperature coefficient and the MIM area term,
 which no choice of size inside the specified blocks can cancel, because all three parts of the

@@ -13,46 +13,57 @@ siskin-cds is one readout channel of a soft-x-ray CCD readout chip in SKY130, bu
   CLK, EN --[sequencer]-- RST CLR PHIR PHIS HOLD XFER        bias: beta multiplier, start-up, mirrors
 ```
 
-The channel runs at 2.5 MHz from a 40 MHz clock in a 16-cycle frame: reset with the previous result held for the ADC (cycles 0 to 3), reset-level window (4 to 7), charge transfer and settling (8 to 11) and signal-level window (12 to 15). The held output is (T / (R Cint)) * 2 Q / Cf, with T = 100 ns, R Cint = 40 ns and Cf = 50 fF.
+The channel runs at 2.5 MHz from a 40 MHz clock in a 16-cycle frame: reset with the previous result held for the ADC (cycles 0 to 3), reset-level window (4 to 7), charge transfer and settling (8 to 11) and signal-level window (12 to 15). The held output is (T / (R Cint)) * 2 Q / Cf, with T = 100 ns, R Cint = 40 ns (about 77 kOhm and 0.5 pF) and Cf = 50 fF.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/channel.toml` on 2026-12-20, of the tree as committed with this table, on the schematic netlists (no layout is extracted yet), with the sequencer as sky130_fd_sc_hd transistor netlists in every channel bench. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). The noise is an estimate from .noise weighted by the dual-slope windows, not a transient measurement.
+The rows below come from the runs named in the last column, of the tree as committed with this table unless the note under the table says otherwise. The integrator is simulated as its extracted layout and every other cell as its schematic, with the sequencer as sky130_fd_sc_hd transistor netlists in every channel bench. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). The noise is an estimate from .noise weighted by the dual-slope windows, not a transient measurement.
 
-| Row | Limit | Typical (tt) | Worst | Worst at | Status |
-|---|---|---|---|---|---|
-| Charge gain, frame at typical | 13.6 to 18.4 uV/e- | 16.12 | 16.12 | tt | met |
-| Held full scale for 50 ke- | 0.45 to 1.45 V | 0.8058 | 0.5268 | ss_hot | met |
-| Supply current, frame mean | ≤ 2.6 mA | 2.295 | 2.295 | tt | met |
-| Charge gain, 11 steps | 13.6 to 18.4 uV/e- | 16.11 | 25.53 | ff_cold | missed |
-| Integral nonlinearity | ≤ 0.25 % FS | 0.007522 | 0.1181 | ss_cold | met |
-| Input-referred noise (estimate) | ≤ 120 e- rms | 87.87 | 108.1 | ss_hot | met |
-| 200 ke- injection, residual at end of reset | ≤ 0.1 % FS | 6.54e-05 | 0.006454 | ss_hot | met |
-| 20 mV pedestal, output shift | ≤ 0.1 % FS | 0.011 | 0.03957 | ss_cold | met |
-| 20 mV pedestal over 8 mismatch samples | ≤ 0.1 % FS | - | 0.0781 | tt sample 4 | met |
-| Preamp phase margin (RST low and high, 0.5 to 1.5 pF) | ≥ 55 deg | 62.42 | 58.64 | ss_cold cdet=0.5p | met |
-| Reset loop phase margin (0.5 to 1.5 pF) | ≥ 45 deg | 55.16 | 50.85 | ff_cold cdet=1.5p | met |
-| CMFB phase margin (integrate, clear, hold) | ≥ 55 deg | 72.63 | 70.5 | ff_cold | met |
-| S2D phase margin | ≥ 45 deg | 67.24 | 61.22 | ff_cold | met |
-| Integrator phase margin | ≥ 45 deg | 72.08 | 71.14 | ss_cold | met |
-| Bias current 1 us after a 10 us ramp | ≥ 1 uA | 10.06 | 7.002 | ss_cold | met |
-| Sequencer outputs unknown after reset | ≤ 0 count | 0 | 0 | tt | met |
+| Row | Limit | Typical (tt) | Worst | Worst at | Margin | Status | Run |
+|---|---|---|---|---|---|---|---|
+| Charge gain, frame at typical | 13.6 to 18.4 uV/e- | 15.09 | 15.09 | tt | 1.49 | met | A |
+| Held full scale for 50 ke- | 0.45 to 1.45 V | 0.754 | 0.502 | ss_hot | 0.052 | met | A |
+| Supply current, frame mean | at most 2.6 mA | 2.575 | 2.575 | tt | 0.025 | met | A |
+| Charge gain, 11 steps | 13.6 to 18.4 uV/e- | see note | 10.05 | ss_hot | -3.55 | missed | A |
+| Integral nonlinearity | at most 0.25 % FS | see note | 0.057 | ss_hot | 0.19 | met at ss_hot | A |
+| Input-referred noise (estimate) | at most 120 e- rms | 97.3 | 119.9 | ss_hot | 0.1 | met | A |
+| 200 ke- injection, residual at end of reset | at most 0.1 % FS | 0.0043 | 0.0125 | ss_hot | 0.088 | met | A |
+| 20 mV pedestal, output shift | at most 0.1 % FS | 0.023 | 0.125 | ss_hot | -0.025 | missed at ss_hot | B |
+| 20 mV pedestal over 8 mismatch samples | at most 0.1 % FS | not finished | | | | | B |
+| Preamp phase margin (RST low and high, 0.5 to 1.5 pF) | at least 55 deg | 63.75 | 60.40 | ss_hot, 0.5 pF | 5.4 | met | B |
+| Reset loop phase margin (0.5 to 1.5 pF) | at least 45 deg | 53.61 | 49.46 | ff_cold, 1.5 pF | 4.5 | met | B |
+| CMFB phase margin (integrate, clear, hold) | at least 55 deg | 84.11 | 83.68 | ff_cold | 28.7 | met | B |
+| S2D phase margin | at least 45 deg | 70.93 | 65.87 | ff_cold | 20.9 | met | B |
+| Integrator phase margin | at least 45 deg | 57.49 | 53.04 | ss_cold | 8.0 | met | B |
+| Bias current 1 us after a 10 us ramp | at least 1 uA | 10.06 | 7.00 | ss_cold | 6.0 | met | B |
+| Sequencer outputs unknown after reset | at most 0 | 0 | 0 | | 0 | met | C |
+| CMFB phase margin, extracted integrator alone | at least 55 deg | 84.1 | 83.56 | ff_cold | 28.6 | met | D |
 
-The gain row misses at the three passive corners, where the kit moves the poly resistors and the MIM capacitors together and the gain follows (T / (R Cint)) * 2 / Cf with no trim. It stays open in signoff/pending as the first of three attempts, with its figures. The stretch rows (noise 70 e-, nonlinearity 0.1 %) are printed by signoff and gate nothing: the noise reaches 108 e- at ss_hot and the nonlinearity 0.118 % at ss_cold. The real-number model, the sequencer's bench around it, its OpenROAD flow, the integrator's layout and the planted faults are not built yet and stand in signoff/pending too.
+Runs: A is `signoff run signoff/channel.toml` in a clean clone of 86da5d8 on 2026-12-20, stopped before its end because its pedestal figures came from an ADC model with 8 um sampling switches. Its frame, injection and noise benches finished at every corner and its linearity bench at ss_hot only. The committed tree has 24 um sampling switches, which move the frame figures by well under 1 %. B is `signoff sim signoff/channel.toml BENCH` of the committed tree at the four corners (the mismatch samples did not finish). C is the Icarus sequencer test. D is `signoff run signoff/integrator.toml`, SIGNOFF PASS, with DRC in both decks, LVS, extraction and the planted layout fault. Every channel figure is on the extracted integrator with the schematic cells around it.
+
+The gain row misses at the three passive corners, because the gain follows (T / (R Cint)) * 2 / Cf with no trim and the kit moves the poly resistors and the MIM capacitors together. The typical gain sits at 15.09 uV/e-, 5.7 % low, because the extracted MIM fringe adds about 4.6 % to Cint. The pedestal row misses at ss_hot on the ADC's sampled value only (0.023 % on the output difference just before HOLD falls). Both, the design-review targets still short and the parts not built yet stand in signoff/pending. The stretch rows (noise 70 e-, nonlinearity 0.1 %) gate nothing.
 
 ## Blocks
 
 | Cell | Source | What it is |
 |---|---|---|
-| preamp | xschem/preamp.sch | A1: two-stage Miller charge amplifier, pfet_01v8_lvt folded-cascode input, Ahuja compensation, NMOS follower; Cf of 50 fF, and in reset Cr of 0.45 pF with extra compensation |
+| preamp | xschem/preamp.sch | A1: two-stage Miller charge amplifier, pfet_01v8_lvt folded-cascode input, Ahuja compensation, NMOS follower with its body in an isolated p-well; Cf of 50 fF as four MIM units in series, and in reset Cr of 0.45 pF with extra compensation |
 | reset_amp | xschem/reset_amp.sch | A2: symmetrical OTA near 100 uS, on only while RST is high, restoring PRE to VRST through IN |
 | s2d | xschem/s2d.sch | unity-gain inverting two-stage amplifier about VREF with res_high_po resistors |
-| integrator | xschem/integrator.sch | fully differential folded-cascode OTA with continuous-time CMFB, Ra and Rb, two 1 pF MIM Cint, steering, park and clear switches and their drivers |
+| integrator | xschem/integrator.sch, layout/integrator.tcl | fully differential folded-cascode OTA with resistive-averaging CMFB, Ra and Rb of about 77 kOhm in four segments, Cint of about 0.5 pF per side as two MIM units, steering, park and clear switches and their drivers; drawn in Magic |
 | bias | xschem/bias.sch | beta multiplier with start-up, four 10 uA PMOS outputs, off while EN is low |
-| sequencer | rtl/sequencer.sv | 16-cycle frame counter, synthesised to sky130_fd_sc_hd cells and simulated as the kit's transistor netlists |
+| sequencer | rtl/sequencer.sv | 16-cycle frame counter with a wake-up count, synthesised to sky130_fd_sc_hd cells and simulated as the kit's transistor netlists |
 | channel | spice/channel.spice | the top, wiring the cells together |
 
-The integrator's schematic is drawn by scripts/draw_integrator.py from its device table (`make schematics`). The netlists are built from the xschem sources (`make netlists`) and the sequencer's cell netlist by Yosys (`make sequencer`).
+Every cell is a wired xschem schematic with a symbol beside it. The netlists are built from the xschem sources (`make netlists`), the sequencer's cell netlist by Yosys (`make sequencer`) and the integrator's layout by Magic (`make layout`).
+
+## Layout
+
+The integrator is the drawn core. layout/integrator.tcl places the kit's device generators and wires them on named tracks, symmetric about a vertical centre line: a common-centroid input quad with dummies, Ra and Rb interleaved with dummy strips, the four Cint units in a 2 x 2 common-centroid array inside a ring of dummy units, mirrored switches, and the drivers and bias behind a substrate ring at the bottom edge. It measures 135 x 486 um (65,747 um2). Its own configuration, signoff/integrator.toml, passes DRC in both decks, LVS and capacitance extraction, and holds the CMFB row on the extracted cell alone. doc/integrator_layout.md describes the floorplan.
+
+![Integrator layout](doc/integrator_layout.png)
+
+The extracted wiring puts about 23 fF of MIM fringe across each Cint, which takes the gain at tt about 4 % below the schematic's. Cint is not yet resized for it.
 
 ## Ports
 
@@ -60,7 +71,7 @@ The integrator's schematic is drawn by scripts/draw_integrator.py from its devic
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | IN | analog in | CCD floating diffusion, through the detector capacitance |
-| VREF | analog in | A1's reference, the S2D's reference and the park level, 0.45 V |
+| VREF | analog in | A1's reference, the S2D's reference and the park level, 0.45 V; it must follow VDD at power-up |
 | VRST | analog in | level that A2 restores PRE to, equal to VREF in normal use |
 | EN | digital in | enables the bias and releases the sequencer; low holds the channel in reset |
 | CLK | digital in | 40 MHz frame clock |
@@ -68,11 +79,21 @@ The integrator's schematic is drawn by scripts/draw_integrator.py from its devic
 | HOLD | digital out | high while the output is held for the ADC |
 | XFER | digital out | one-cycle strobe for the CCD charge transfer |
 
-After EN rises, the bias and the preamp's cascode bias lines need about 3 us to settle, and the sequencer holds the preamp in reset and the integrator cleared until the clock runs. The benches start the clock 4 us after EN, and the first frame after that is not valid.
+## Enable and wake-up
+
+While EN is low the bias is off and the sequencer holds RST and CLR high. When EN rises with the clock running, the sequencer keeps the preamp in reset, with its bias filter bypassed, and the integrator cleared for a wake-up count of 128 cycles (3.2 us), and HOLD first rises in the second frame after that, so the ADC never samples a frame that started before the channel settled. The first valid sample is taken 3.69 us after EN rises. The wakeup bench measures the first held result against a settled frame and the current with EN low and the clock running:
+
+| Figure | Value | Run |
+|---|---|---|
+| EN rise to the first valid sample | 3.69 us | wakeup, tt and ss_cold, schematic |
+| First held result against a settled frame | 0.31 % FS at ss_cold | wakeup, ss_cold, scratch run with the nfet bias bypass, schematic |
+| Supply current with EN low and the clock running | 22 uA at ss_cold | same run |
+
+These are from the runs named, not from the committed tree's own wakeup bench, which did not finish in this landing.
 
 ## Running it
 
-The project needs the tools of this machine's chip image: ngspice, xschem, Yosys with read_slang, Icarus Verilog, the sky130A kit under PDK_ROOT, and `signoff`, the sign-off command. `signoff run` ends with a verdict line, and only SIGNOFF PASS is signed off. While rows of the specification are open, it ends with SIGNOFF OPEN and prints the open items of signoff/pending.
+The project needs the tools of this machine's chip image: ngspice, xschem, Magic, netgen, KLayout, Yosys with read_slang, Icarus Verilog, the sky130A kit under PDK_ROOT, and `signoff`, the sign-off command. `signoff run` ends with a verdict line, and only SIGNOFF PASS is signed off. While rows of the specification are open, it ends with SIGNOFF OPEN and prints the open items of signoff/pending.
 
 Set up, then run the main job, the frame bench at typical:
 
@@ -81,13 +102,16 @@ make all
 signoff sim signoff/channel.toml frame --corner tt
 ```
 
-The tests (unit tests of the measurements, the sequencer test in Icarus, then the whole sign-off) run with `make test`, and CI runs `bash .ci/run`, which installs what is missing first. The frame bench takes about 2 minutes at one corner, and the whole sign-off about 18 minutes on 8 cores.
+The tests (unit tests of the measurements, the sequencer test in Icarus, then the whole sign-off of both configurations) run with `make test`, and CI runs `bash .ci/run`, which installs what is missing first. The frame bench takes about 10 minutes at one corner, because the sequencer clocks through its wake-up count in every channel bench. `make oppoint` writes the operating-point margins at ss_cold and ff_cold to doc/operating_points.md, and `make crossed` runs each block's shortest bench at the crossed corners (doc/crossed_corners.md). Neither runs in CI.
 
 ## Measurements
 
-The gain and nonlinearity come from held outputs read on the ADC's 2 pF after HOLD falls, by siskin/linearity.py: the gain is the endpoint slope and the nonlinearity the largest distance from the endpoint line, in percent of the endpoint span. The noise is an estimate from .noise, because ngspice has no periodic noise analysis. siskin/noise.py weights the integrated part of the output, referred to the detector source, by the dual-slope window |W(f)|^2 = (2 sin(pi f T) sin(pi f (T + Tgap)) / (pi f))^2, and adds the summing-node noise once, as it is sampled at the hold, and the clear's kT/C.
+The gain and nonlinearity come from the ADC's sampled values, by siskin/linearity.py: the gain is the endpoint slope and the nonlinearity the largest distance from the endpoint line, in percent of the endpoint span. The harness models the ADC's input as bottom-plate sampling on 2 pF MIM per side, with the bottom-plate switch opening about 1 ns before the top-plate switches, and reads the sampled charge after HOLD falls. The benches also print the output difference just before HOLD falls with a direct_ prefix, so the channel's own error can be told from the sampling network's. The noise is an estimate from .noise, because ngspice has no periodic noise analysis. siskin/noise.py weights the integrated part of the output, referred to the detector source, by the dual-slope window |W(f)|^2 = (2 sin(pi f T) sin(pi f (T + Tgap)) / (pi f))^2, and adds the summing-node noise once, as it is sampled at the hold, and the clear's kT/C. siskin/oppoint.py reads the saturation margins from ngspice's device snapshots.
 
 ## Documents
 
-- doc/design_review.rst: the faults found in the plan, their fixes and the runs that cover them.
+- doc/design_review.rst: the faults found in the plan and in the first channel, their fixes and the runs that cover them, and the analysis of the gain row.
+- doc/operating_points.md: saturation margins of every signal-path transistor at ss_cold and ff_cold (written by `make oppoint`).
+- doc/crossed_corners.md: each block's shortest bench at the crossed corners.
+- doc/integrator_layout.md: the integrator's floorplan, wiring and checks.
 - doc/failures/: a short note for each design failure met on the way, with its cause and fix.
