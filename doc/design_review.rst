@@ -135,7 +135,8 @@ the entry says that the integrator was extracted.
        at least 104 mV at every corner at zero and full-scale output. Open: 10 to 20 ns after
        HOLD rises, the ADC's kick still takes MIP out of saturation at tt and ff_cold and MKN
        to 69 to 80 mV.
-     - ``make oppoint`` (doc/operating_points.md, schematic); inl at every corner
+     - scratch operating-point runs (schematic); ``make oppoint`` writes the same table,
+       not yet run on this tree; inl at every corner
    * - R13
      - A1's folding sinks kept 37 to 53 mV (16 to 28 mV at the RST edge), its mirror loads 14
        to 57 mV, and the loads entered triode just after RST rose.
@@ -145,7 +146,7 @@ the entry says that the integrator was extracted.
        PRE from 0.45 to 0.63 V and through the RST fall every device keeps at least 105 mV.
        Open: at the RST rise with 50 ke- still held, MP1 and MP2 keep 51 to 71 mV and MS1
        98 mV at ss_cold, because Cr and CC2 join PRE at the last reset level.
-     - ``make oppoint``; injection and preamp_pm at every corner
+     - scratch transients (schematic); injection and preamp_pm at every corner
    * - R14
      - The CMFB sense pairs carried no current at full scale at ff_cold, and the output common
        mode was still moving 17 mV in the last 12.5 ns before HOLD fell.

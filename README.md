@@ -102,7 +102,7 @@ make all
 signoff sim signoff/channel.toml frame --corner tt
 ```
 
-The tests (unit tests of the measurements, the sequencer test in Icarus, then the whole sign-off of both configurations) run with `make test`, and CI runs `bash .ci/run`, which installs what is missing first. The frame bench takes about 10 minutes at one corner, because the sequencer clocks through its wake-up count in every channel bench. `make oppoint` writes the operating-point margins at ss_cold and ff_cold to doc/operating_points.md, and `make crossed` runs each block's shortest bench at the crossed corners (doc/crossed_corners.md). Neither runs in CI.
+The tests (unit tests of the measurements, the sequencer test in Icarus, then the whole sign-off of both configurations) run with `make test`, and CI runs `bash .ci/run`, which installs what is missing first. The frame bench takes about 10 minutes at one corner, because the sequencer clocks through its wake-up count in every channel bench. `make oppoint` writes the operating-point margins at ss_cold and ff_cold to doc/operating_points.md (not yet run on this tree), and `make crossed` runs each block's shortest bench at the crossed corners (doc/crossed_corners.md). Neither runs in CI.
 
 ## Measurements
 
@@ -111,7 +111,6 @@ The gain and nonlinearity come from the ADC's sampled values, by siskin/linearit
 ## Documents
 
 - doc/design_review.rst: the faults found in the plan and in the first channel, their fixes and the runs that cover them, and the analysis of the gain row.
-- doc/operating_points.md: saturation margins of every signal-path transistor at ss_cold and ff_cold (written by `make oppoint`).
 - doc/crossed_corners.md: each block's shortest bench at the crossed corners.
 - doc/integrator_layout.md: the integrator's floorplan, wiring and checks.
 - doc/failures/: a short note for each design failure met on the way, with its cause and fix.
