@@ -83,13 +83,13 @@ The extracted wiring puts about 23 fF of MIM fringe across each Cint, which take
 
 While EN is low the bias is off and the sequencer holds RST and CLR high. When EN rises with the clock running, the sequencer keeps the preamp in reset, with its bias filter bypassed, and the integrator cleared for a wake-up count of 128 cycles (3.2 us), and HOLD first rises in the second frame after that, so the ADC never samples a frame that started before the channel settled. The first valid sample is taken 3.69 us after EN rises. The wakeup bench measures the first held result against a settled frame and the current with EN low and the clock running:
 
-| Figure | Value | Run |
+| Figure | tt | ss_cold |
 |---|---|---|
-| EN rise to the first valid sample | 3.69 us | wakeup, tt and ss_cold, schematic |
-| First held result against a settled frame | 0.31 % FS at ss_cold | wakeup, ss_cold, scratch run with the nfet bias bypass, schematic |
-| Supply current with EN low and the clock running | 22 uA at ss_cold | same run |
+| EN rise to the first valid sample | 3.69 us | 3.69 us |
+| First held result against the third, settled one | 0.071 % FS | 0.012 % FS |
+| Supply current with EN low and the clock running | 17.9 uA | 14.8 uA |
 
-These are from the runs named, not from the committed tree's own wakeup bench, which did not finish in this landing.
+From `signoff sim signoff/channel.toml wakeup` of the committed tree at tt and ss_cold, extracted integrator. The other two corners were not run.
 
 ## Running it
 
