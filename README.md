@@ -21,8 +21,8 @@ The rows below come from the runs named in the last column, of the tree as commi
 
 | Row | Limit | Typical (tt) | Worst | Worst at | Margin | Status | Run |
 |---|---|---|---|---|---|---|---|
-| Charge gain, frame at typical | 13.6 to 18.4 uV/e- | 15.09 | 15.09 | tt | 1.49 | met | A |
-| Held full scale for 50 ke- | 0.45 to 1.45 V | 0.754 | 0.502 | ss_hot | 0.052 | met | A |
+| Charge gain, frame at typical | 13.6 to 18.4 uV/e- | 14.95 | 14.95 | tt | 1.35 | met | E |
+| Held full scale for 50 ke- | 0.45 to 1.45 V | 0.747 | 0.498 | ss_hot | 0.048 | met | E (A at ss_cold and ff_cold) |
 | Supply current, frame mean | at most 2.6 mA | 2.575 | 2.575 | tt | 0.025 | met | A |
 | Charge gain, 11 steps | 13.6 to 18.4 uV/e- | see note | 10.05 | ss_hot | -3.55 | missed | A |
 | Integral nonlinearity | at most 0.25 % FS | see note | 0.057 | ss_hot | 0.19 | met at ss_hot | A |
@@ -39,9 +39,9 @@ The rows below come from the runs named in the last column, of the tree as commi
 | Sequencer outputs unknown after reset | at most 0 | 0 | 0 | | 0 | met | C |
 | CMFB phase margin, extracted integrator alone | at least 55 deg | 84.1 | 83.56 | ff_cold | 28.6 | met | D |
 
-Runs: A is `signoff run signoff/channel.toml` in a clean clone of 86da5d8 on 2026-12-20, stopped before its end because its pedestal figures came from an ADC model with 8 um sampling switches. Its frame, injection and noise benches finished at every corner and its linearity bench at ss_hot only. The committed tree has 24 um sampling switches, which move the frame figures by well under 1 %. B is `signoff sim signoff/channel.toml BENCH` of the committed tree at the four corners (the mismatch samples did not finish). C is the Icarus sequencer test. D is `signoff run signoff/integrator.toml`, SIGNOFF PASS, with DRC in both decks, LVS, extraction and the planted layout fault. Every channel figure is on the extracted integrator with the schematic cells around it.
+Runs: A is `signoff run signoff/channel.toml` in a clean clone of 86da5d8 on 2026-12-20, stopped before its end because its pedestal figures came from an ADC model with 8 um sampling switches. Its frame, injection and noise benches finished at every corner and its linearity bench at ss_hot only. The committed tree has 24 um sampling switches, whose larger junctions share about 1 % more of the sampled charge. E is `signoff sim signoff/channel.toml frame` of the committed tree at tt and ss_hot: 14.95 uV/e- and 0.747 V at tt (15.14 uV/e- on the output difference before HOLD falls) and 0.498 V at ss_hot. B is `signoff sim signoff/channel.toml BENCH` of the committed tree at the four corners (the mismatch samples did not finish). C is the Icarus sequencer test. D is `signoff run signoff/integrator.toml`, SIGNOFF PASS, with DRC in both decks, LVS, extraction and the planted layout fault. Every channel figure is on the extracted integrator with the schematic cells around it.
 
-The gain row misses at the three passive corners, because the gain follows (T / (R Cint)) * 2 / Cf with no trim and the kit moves the poly resistors and the MIM capacitors together. The typical gain sits at 15.09 uV/e-, 5.7 % low, because the extracted MIM fringe adds about 4.6 % to Cint. The pedestal row misses at ss_hot on the ADC's sampled value only (0.023 % on the output difference just before HOLD falls). Both, the design-review targets still short and the parts not built yet stand in signoff/pending. The stretch rows (noise 70 e-, nonlinearity 0.1 %) gate nothing.
+The gain row misses at the three passive corners, because the gain follows (T / (R Cint)) * 2 / Cf with no trim and the kit moves the poly resistors and the MIM capacitors together. The typical gain sits at 14.95 uV/e- on the sampled value and 15.14 uV/e- on the output, 5 to 7 % low, because the extracted MIM fringe adds about 4.6 % to Cint and the ADC's switch junctions share about 1 % of the charge. The pedestal row misses at ss_hot on the ADC's sampled value only (0.023 % on the output difference just before HOLD falls). Both, the design-review targets still short and the parts not built yet stand in signoff/pending. The stretch rows (noise 70 e-, nonlinearity 0.1 %) gate nothing.
 
 ## Blocks
 
