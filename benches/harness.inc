@@ -1,7 +1,7 @@
 * Channel bench harness: supply, references, clock, detector and the ADC's sampling network
 * A deck defines vdet (the detector source, node src), vrst (node vrst_src) and ven (node
-* en_src), places the channel between in, outp, outn, hold and xfer, and includes this. Where EN rises at once, the sequencer holds the preamp in reset
-* and the integrator cleared for its wake-up count of 128 cycles from the clock's start, frame 0
+* en_src), places the channel between in, outp, outn, hold and xfer, and includes this.
+* Where EN rises at once, the sequencer holds the preamp in reset and the integrator cleared for its wake-up count of 128 cycles from the clock's start, frame 0
 * begins on the 130th clock edge, and frame 1 holds frame 0's result. The decks count their
 * frames from tfirst, the start of frame 1.
 
@@ -32,8 +32,8 @@ cdetector det in {cdet}
 
 * ADC input: bottom-plate sampling on 2 pF per side. While HOLD is high each capacitor sits
 * between OUT and VDD/2 through two 24 um switches, because two 8 um switches in series left
-* the capacitors up to 2.9 mV from OUT when HOLD fell at 1.62 V and 85 C. The bottom-plate switch to VDD/2 opens first, so the charge it
-* freezes does not depend on the signal, and the top-plate switch opens about 1 ns later
+* the capacitors up to 2.9 mV from OUT when HOLD fell at 1.62 V and 85 C. The bottom-plate
+* switch to VDD/2 opens first, so the charge it freezes does not depend on the signal, and the top-plate switch opens about 1 ns later
 * through a kit delay cell. A little later the top plates are tied to VDD/2 until HOLD rises
 * again, as a flip-around ADC would do, and the bottom plates then carry the sampled
 * difference with its sign turned: held = v(adcbn) - v(adcbp).
