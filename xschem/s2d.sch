@@ -32,8 +32,8 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N -680 300 -680 330 {lab=VSS}
 C {devices/lab_pin.sym} -680 330 0 1 {name=l2 lab=VSS}
-T {PMOS unit, 20 uA} -660 -470 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -400 0 0 {name=MP0 W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {PMOS unit, 20 uA, wide for the tail's headroom at 1.62 V} -660 -470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -400 0 0 {name=MP0 W=12 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -46,7 +46,7 @@ N -750 -400 -750 -340 {lab=PB}
 N -750 -340 -680 -340 {lab=PB}
 C {devices/lab_wire.sym} -680 0 0 0 {name=l4 lab=PB}
 T {tail, 5 units, 100 uA} 40 -470 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MP1 W=8 L=1 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MP1 W=12 L=1 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -116,14 +116,14 @@ N 300 0 420 0 {lab=X1}
 N 420 0 420 150 {lab=X1}
 N 420 150 480 150 {lab=X1}
 C {devices/lab_wire.sym} 140 -60 0 1 {name=l15 lab=X1}
-T {mirror load, wide for low Vgs} -330 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -80 150 0 1 {name=M3 W=60 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+T {mirror load, lvt and wide, so that D1 leaves the pair 0.1 V at fs and 85 C} -330 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -80 150 0 1 {name=M3 W=60 L=1 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -100 150 0 0 {name=l16 lab=VSS}
 T {mirror load} 190 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 150 0 0 {name=M4 W=60 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 150 0 0 {name=M4 W=60 L=1 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -134,17 +134,17 @@ N -100 180 -100 220 {lab=S3}
 C {devices/lab_wire.sym} -100 200 0 0 {name=l18 lab=S3}
 N 140 180 140 220 {lab=S4}
 C {devices/lab_wire.sym} 140 200 0 1 {name=l19 lab=S4}
-T {degeneration, cuts load noise} -330 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} -100 250 0 0 {name=RS3 W=1 L=8 model=res_high_po spiceprefix=X mult=1}
+T {degeneration, 1.6 kOhm, cuts load noise} -330 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} -100 250 0 0 {name=RS3 W=1 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -120 250 0 0 {name=l20 lab=VSS}
 C {devices/lab_pin.sym} -100 280 0 0 {name=l21 lab=VSS}
 T {degeneration} 190 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 140 250 0 1 {name=RS4 W=1 L=8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 140 250 0 1 {name=RS4 W=1 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 160 250 0 1 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 140 280 0 1 {name=l23 lab=VSS}
 T {output stage} 460 -580 0 0 0.4 0.4 {}
 T {output load, 8 units, 160 uA} 540 -470 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -400 0 0 {name=MP2 W=8 L=1 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -400 0 0 {name=MP2 W=12 L=1 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -159,8 +159,8 @@ N 650 -100 700 -100 {lab=INV}
 N 600 -100 600 240 {lab=INV}
 N 300 240 600 240 {lab=INV}
 N 300 210 300 240 {lab=INV}
-T {output, low Vdsat for INV down to 0.25 V} 540 170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 150 0 0 {name=M5 W=96 L=1 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+T {output, low Vdsat for INV down to 0.25 V; X1 then sits near D1} 540 170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 150 0 0 {name=M5 W=128 L=1 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
