@@ -402,12 +402,31 @@ N 2900 -400 3100 -400 {lab=PRE}
 N 3100 -400 3250 -400 {lab=PRE}
 N 3250 -400 3350 -400 {lab=PRE}
 N 3350 -400 3450 -400 {lab=PRE}
-T {isolated p-well of MF, 14 x 13 um; its junction to the deep n-well is not drawn, because the kit model stalls transients} 2820 -490 0 0 0.2 0.2 {}
+T {isolated p-well of MF, 14 x 13 um, its junction below} 2820 -490 0 0 0.2 0.2 {}
 T {deep n-well under it, 19 x 18 um} 2920 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 2900 -620 0 0 {name=DNW model=model__parasitic__diode_ps2dn area=342 perim=74 spiceprefix=X}
 C {devices/lab_pin.sym} 2900 -650 0 1 {name=l82 lab=VDD}
 C {devices/lab_pin.sym} 2900 -590 0 1 {name=l83 lab=VSS}
 T {follower sink, 175 uA} 2740 -260 0 0 0.2 0.2 {}
+T {p-well to deep n-well junction, 182 um2, 54 um} 3120 -360 0 0 0.2 0.2 {}
+T {The kit diode sits on VSS under a copy of VDD - PRE, and FPW returns its current to PRE
+and VDD. Wired to PRE itself, its 5 pOhm series node stalls every transient.} 3120 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 3150 -140 0 0 {name=DPW model=model__parasitic__diode_pw2dn area=182 perim=54 spiceprefix=X}
+C {devices/lab_pin.sym} 3150 -110 0 0 {name=l252 lab=VSS}
+N 3150 -170 3150 -200 {lab=PWK}
+C {devices/lab_wire.sym} 3150 -185 0 1 {name=l259 lab=PWK}
+C {devices/ammeter.sym} 3150 -230 2 0 {name=VPW savecurrent=false}
+N 3150 -260 3150 -280 {lab=PWC}
+N 3150 -280 3300 -280 {lab=PWC}
+N 3300 -280 3300 -260 {lab=PWC}
+C {devices/lab_wire.sym} 3230 -280 0 0 {name=l253 lab=PWC}
+C {devices/vcvs.sym} 3300 -230 0 0 {name=EPW value=1}
+C {devices/lab_pin.sym} 3260 -250 0 0 {name=l254 lab=VDD}
+C {devices/lab_pin.sym} 3260 -210 0 0 {name=l255 lab=PRE}
+C {devices/lab_pin.sym} 3300 -200 0 0 {name=l256 lab=VSS}
+C {devices/cccs.sym} 3420 -230 0 0 {name=FPW vnam=VPW value=1}
+C {devices/lab_pin.sym} 3420 -260 0 1 {name=l257 lab=PRE}
+C {devices/lab_pin.sym} 3420 -200 0 1 {name=l258 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 -300 0 0 {name=MNF W=30 L=2 nf=15 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
