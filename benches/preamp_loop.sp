@@ -76,7 +76,7 @@ let cf_low = -cf_low/real(1/(v(pre1)[k]*y_low))
 let cf_high = -cf_high/real(1/(v(pre2)[k]*y_high))
 let cr_high = cf_high - cf_low
 let y_low = unit*w*cf_low + 1e-9
-let y_high = unit*w*cf_low + unit*w*cr_high*(v(xhigh.crt) - v(in2))/(v(pre2) - v(in2)) + 1e-9
+let y_high = unit*w*cf_low + unit*w*cr_high*(v(pre2) - v(xhigh.crb))/(v(pre2) - v(in2)) + 1e-9
 let t_low = -v(pre1)*y_low/(1 + v(pre1)*y_low)
 let t_high = -v(pre2)*y_high/(1 + v(pre2)*y_high)
 let mag_low = abs(t_low)

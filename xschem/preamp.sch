@@ -143,14 +143,14 @@ T {replica unit} 440 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 420 500 0 0 {name=RB1D W=1.41 L=58 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 500 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 420 530 0 1 {name=l24 lab=VSS}
-T {40 k, keeps 0.25 to 0.45 V across the mirror} 840 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 820 -250 0 0 {name=RB2 W=0.35 L=44 model=res_high_po spiceprefix=X mult=1}
+T {36 k, keeps 0.29 to 0.43 V across the mirror} 840 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 820 -250 0 0 {name=RB2 W=0.35 L=39 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 -280 0 1 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 800 -250 0 0 {name=l26 lab=VSS}
 N 820 -220 820 -180 {lab=VPR}
 C {devices/lab_wire.sym} 820 -200 0 1 {name=l27 lab=VPR}
 T {pmos cascode replica, density of MP3} 840 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -150 0 0 {name=MB6 W=10 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -150 0 0 {name=MB6 W=20 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -249,14 +249,14 @@ C {devices/lab_wire.sym} 1720 -850 0 0 {name=l46 lab=P1}
 N 2080 -870 2080 -830 {lab=P2}
 C {devices/lab_wire.sym} 2080 -850 0 1 {name=l47 lab=P2}
 T {mirror cascode, wide so that it fits under VSG of MP1} 1280 -810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 -800 0 1 {name=MP3 W=90 L=0.35 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 -800 0 1 {name=MP3 W=180 L=0.35 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1760 -800 0 1 {name=l48 lab=VCP}
 C {devices/lab_pin.sym} 1720 -800 0 0 {name=l49 lab=VDD}
 T {mirror cascode} 2120 -810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2060 -800 0 0 {name=MP4 W=90 L=0.35 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2060 -800 0 0 {name=MP4 W=180 L=0.35 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -494,32 +494,39 @@ C {sky130_fd_pr/diode.sym} 3000 -460 0 0 {name=DFC model=diode_pw2nd_05v5 area=0
 C {devices/lab_pin.sym} 3000 -430 0 0 {name=l96 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 -460 0 0 {name=CFD model=cap_mim_m3_1 W=9.93 L=9.93 MF=1 spiceprefix=X}
 N 3100 -430 3100 -400 {lab=PRE}
-T {Cr, 0.45 pF, absorbs the injection} 3270 -790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3250 -760 0 0 {name=CR model=cap_mim_m3_1 W=14.85 L=14.85 MF=1 spiceprefix=X}
-N 3250 -730 3250 -700 {lab=CRT}
-N 3250 -700 3250 -670 {lab=CRT}
-N 3250 -700 3320 -700 {lab=CRT}
-N 3320 -700 3380 -700 {lab=CRT}
-N 3380 -700 3420 -700 {lab=CRT}
-N 3420 -700 3420 -680 {lab=CRT}
-N 3380 -700 3380 -620 {lab=CRT}
-N 3380 -620 3420 -620 {lab=CRT}
-C {devices/lab_wire.sym} 3290 -700 0 0 {name=l97 lab=CRT}
-T {connects Cr in reset} 3130 -680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3270 -640 2 0 {name=MSR W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N 3250 -820 3420 -820 {lab=IN}
+T {joins Cr to IN in reset} 3070 -770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3270 -760 2 0 {name=MSR W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3290 -640 0 1 {name=l98 lab=RSTI}
-C {devices/lab_pin.sym} 3250 -640 0 0 {name=l99 lab=VSS}
-N 3250 -610 3250 -400 {lab=PRE}
-T {dummy, takes back the switch charge} 3480 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3440 -650 0 1 {name=MDR W=0.7 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 3290 -760 0 1 {name=l98 lab=RSTI}
+C {devices/lab_pin.sym} 3250 -760 0 0 {name=l99 lab=VSS}
+N 3250 -730 3250 -710 {lab=CRB}
+N 3250 -710 3250 -690 {lab=CRB}
+N 3250 -710 3320 -710 {lab=CRB}
+N 3320 -710 3420 -710 {lab=CRB}
+C {devices/lab_wire.sym} 3290 -710 0 0 {name=l97 lab=CRB}
+T {Cr, 0.45 pF, absorbs the injection} 3270 -670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3250 -660 0 0 {name=CR model=cap_mim_m3_1 W=14.85 L=14.85 MF=1 spiceprefix=X}
+N 3250 -630 3250 -400 {lab=PRE}
+T {dummy, takes back the switch charge} 3480 -800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3440 -790 0 1 {name=MDR W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3460 -650 0 1 {name=l100 lab=RSTD}
-C {devices/lab_pin.sym} 3420 -650 0 0 {name=l101 lab=VSS}
+C {devices/lab_pin.sym} 3460 -790 0 1 {name=l100 lab=RSTD}
+C {devices/lab_pin.sym} 3420 -790 0 0 {name=l101 lab=VSS}
+C {devices/lab_pin.sym} 3420 -760 0 0 {name=l260 lab=IN}
+T {holds the free plate of Cr near VREF between resets (about 50 kOhm),
+so that Cr joins IN already holding the charge for PRE's level} 3480 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3440 -680 0 1 {name=MTR W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3460 -680 0 1 {name=l261 lab=RSTD}
+C {devices/lab_pin.sym} 3420 -680 0 0 {name=l262 lab=VSS}
+C {devices/lab_pin.sym} 3420 -650 0 0 {name=l263 lab=VREF}
 T {switch drivers} -560 880 0 0 0.4 0.4 {}
 N -560 1080 -460 1080 {lab=RST}
 N -460 1000 -460 1080 {lab=RST}
@@ -606,7 +613,7 @@ C {devices/parax_cap.sym} 1660 -360 0 0 {name=CP2 gnd=VSS value=5f m=1}
 C {devices/parax_cap.sym} 2140 -360 0 0 {name=CP3 gnd=VSS value=5f m=1}
 C {devices/parax_cap.sym} 2160 -670 0 0 {name=CP4 gnd=VSS value=5f m=1}
 C {devices/parax_cap.sym} 2480 -490 0 0 {name=CP5 gnd=VSS value=5f m=1}
-C {devices/parax_cap.sym} 3320 -690 0 0 {name=CP6 gnd=VSS value=5f m=1}
+C {devices/parax_cap.sym} 3320 -700 0 0 {name=CP6 gnd=VSS value=5f m=1}
 C {devices/parax_cap.sym} 2620 -100 0 0 {name=CP7 gnd=VSS value=3f m=1}
 C {devices/parax_cap.sym} 2640 70 0 0 {name=CP8 gnd=VSS value=2f m=1}
 C {devices/parax_cap.sym} 1950 -460 0 0 {name=CP9 gnd=VSS value=5f m=1}
