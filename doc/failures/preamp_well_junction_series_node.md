@@ -10,4 +10,6 @@ The schematic therefore keeps the kit diode with its own model and size, but bia
 
 With the junction in, the frame bench at tt finished in 5 min 4 s (5 min 32 s without it, on the same loaded machine) with the same gain (15.613 uV/e-) and supply current (2.572 mA), and an empty frame of 0.631 mV against 0.617 mV (signoff sim frame, tt, schematic).
 
+The preamp's phase margin with the junction in was 59.5 deg at its lowest (ss_hot, 0.5 pF) over the four corners and 0.5, 1 and 1.5 pF (preamp_loop, schematic).
+
 Seen in the frame bench at tt and a scratch transient of the analog path at tt, schematic.
