@@ -27,7 +27,7 @@ ACTIVE = {"reset_amp": {"rst_rise", "clear"}}
 
 # Not on the signal path, by instance name within each cell
 EXCLUDED = {
-    "preamp": r"xmd\d*|xmsc|xmsr|xmdr|xmby|xmi[pn]\d|xmcd",
+    "preamp": r"xmd\d*|xmsc|xmsr|xmdr|xmtr|xmbyn?|xmi[pn]\d|xmcd",
     "reset_amp": r"xmd\d*|xms\w*|xmi[pn]\d*|xmen\w*|xmoff\w*",
     "s2d": r"xmd\d*",
     "integrator": r"xmd\d+[pn]|xms[ab][pn]|xmp[ab]\d|xmc[pn]|xmco[pn]|xmdum\w*",
