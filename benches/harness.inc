@@ -37,7 +37,10 @@ cdetector det in {cdet}
 * through a kit delay cell. A little later the top plates are tied to VDD/2 until HOLD rises
 * again, as a flip-around ADC would do, and the bottom plates then carry the sampled
 * difference with its sign turned: held = v(adcbn) - v(adcbp).
-xbotb hold 0 0 vdda vdda bot_off sky130_fd_sc_hd__inv_2
+* During XFER the bottom plates return to VDD/2 as well, which empties both capacitors before
+* the next sample. Left floating, they carried the last sample into the next HOLD edge and
+* kicked the outputs' common mode by an amount that changed from frame to frame.
+xbotb hold xfer 0 0 vdda vdda bot_off sky130_fd_sc_hd__nor2_2
 xboton bot_off 0 0 vdda vdda bot_on sky130_fd_sc_hd__inv_2
 xtopd hold 0 0 vdda vdda top_late sky130_fd_sc_hd__dlygate4sd3_1
 xtopb top_late 0 0 vdda vdda top_off sky130_fd_sc_hd__inv_2
