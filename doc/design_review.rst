@@ -174,7 +174,8 @@ the entry says that the integrator was extracted.
      - The harness models the ADC as bottom-plate sampling on 2 pF MIM per side, the
        bottom-plate switch opening about 1 ns before the top-plate switches. The frame,
        linearity and pedestal benches print the output difference just before HOLD falls
-       (direct_) beside the sampled value.
+       (direct_) beside the sampled value. Both plates return to VDD/2 during XFER, so that
+       no sample carries charge into the next HOLD edge.
      - frame, linearity and pedestal
    * - R17
      - The follower's isolated p-well needs a deep n-well, whose junctions load PRE, and the
