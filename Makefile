@@ -45,9 +45,15 @@ unit:
 rtl-test:
 	SIGNOFF_DIR=build/rtl bash benches/sequencer.sh
 
+# The integrator's own sign-off is mostly single-threaded layout checks, so it runs beside the
+# channel's; its log is printed after the channel's
 signoff: all
-	signoff run signoff/integrator.toml
-	signoff run signoff/channel.toml
+	@mkdir -p build
+	signoff run signoff/integrator.toml > build/integrator_signoff.log 2>&1 & integrator=$$!; \
+	signoff run signoff/channel.toml; channel=$$?; \
+	wait $$integrator; integrator=$$?; \
+	cat build/integrator_signoff.log; \
+	test $$integrator -eq 0 -a $$channel -eq 0
 
 clean:
 	rm -rf build spec
