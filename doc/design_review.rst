@@ -144,9 +144,13 @@ the entry says that the integrator was extracted.
      - Folding-sink resistors from 17 to 26 units with a 2-unit VSC replica, the mirror at
        30/0.5 with 90/0.35 cascodes, MN2 at 24/0.8 and the second stage near 190 uA. Over
        PRE from 0.45 to 0.63 V and through the RST fall every device keeps at least 105 mV.
-       Open: at the RST rise with 50 ke- still held, MP1 and MP2 keep 51 to 71 mV and MS1
-       98 mV at ss_cold, because Cr and CC2 join PRE at the last reset level.
-     - scratch transients (schematic); injection and preamp_pm at every corner
+       At the RST rise, closing Cr's switch shared the held charge between Cf and Cr at
+       once, so Cr is now switched at IN and its free plate is held near VREF between
+       resets, the mirror cascodes are 180/0.35 and their bias was retuned. The join now
+       moves IN by under 1 mV. Open: while A2 pulls PRE back at 28 to 40 mV/ns, MP1 and MP2
+       keep 94 and 91 mV at ss_cold, MP3 89 mV at ss_hot and MP1 70 mV at ff_cold.
+     - scratch transients of the oppoint deck through the reset (schematic); injection and
+       preamp_pm at every corner
    * - R14
      - The CMFB sense pairs carried no current at full scale at ff_cold, and the output common
        mode was still moving 17 mV in the last 12.5 ns before HOLD fell.
@@ -182,11 +186,12 @@ the entry says that the integrator was extracted.
        schematic had neither.
      - understates PRE's load
      - The kit's p-well to deep n-well (182 um2) and deep n-well to substrate (342 um2)
-       diodes were put into the preamp schematic, and preamp_pm held at 61.0 deg worst with
-       them. The p-well junction at PRE then stalled every channel transient, because its
-       kit model has femtoohms in series, so it is out of the schematic again and open. The
-       deep n-well diode between the supplies stays.
-     - preamp_pm at 0.5 pF at every corner
+       diodes are in the preamp schematic. The kit's p-well junction puts a few picoohms in
+       series on an internal node, which stalled every channel transient when tied to PRE,
+       so it sits with its anode on VSS under a unity copy of VDD - PRE, and a current copy
+       returns its current to PRE. The junction sees exactly PRE - VDD, and the sources
+       stand for no drawn device. preamp_pm is 57.6 deg at worst (ss_hot, 0.5 pF).
+     - preamp_pm at 0.5, 1 and 1.5 pF at every corner
    * - R18
      - The loop benches fed IBIAS from ideal 10 uA sources and loaded PRE with resistors.
      - hides margin

@@ -3,3 +3,5 @@
 The first frame bench took 6 minutes at tt for 1.3 us, and a warm-up with nothing switching took 15,000 time points (frame bench, tt, schematic). ngspice caps its internal step at the print step of `.tran` when no maximum is given, so `.tran 0.1n` forced steps of 0.1 ns even where the circuit was quiet.
 
 The transient decks now use `.tran 1n STOP 0 5n`. The held outputs moved by 0.15 mV at most and the gain by 0.02 % against the 0.1 ns run, and the frame bench ran in about 1.5 minutes at tt with the quiet warm-up of that time.
+
+With the 5 ns ceiling the channel transients at tt sometimes crawled. The linearity bench at tt had not finished after 60 minutes in CI, and a pedestal run at tt that reaches 4.4 us in 7.5 minutes had not finished after 20 minutes. Each such run crawled from some point in a frame to the end, while the nodes showed no oscillation, and gear integration, a larger abstol, a shunt conductance on every node, a tighter trtol and the Cf tie-down diodes taken out all crawled the same way. With a 1 ns ceiling the same pedestal deck ran in 530 s with the same result to 0.1 uV, so every channel transient now uses `.tran 1n STOP 0 1n`. The frame bench at tt gives the same gain (15.035 uV/e-) with either ceiling (frame and pedestal benches, tt, extracted integrator).
