@@ -29,16 +29,16 @@ set devices {
     MD6P   p    1.68  0.15  1  1 {CLRD CLRB VDD VDD}
     MD6N   n    0.84  0.15  1  1 {CLRD CLRB VSS VSS}
 
-    RA4    res  1     59.6  1  {RA NA3}
-    RA3    res  1     59.6  1  {NA2 NA3}
-    RA2    res  1     59.6  1  {NA2 NA1}
-    RA1    res  1     59.6  1  {PRE NA1}
-    RB4    res  1     59.6  1  {RB NB3}
-    RB3    res  1     59.6  1  {NB2 NB3}
-    RB2    res  1     59.6  1  {NB2 NB1}
-    RB1    res  1     59.6  1  {INV NB1}
-    RDUML  res  1     59.6  1  {VSS VSS}
-    RDUMR  res  1     59.6  1  {VSS VSS}
+    RA4    res  0.35  18.84 1  {RA NA3}
+    RA3    res  0.35  18.84 1  {NA2 NA3}
+    RA2    res  0.35  18.84 1  {NA2 NA1}
+    RA1    res  0.35  18.84 1  {PRE NA1}
+    RB4    res  0.35  18.84 1  {RB NB3}
+    RB3    res  0.35  18.84 1  {NB2 NB3}
+    RB2    res  0.35  18.84 1  {NB2 NB1}
+    RB1    res  0.35  18.84 1  {INV NB1}
+    RDUML  res  0.35  18.84 1  {VSS VSS}
+    RDUMR  res  0.35  18.84 1  {VSS VSS}
 
     XMSAP  n    2     0.15  1  1 {RA PHIRD SUMP VSS}
     XMSAN  n    2     0.15  1  1 {RA PHISD SUMN VSS}
@@ -53,9 +53,9 @@ set devices {
     XMCON  nl   7     0.15  1  2 {OUTP CLRD OUTN VSS}
     XMCOP  pl   7     0.35  2  1 {OUTN CLRB OUTP VDD}
 
-    CIP    mim  11    11    2  {SUMP OUTP}
-    CIN    mim  11    11    2  {SUMN OUTN}
-    CDUM   mim  11    11    12 {VSS VSS}
+    CIP    mim  10.62 10.62 2  {SUMP OUTP}
+    CIN    mim  10.62 10.62 2  {SUMN OUTN}
+    CDUM   mim  10.62 10.62 12 {VSS VSS}
 
     XMTAIL p    8     2     26 1 {TAIL VBP VDD VDD}
     XMIP   pl   10    0.35  24 2 {FP SUMP TAIL TAIL}

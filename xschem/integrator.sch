@@ -155,8 +155,8 @@ T {Integrating capacitors, clear and output sense} -1100 -1100 0 0 0.3 0.3 {}
 N -800 -800 -800 -740 {lab=OUTP}
 N -800 -740 -520 -740 {lab=OUTP}
 N -800 -740 -800 -580 {lab=OUTP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -900 -640 0 0 {name=CIP1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -980 -640 0 0 {name=CIP2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -900 -640 0 0 {name=CIP1 model=cap_mim_m3_1 W=10.62 L=10.62 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -980 -640 0 0 {name=CIP2 model=cap_mim_m3_1 W=10.62 L=10.62 MF=1 spiceprefix=X}
 T {Cint, two units of 0.25 pF
 for the common-centroid array} -1100 -560 0 0 0.2 0.2 {}
 N -900 -670 -900 -700 {lab=SUMP}
@@ -197,8 +197,8 @@ and the resistor's own capacitance} -700 -540 0 0 0.2 0.2 {}
 N 800 -800 800 -740 {lab=OUTN}
 N 520 -740 800 -740 {lab=OUTN}
 N 800 -740 800 -580 {lab=OUTN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -640 0 0 {name=CIN1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 -640 0 0 {name=CIN2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -640 0 0 {name=CIN1 model=cap_mim_m3_1 W=10.62 L=10.62 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 -640 0 0 {name=CIN2 model=cap_mim_m3_1 W=10.62 L=10.62 MF=1 spiceprefix=X}
 T {Cint} 1000 -560 0 0 0.2 0.2 {}
 N 900 -670 900 -700 {lab=SUMN}
 N 980 -670 980 -700 {lab=SUMN}
@@ -234,16 +234,16 @@ C {devices/lab_pin.sym} 680 -460 0 0 {name=l42 lab=VCMS}
 T {averaging resistor} 840 -430 0 0 0.2 0.2 {}
 T {Input resistors and steering} -1560 -1100 0 0 0.3 0.3 {}
 N -1500 -1000 -1500 -930 {lab=PRE}
-C {sky130_fd_pr/res_high_po.sym} -1500 -900 0 0 {name=RA1 W=1 L=59.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1500 -900 0 0 {name=RA1 W=0.35 L=18.84 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -1520 -900 0 0 {name=l43 lab=VSS}
 N -1500 -870 -1500 -850 {}
-C {sky130_fd_pr/res_high_po.sym} -1500 -820 0 0 {name=RA2 W=1 L=59.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1500 -820 0 0 {name=RA2 W=0.35 L=18.84 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -1520 -820 0 0 {name=l44 lab=VSS}
 N -1500 -790 -1500 -770 {}
-C {sky130_fd_pr/res_high_po.sym} -1500 -740 0 0 {name=RA3 W=1 L=59.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1500 -740 0 0 {name=RA3 W=0.35 L=18.84 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -1520 -740 0 0 {name=l45 lab=VSS}
 N -1500 -710 -1500 -690 {}
-C {sky130_fd_pr/res_high_po.sym} -1500 -660 0 0 {name=RA4 W=1 L=59.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1500 -660 0 0 {name=RA4 W=0.35 L=18.84 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -1520 -660 0 0 {name=l46 lab=VSS}
 T {Ra in four equal segments
 for the interleaved layout;
@@ -285,16 +285,16 @@ C {devices/lab_pin.sym} -1240 -540 0 1 {name=l57 lab=SUMP}
 T {steering at virtual ground,
 about 0.5 kOhm, crossed in PHIS} -1340 -500 0 0 0.2 0.2 {}
 N 1500 -1000 1500 -930 {lab=INV}
-C {sky130_fd_pr/res_high_po.sym} 1500 -900 0 1 {name=RB1 W=1 L=59.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 -900 0 1 {name=RB1 W=0.35 L=18.84 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1520 -900 0 1 {name=l58 lab=VSS}
 N 1500 -870 1500 -850 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 -820 0 1 {name=RB2 W=1 L=59.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 -820 0 1 {name=RB2 W=0.35 L=18.84 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1520 -820 0 1 {name=l59 lab=VSS}
 N 1500 -790 1500 -770 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 -740 0 1 {name=RB3 W=1 L=59.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 -740 0 1 {name=RB3 W=0.35 L=18.84 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1520 -740 0 1 {name=l60 lab=VSS}
 N 1500 -710 1500 -690 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 -660 0 1 {name=RB4 W=1 L=59.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 -660 0 1 {name=RB4 W=0.35 L=18.84 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1520 -660 0 1 {name=l61 lab=VSS}
 T {Rb, as Ra} 1360 -900 0 0 0.2 0.2 {}
 N 1500 -630 1500 -600 {lab=RB}
