@@ -33,7 +33,7 @@ GAP = 100e-9           # s, from the end of PHIR to the start of PHIS
 DETECTOR = 1e-12       # F, the bench's detector capacitance that turns source volts into charge
 ELECTRON = 1.602176634e-19
 BOLTZMANN = 1.380649e-23
-CINT = 0.5e-12         # F, each integrating capacitor, nominal
+CINT = 0.486e-12       # F, each integrating capacitor with the layout's fringe, nominal
 REFERENCE = 1e6        # Hz, where the path is taken as an ideal integrator
 SPECTRUM = "noise_spectrum.txt"
 

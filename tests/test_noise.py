@@ -60,7 +60,7 @@ def test_sampled_part_known_answer():
     frequency = sweep(high=1e9)
     direct = 30e-9
     parts = noise.enc_parts(frequency, np.zeros_like(frequency), integrator(frequency), np.full_like(frequency, direct), 85.0)
-    variance = direct**2 * (frequency[-1] - frequency[0]) + 2 * 1.380649e-23 * 358.15 / 0.5e-12
+    variance = direct**2 * (frequency[-1] - frequency[0]) + 2 * 1.380649e-23 * 358.15 / 0.486e-12
     expected = math.sqrt(variance) / (2 * math.pi * GAIN * noise.WINDOW) * noise.DETECTOR / Q
     assert parts[0] == pytest.approx(0.0, abs=1e-9)
     assert parts[1] == pytest.approx(expected, rel=1e-3)

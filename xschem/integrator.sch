@@ -157,8 +157,9 @@ N -800 -740 -520 -740 {lab=OUTP}
 N -800 -740 -800 -580 {lab=OUTP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -900 -640 0 0 {name=CIP1 model=cap_mim_m3_1 W=10.62 L=10.62 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -980 -640 0 0 {name=CIP2 model=cap_mim_m3_1 W=10.62 L=10.62 MF=1 spiceprefix=X}
-T {Cint, two units of 0.25 pF
-for the common-centroid array} -1100 -560 0 0 0.2 0.2 {}
+T {Cint, two units of 0.23 pF
+for the common-centroid array;
+the layout adds about 22 fF of fringe} -1100 -560 0 0 0.2 0.2 {}
 N -900 -670 -900 -700 {lab=SUMP}
 N -980 -670 -980 -700 {lab=SUMP}
 N -980 -700 -900 -700 {lab=SUMP}
@@ -247,7 +248,10 @@ C {sky130_fd_pr/res_high_po.sym} -1500 -660 0 0 {name=RA4 W=0.35 L=18.84 model=r
 C {devices/lab_pin.sym} -1520 -660 0 0 {name=l46 lab=VSS}
 T {Ra in four equal segments
 for the interleaved layout;
-about 77 kOhm with its switch} -1460 -900 0 0 0.2 0.2 {}
+about 77 kOhm with its switch;
+0.35 um wide, where the kit's
+width term offsets most of its
+sheet term at the corners} -1460 -900 0 0 0.2 0.2 {}
 N -1500 -630 -1500 -600 {lab=RA}
 N -1500 -600 -1440 -600 {lab=RA}
 N -1440 -600 -1340 -600 {lab=RA}
