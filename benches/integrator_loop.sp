@@ -8,7 +8,7 @@ siskin-cds integrator differential loop gain, reset window (PHIR high)
 * The loop through Cint lies wholly inside the cell, so it is opened at Cint itself. Each Cint
 * unit is cancelled by a replica MIM driven from its own terminal voltages, and equal units are
 * put back behind the probe. Keep w and l equal to CIP1, CIP2, CIN1 and CIN2 in the schematic.
-.param wint=11 lint=11
+.param wint=10.62 lint=10.62
 
 .subckt cint_cancel a b
 ea ra 0 a 0 1
