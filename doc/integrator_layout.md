@@ -18,10 +18,10 @@ Devices sit in rows, and every row is centred on the vertical centre line, with 
 | sense | XMQR, CCP, RCP, XMQP, XMQT, XMQN, RCN, CCN | pairs mirrored, same orientation |
 | sources | XMSP, XMCPP, XMCOP, XMCPN, XMSN | pairs mirrored, same orientation |
 | tail | XMTAIL | centred |
-| inputs | RA1 to RA4 and RB1 to RB4 | interleaved ABAB, a dummy strip at each end |
+| inputs | RA1 to RA4 and RB1 to RB4, 0.35 um wide | interleaved ABAB, a dummy strip at each end |
 | switches | steering, park and clear switches | mirrored about the centre line |
 | pair_low, pair_up | XMIP and XMIN in two pieces each | common-centroid quad (A B over B A), a dummy finger at both ends of each row, one n-well tied to TAIL, merged guard rings |
-| mim_0 to mim_3 | CIP and CIN as two 11 um units each | 2 x 2 common centroid (A B over B A) inside a ring of 12 dummy units |
+| mim_0 to mim_3 | CIP and CIN as two 10.62 um units each | 2 x 2 common centroid (A B over B A) inside a ring of 12 dummy units |
 
 The drivers and the bias stay at the bottom edge, far from the summing nodes, inside a substrate tap ring tied to VSS. The input quad, the switches and the MIM array are neighbours, so that SUMP and SUMN stay short. The dummies are shorted: a dummy pfet has every terminal on TAIL, a dummy resistor both ends on VSS, and a dummy MIM unit both plates on VSS, so LVS drops them.
 
@@ -44,28 +44,32 @@ A few things in the script are there because the generators or the extraction be
 
 ## Results
 
-From `signoff run signoff/integrator.toml` on the frozen device list. The cmfb_loop figures are on the extracted integrator with the schematic of the bias cell, and the channel figures are from `signoff sim signoff/channel.toml BENCH --corner CORNER`, with `--schematic` for the schematic column.
+From `signoff run signoff/integrator.toml` with Ra and Rb at 0.35 um and Cint as 10.62 um units. The cmfb_loop figures are on the extracted integrator with the schematic of the bias cell, and the channel figures are from `signoff sim signoff/channel.toml BENCH --corner CORNER`, with `--schematic` for the schematic column.
 
 | Check or row | Extracted integrator | Schematic | Bench and corner |
 |---|---|---|---|
 | DRC, KLayout deck and Magic full rules | 0 errors | | |
 | LVS | match | | |
-| Area | 65747 um2 | | |
+| Area | 60025 um2 | | |
 | Planted missing via | LVS fails | | |
-| CMFB phase margin | 84.11 deg | 84.03 deg | cmfb_loop, tt |
-| CMFB phase margin | 85.02 deg | | cmfb_loop, ss_cold |
-| CMFB phase margin | 85.26 deg | | cmfb_loop, ss_hot |
-| CMFB phase margin | 83.68 deg | | cmfb_loop, ff_cold |
-| Integrator differential phase margin | 57.49 deg | 52.89 deg | integrator_loop, tt |
-| Charge gain | 15.39 uV/e- | 16.08 uV/e- | frame, tt |
-| Held full scale for 50 ke- | 0.770 V | 0.804 V | frame, tt |
-| Held full scale for 50 ke- | 0.503 V | | frame, ss_hot |
-| Held full scale for 50 ke- | 1.220 V | | frame, ff_cold |
-| Supply current | 2.502 mA | 2.500 mA | frame, tt |
-| Output common mode 10 ns after CLR falls | 0.923 V | 0.900 V | frame, tt |
-| Input-referred noise (estimate) | 93.01 e- rms | 93.47 e- rms | noise, tt |
-| Input-referred noise (estimate) | 115.84 e- rms | 116.53 e- rms | noise, ss_hot |
+| CMFB phase margin | 84.11 deg | | cmfb_loop (integrator alone), tt |
+| CMFB phase margin | 86.18 deg | | cmfb_loop (integrator alone), ss_cold |
+| CMFB phase margin | 85.40 deg | | cmfb_loop (integrator alone), ss_hot |
+| CMFB phase margin | 83.58 deg | | cmfb_loop (integrator alone), ff_cold |
+| CMFB phase margin | 85.04 deg | | cmfb_loop (channel), ss_cold |
+| CMFB phase margin | 83.71 deg | | cmfb_loop (channel), ff_cold |
+| Integrator differential phase margin | 52.97 deg | | integrator_loop, ss_cold |
+| Integrator differential phase margin | 56.27 deg | | integrator_loop, ff_cold |
+| Charge gain | 16.03 uV/e- | 16.75 uV/e- | frame, tt |
+| Charge gain | 24.32 uV/e- | 25.59 uV/e- | frame, ff_cold |
+| Held full scale for 50 ke- | 0.801 V | 0.838 V | frame, tt |
+| Held full scale for 50 ke- | 1.216 V | 1.279 V | frame, ff_cold |
+| Supply current | 2.574 mA | 2.572 mA | frame, tt |
+| Output common mode 10 ns after CLR falls | 0.920 V | 0.900 V | frame, tt |
+| Input-referred noise (estimate) | 119.42 e- rms | 120.05 e- rms | noise, ss_hot |
+
+The other rows of the earlier table (the loops at tt and ss_hot, noise at tt, full scale at ss_hot) were not rerun on this device list.
 
 The cmfb_loop bench feeds the integrator from the bias cell, which has no layout, so signoff holds the CMFB row to that partly extracted netlist only as cmfb_pm/schematic and does not count it as met.
 
-The extracted wiring adds 104 fF to SUMP and 108 fF to SUMN. Of that, 23 fF on each side lies between the summing node and its output. It is the fringe that Magic extracts between the plates of the two MIM units, on top of the device itself, and it adds about 4.6 % to the 0.50 pF of each Cint. That alone would explain the 4.2 % of gain that the extracted integrator loses at tt, so the fringe must be counted when Cint is sized. The outputs carry 166 fF (OUTP) and 177 fF (OUTN) of wiring, and VCMS 63 fF. The N side carries 4 to 7 % more than the P side, which we have not traced yet. One candidate is the track order, since where SUMP and SUMN (or OUTP and OUTN) cross in one channel, the N net takes the farther track.
+The extracted wiring adds 102 fF to SUMP and 106 fF to SUMN. Of that, 22.1 fF (SUMP) and 21.8 fF (SUMN) lie between the summing node and its output. It is the fringe that Magic extracts between the plates of the two MIM units, on top of the device itself, and it adds about 4.7 % to the 0.464 pF of the two units. Cint is sized with the fringe counted, so the extracted integrator gives 16.03 uV/e- at tt against 16.75 uV/e- for the schematic. The outputs carry 160 fF (OUTP) and 171 fF (OUTN) of wiring, and VCMS 63 fF. The N side carries 4 to 7 % more than the P side, which we have not traced yet. One candidate is the track order, since where SUMP and SUMN (or OUTP and OUTN) cross in one channel, the N net takes the farther track.

@@ -68,3 +68,56 @@ When HOLD connects the ADC's 2 pF per side, which sit at VDD/2, the outputs are 
 The slow part is the averaging network. In a cell-level ramp and HOLD deck at ff_cold the common mode dips by 200 mV while VCMS dips by only 150 mV, and 50 ns into HOLD the common mode is still 20 mV above its level before HOLD and 7 mV above VCMS. The resistors' own capacitance to the substrate keeps about a quarter of a fast common-mode step away from VCMS, and that part reaches it only through RCP and RCN, with a time constant of a few hundred nanoseconds. With the resistors' body terminal moved from VSS to VCMS the movement at ff_cold falls from 2.5 to -0.5 mV. That needs an nwell under the resistors, however, and its junction capacitance then sits on VCMS. With an estimated 0.4 pF added there the movement grew to 10.9 mV. Tying the body to CT, which follows VCMS through the sense pair, gave only 2.0 mV at ff_cold and made tt worse (-2.0 mV). Larger bypass capacitors (CCP and CCN 12 by 12 um) give 0.7 mV at ff_cold, but the summing-node error rises to 1.30 %.
 
 So the common mode in HOLD and the summing-node error pull CCP in opposite directions, and the averaging resistors' capacitance is the root of both. What is left is to take the resistors out of the signal load, either with a well under them driven by a common-mode follower or with a switched-capacitor common-mode sense refreshed outside the windows. Both change the cell and its layout beyond this revision.
+
+## Gain across the passive corners
+
+The gain is (T / (R Cint)) * 2 / Cf with no trim, so its corner factor is the product of the shifts of Ra, Cint and Cf. For the third attempt at the gain row we first read, from the kit's model and corner files, how far each candidate passive moves. A scratch deck put each device alone between ideal sources, with the fet corner's parameter file (it carries the poly width shift) and the res and cap corner files of each of our corners at that corner's temperature. The shifts against tt at 27 C are:
+
+| Device | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|
+| res_high_po, W = 0.35 um | +7.1 % | +13.7 % | -14.2 % |
+| res_high_po, W = 1 um (the second attempt) | +9.4 % | +16.3 % | -16.2 % |
+| res_high_po, W = 2 um at twice the length | +10.0 % | +17.0 % | -16.7 % |
+| res_xhigh_po, W = 0.69 to 2 um | +15.0 % | +14.9 % | -15.0 % |
+| res_generic_po, W = 1 um | +11.5 % | +24.5 % | -19.4 % |
+| cap_mim_m3_1 or cap_mim_m3_2, 11 x 11 um | +13.4 % | +13.4 % | -12.5 % |
+| cap_mim_m3_1, 9.93 x 9.93 um (a Cf unit) | +13.6 % | +13.6 % | -12.7 % |
+| cap_vpp_11p5x11p7_m1m2_noshield | +23.1 % | +23.1 % | -22.4 % |
+
+The sheet resistance of res_high_po moves by +13.8 and -14.8 % with its res corner, but the ss fet corner also widens every poly line by 11 nm and ff narrows it by as much. That width term works against the sheet term, and it weighs most on the narrowest body. So a 0.35 um resistor moves 2 to 3 % less than a 1 um one, and the wider segments once planned for this attempt would have moved a little more, not less. The model card of res_xhigh_po gives its body about -2.5e-3/K, but ngspice drops that coefficient, because the body resistance is an expression of the terminal voltage. It is flat with temperature in every bench. With the coefficient in silicon it would move by about +37 % at ss_cold, so it is no candidate. No capacitor with corners moves less than the MIM, and the MIM has no temperature term. Nothing in the kit moves against the others, so the narrowest res_high_po is the best the integrator can do on its own.
+
+Attempt 3 therefore draws Ra and Rb as four 0.35 x 18.84 um segments each, the same 79 kOhm at tt. The product of the shifts predicts a corner factor of 0.725 at ss_cold, 0.683 at ss_hot and 1.526 at ff_cold, against 0.709, 0.667 and 1.562 for attempt 2. The frame bench on the schematic agrees to within 1 %:
+
+| Design | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Attempt 2, Ra and Rb at 1 um, Cint 2 x 11 um | 15.61 | | 10.35 (0.663) | |
+| Attempt 3, Ra and Rb at 0.35 um, Cint 2 x 10.62 um | 16.75 | 12.12 (0.724) | 11.34 (0.677) | 25.59 (1.528) |
+
+Figures are gain_uv_per_e in uV/e-, with the corner factor against tt in brackets (`signoff sim signoff/channel.toml frame --corner C --schematic`). We keep attempt 3. It gains 2.2 % at the slow corners and 2.3 % at ff_cold, and its segments are smaller. Each segment now has about a tenth of the old area, so the random mismatch between Ra and Rb is about three times larger. That mismatch only scales the gain and does not touch the pedestal, which the two equal windows cancel.
+
+The row still misses by far. R, Cint and Cf all follow the kit's passive corners in the same direction, and the factor spans 0.68 to 1.53 against the 0.85 to 1.15 that the row allows. Closing it needs a gain that does not depend on absolute passives, for example windows timed from an on-chip RC built from the same devices, or a trim. Both change the channel outside the integrator.
+
+## Typical gain short by the layout's fringe
+
+With Cint at two 11 um units, the extracted integrator gave 14.95 uV/e- sampled at tt (frame bench), because Magic extracts about 23 fF of MIM fringe across each Cint and the ADC's switch junctions share about 1 % of the charge. We shrank the units to 10.62 um (0.232 pF each) and counted the fringe, which is now 22.1 fF on SUMP and 21.8 fF on SUMN. The frame bench at tt on the extracted integrator gives 16.03 uV/e- sampled and 16.24 uV/e- on the output difference before HOLD falls, with 2.574 mA of supply current. The schematic, without the fringe, gives 16.75 uV/e-. The noise estimate at ss_hot is 119.4 e- on the extracted integrator (noise bench).
+
+## Open: summing-node error after the re-centring
+
+Re-centring the gain raised the output swing by about 7 % and put a smaller Cint against the same output load, so the summing-node error rose a little. We read it in a scratch copy of the frame bench that saves the summing nodes and takes the largest |SUMP - SUMN| in the signal window of the 50 ke- frame, divided by PRE - INV in that window (schematic):
+
+| Design | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Attempt 2, Cint 2 x 11 um | 1.08 % | | | 1.28 % |
+| Attempt 3, Cint 2 x 10.62 um | 1.13 % | 1.01 % | 1.09 % | 1.37 % |
+
+The figures in the first section came from an earlier scratch deck, so only the rows of this table compare with each other. The usual cure, more R with less Cint at the same gain, runs into the noise row. In a cell-level ramp deck (0.16 V on PRE and INV, schematic) and the noise bench at ss_hot (schematic), scaling R up and Cint down by the same factor gives:
+
+| Factor | Error at tt | Error at ff_cold | Noise at ss_hot |
+|---|---|---|---|
+| 1.00 | 1.14 % | 1.20 % | 120.1 e- |
+| 1.15 | 1.09 % | 1.15 % | 123.1 e- |
+| 1.30 | 1.05 % | 1.11 % | 126.5 e- |
+
+Each 15 % of R buys about 0.05 points of error and costs about 3 e- of noise. The extracted integrator has 0.6 e- left at ss_hot (119.4 e-), so there is no room on this side. The supply row leaves 26 uA at tt (2.574 mA with the extracted integrator), which is about 5 % more tail current and worth well under 0.1 points. Most of the error is there from the start of the window and comes from the ramp current into Cint and the output load (see the first section). So R15 stays open at the figures above. Taking the averaging resistors off the outputs, as proposed for the common mode in HOLD, would cut the output load and help both.
+
+In the same scratch frame the output common mode moves by -1.5 mV at tt, +4.1 mV at ss_cold, -1.2 mV at ss_hot and +1.9 mV at ff_cold in the last 12.5 ns before HOLD falls (attempt 2 in the same deck: -1.8 mV at tt and +2.1 mV at ff_cold).
