@@ -86,14 +86,14 @@ The gain is (T / (R Cint)) * 2 / Cf with no trim, so its corner factor is the pr
 
 The sheet resistance of res_high_po moves by +13.8 and -14.8 % with its res corner, but the ss fet corner also widens every poly line by 11 nm and ff narrows it by as much. That width term works against the sheet term, and it weighs most on the narrowest body. So a 0.35 um resistor moves 2 to 3 % less than a 1 um one, and the wider segments once planned for this attempt would have moved a little more, not less. The model card of res_xhigh_po gives its body about -2.5e-3/K, but ngspice drops that coefficient, because the body resistance is an expression of the terminal voltage. It is flat with temperature in every bench. With the coefficient in silicon it would move by about +37 % at ss_cold, so it is no candidate. No capacitor with corners moves less than the MIM, and the MIM has no temperature term. Nothing in the kit moves against the others, so the narrowest res_high_po is the best the integrator can do on its own.
 
-Attempt 3 therefore draws Ra and Rb as four 0.35 x 18.84 um segments each, the same 79 kOhm at tt. The product of the shifts predicts a corner factor of 0.725 at ss_cold, 0.683 at ss_hot and 1.526 at ff_cold, against 0.709, 0.667 and 1.562 for attempt 2. The frame bench on the schematic agrees to within 1 %:
+Attempt 3 therefore draws Ra and Rb as four 0.35 x 18.84 um segments each, the same 79 kOhm at tt. The product of the shifts predicts a corner factor of 0.725 at ss_cold, 0.683 at ss_hot and 1.526 at ff_cold, against 0.709, 0.667 and 1.562 for attempt 2. The frame bench on the schematic agrees to within 1 % for both:
 
 | Design | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Attempt 2, Ra and Rb at 1 um, Cint 2 x 11 um | 15.61 | | 10.35 (0.663) | |
+| Attempt 2, Ra and Rb at 1 um, Cint 2 x 11 um | 15.61 | 11.07 (0.709) | 10.35 (0.663) | 24.41 (1.563) |
 | Attempt 3, Ra and Rb at 0.35 um, Cint 2 x 10.62 um | 16.75 | 12.12 (0.724) | 11.34 (0.677) | 25.59 (1.528) |
 
-Figures are gain_uv_per_e in uV/e-, with the corner factor against tt in brackets (`signoff sim signoff/channel.toml frame --corner C --schematic`). We keep attempt 3. It gains 2.2 % at the slow corners and 2.3 % at ff_cold, and its segments are smaller. Each segment now has about a tenth of the old area, so the random mismatch between Ra and Rb is about three times larger. That mismatch only scales the gain and does not touch the pedestal, which the two equal windows cancel.
+Figures are gain_uv_per_e in uV/e-, with the corner factor against tt in brackets (`signoff sim signoff/channel.toml frame --corner C --schematic`). We keep attempt 3. It moves the corner factor toward the window by 2.0 % at ss_cold, 2.1 % at ss_hot and 2.3 % at ff_cold, and its segments are smaller. Each segment now has about a tenth of the old area, so the random mismatch between Ra and Rb is about three times larger. That mismatch only scales the gain and does not touch the pedestal, which the two equal windows cancel.
 
 The row still misses by far. R, Cint and Cf all follow the kit's passive corners in the same direction, and the factor spans 0.68 to 1.53 against the 0.85 to 1.15 that the row allows. Closing it needs a gain that does not depend on absolute passives, for example windows timed from an on-chip RC built from the same devices, or a trim. Both change the channel outside the integrator.
 
