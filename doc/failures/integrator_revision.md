@@ -116,9 +116,9 @@ The figures in the section on the 1.5 % error came from an earlier scratch deck,
 
 | Factor | Error at tt | Error at ff_cold | Noise at ss_hot |
 |---|---|---|---|
-| 1.00 | 1.14 % | 1.20 % | 120.1 e- |
-| 1.15 | 1.09 % | 1.15 % | 123.1 e- |
-| 1.30 | 1.05 % | 1.11 % | 126.5 e- |
+| 1.00 | 1.12 % | 1.18 % | 120.1 e- |
+| 1.15 | 1.07 % | 1.13 % | 123.1 e- |
+| 1.30 | 1.03 % | 1.09 % | 126.5 e- |
 
 Each 15 % of R buys about 0.05 points of error and costs about 3 e- of noise. The extracted integrator has 0.6 e- left at ss_hot (119.4 e-), so there is no room on this side. The supply row leaves 26 uA at tt (2.574 mA with the extracted integrator), which is about 5 % more tail current and worth well under 0.1 points. Most of the error is there from the start of the window and comes from the ramp current into Cint and the output load (see the section on the 1.5 % error). So the summing-node error stays open at the figures above. Taking the averaging resistors off the outputs, as proposed for the common mode in HOLD, would cut the output load and help both.
 
