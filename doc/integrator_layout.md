@@ -60,16 +60,16 @@ From `signoff run signoff/integrator.toml` with Ra and Rb at 0.35 um and Cint as
 | CMFB phase margin | 83.71 deg | | cmfb_loop (channel), ff_cold |
 | Integrator differential phase margin | 52.97 deg | | integrator_loop, ss_cold |
 | Integrator differential phase margin | 56.27 deg | | integrator_loop, ff_cold |
-| Charge gain | 16.03 uV/e- | 16.75 uV/e- | frame, tt |
+| Charge gain | 16.12 uV/e- | 16.75 uV/e- | frame, tt |
 | Charge gain | 24.32 uV/e- | 25.59 uV/e- | frame, ff_cold |
-| Held full scale for 50 ke- | 0.801 V | 0.838 V | frame, tt |
+| Held full scale for 50 ke- | 0.806 V | 0.838 V | frame, tt |
 | Held full scale for 50 ke- | 1.216 V | 1.279 V | frame, ff_cold |
 | Supply current | 2.574 mA | 2.572 mA | frame, tt |
 | Output common mode 10 ns after CLR falls | 0.920 V | 0.900 V | frame, tt |
 | Input-referred noise (estimate) | 119.42 e- rms | 120.05 e- rms | noise, ss_hot |
 
-The other rows of the earlier table (the loops at tt and ss_hot, noise at tt, full scale at ss_hot) were not rerun on this device list.
+The extracted frame figures at tt are with the ADC model that empties its capacitors during XFER. The schematic column and ff_cold were run with the model before that change, which moves the sampled gain by about 0.5 % (16.03 uV/e- extracted at tt). The other rows of the earlier table (the loops at tt and ss_hot, noise at tt, full scale at ss_hot) were not rerun on this device list.
 
 The cmfb_loop bench feeds the integrator from the bias cell, which has no layout, so signoff holds the CMFB row to that partly extracted netlist only as cmfb_pm/schematic and does not count it as met.
 
-The extracted wiring adds 102 fF to SUMP and 106 fF to SUMN. Of that, 22.1 fF (SUMP) and 21.8 fF (SUMN) lie between the summing node and its output. It is the fringe that Magic extracts between the plates of the two MIM units, on top of the device itself, and it adds about 4.7 % to the 0.464 pF of the two units. Cint is sized with the fringe counted, so the extracted integrator gives 16.03 uV/e- at tt against 16.75 uV/e- for the schematic. The outputs carry 160 fF (OUTP) and 171 fF (OUTN) of wiring, and VCMS 63 fF. The N side carries 4 to 7 % more than the P side, which we have not traced yet. One candidate is the track order, since where SUMP and SUMN (or OUTP and OUTN) cross in one channel, the N net takes the farther track.
+The extracted wiring adds 102 fF to SUMP and 106 fF to SUMN. Of that, 22.1 fF (SUMP) and 21.8 fF (SUMN) lie between the summing node and its output. It is the fringe that Magic extracts between the plates of the two MIM units, on top of the device itself, and it adds about 4.7 % to the 0.464 pF of the two units. Cint is sized with the fringe counted, so the extracted integrator gives 16.12 uV/e- at tt. The outputs carry 160 fF (OUTP) and 171 fF (OUTN) of wiring, and VCMS 63 fF. The N side carries 4 to 7 % more than the P side, which we have not traced yet. One candidate is the track order, since where SUMP and SUMN (or OUTP and OUTN) cross in one channel, the N net takes the farther track.

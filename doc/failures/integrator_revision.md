@@ -99,7 +99,7 @@ The row still misses by far. R, Cint and Cf all follow the kit's passive corners
 
 ## Typical gain short by the layout's fringe
 
-With Cint at two 11 um units, the extracted integrator gave 14.95 uV/e- sampled at tt (frame bench), because Magic extracts about 23 fF of MIM fringe across each Cint and the ADC's switch junctions share about 1 % of the charge. We shrank the units to 10.62 um (0.232 pF each) and counted the fringe, which is now 22.1 fF on SUMP and 21.8 fF on SUMN. The frame bench at tt on the extracted integrator gives 16.03 uV/e- sampled and 16.24 uV/e- on the output difference before HOLD falls, with 2.574 mA of supply current. The schematic, without the fringe, gives 16.75 uV/e-. The noise estimate at ss_hot is 119.4 e- on the extracted integrator (noise bench).
+With Cint at two 11 um units, the extracted integrator gave 14.95 uV/e- sampled at tt (frame bench), because Magic extracts about 23 fF of MIM fringe across each Cint and the ADC's switch junctions share about 1 % of the charge. We shrank the units to 10.62 um (0.232 pF each) and counted the fringe, which is now 22.1 fF on SUMP and 21.8 fF on SUMN. The frame bench at tt on the extracted integrator gives 16.12 uV/e- sampled and 16.24 uV/e- on the output difference before HOLD falls, with 2.574 mA of supply current (16.03 uV/e- sampled with the ADC model before it emptied its capacitors during XFER). The schematic, without the fringe, gives 16.75 uV/e- with the earlier ADC model. The noise estimate at ss_hot is 119.4 e- on the extracted integrator (noise bench).
 
 The output swing is about 7 % larger than before. The oppoint bench (`signoff sim benches/oppoint.toml oppoint --corner ss_cold,ff_cold --schematic`) still keeps at least 103 mV on every signal-path device at full scale just before PHIS ends (MKN 103 mV at ss_cold, MCPP 116 mV and MCNN 123 mV at ff_cold). The HOLD kick is as before: MIP falls to -110 mV at ff_cold and MKN to 81 mV at ss_cold and 91 mV at ff_cold just after HOLD rises. At the end of HOLD at ff_cold MCPP keeps only 74 mV (116 mV just before HOLD, and 85 mV in the earlier scratch frame), which belongs to the same open item.
 
