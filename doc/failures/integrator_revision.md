@@ -109,10 +109,10 @@ Re-centring the gain raised the output swing by about 7 % and put a smaller Cint
 
 | Design | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Attempt 2, Cint 2 x 11 um | 1.08 % | | | 1.28 % |
-| Attempt 3, Cint 2 x 10.62 um | 1.13 % | 1.01 % | 1.09 % | 1.37 % |
+| Attempt 2, Cint 2 x 11 um | 1.01 % | 0.95 % | | 1.15 % |
+| Attempt 3, Cint 2 x 10.62 um | 1.06 % | 1.01 % | 1.09 % | 1.19 % |
 
-The figures in the section on the 1.5 % error came from an earlier scratch deck, so only the rows of this table compare with each other. The usual cure, more R with less Cint at the same gain, runs into the noise row. In a cell-level ramp deck (PRE and INV stepped 0.16 V apart from VREF, schematic) and the noise bench at ss_hot (schematic), scaling R up and Cint down by the same factor gives:
+The figures in the section on the 1.5 % error came from an earlier scratch deck, so only the rows of this table compare with each other. The ss_cold and ss_hot runs used the ADC model from before it emptied its capacitors during XFER, which does not move this error (1.19 % at ff_cold with either model). The usual cure, more R with less Cint at the same gain, runs into the noise row. In a cell-level ramp deck (PRE and INV stepped 0.16 V apart from VREF, schematic) and the noise bench at ss_hot (schematic), scaling R up and Cint down by the same factor gives:
 
 | Factor | Error at tt | Error at ff_cold | Noise at ss_hot |
 |---|---|---|---|
@@ -122,4 +122,4 @@ The figures in the section on the 1.5 % error came from an earlier scratch deck,
 
 Each 15 % of R buys about 0.05 points of error and costs about 3 e- of noise. The extracted integrator has 0.6 e- left at ss_hot (119.4 e-), so there is no room on this side. The supply row leaves 26 uA at tt (2.574 mA with the extracted integrator), which is about 5 % more tail current and worth well under 0.1 points. Most of the error is there from the start of the window and comes from the ramp current into Cint and the output load (see the section on the 1.5 % error). So the summing-node error stays open at the figures above. Taking the averaging resistors off the outputs, as proposed for the common mode in HOLD, would cut the output load and help both.
 
-In the same scratch frame the output common mode moves by -1.5 mV at tt, +4.1 mV at ss_cold, -1.2 mV at ss_hot and +1.9 mV at ff_cold in the last 12.5 ns before HOLD falls, against 1 mV (attempt 2 in the same deck: -1.8 mV at tt and +2.1 mV at ff_cold).
+In the same scratch frame, with the ADC model that empties its capacitors during XFER, the output common mode moves by -3.2 mV at tt and -0.2 mV at ff_cold in the last 12.5 ns before HOLD falls, against 1 mV (attempt 2: -3.4 mV at tt and -1.4 mV at ff_cold). The slow corners were not run with that model.
