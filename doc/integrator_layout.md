@@ -66,7 +66,7 @@ From `signoff run signoff/integrator.toml` with Ra and Rb at 0.35 um and Cint as
 | Held full scale for 50 ke- | 1.216 V | 1.279 V | frame, ff_cold |
 | Supply current | 2.574 mA | 2.572 mA | frame, tt |
 | Output common mode 10 ns after CLR falls | 0.920 V | 0.900 V | frame, tt |
-| Input-referred noise (estimate) | 119.42 e- rms | 120.05 e- rms | noise, ss_hot |
+| Input-referred noise (estimate) | 119.44 e- rms | 120.05 e- rms | noise, ss_hot |
 
 The extracted frame figures at tt are with the ADC model that empties its capacitors during XFER. The schematic column and ff_cold were run with the model before that change, which moves the sampled gain by about 0.5 % (16.03 uV/e- extracted at tt). The other rows of the earlier table (the loops at tt and ss_hot, noise at tt, full scale at ss_hot) were not rerun on this device list.
 
