@@ -168,8 +168,10 @@ the entry says that the integrator was extracted.
      - degrades gain and INL
      - Ra and Rb of about 77 kOhm in four segments, each Cint two 0.25 pF MIM units, no
        compensation capacitor across the outputs, a 520 uA tail and a 480/0.35 input pair.
-       The error is now 0.96 to 1.18 % against 1 %, open at tt (1.07 %), ss_hot (1.03 %)
-       and ff_cold (1.18 %). The noise row holds at 116.5 e- at ss_hot.
+       The error is now 1.01 to 1.19 % against 1 % (1.06 % at tt, 1.01 at ss_cold, 1.09 at
+       ss_hot, 1.19 at ff_cold), open. More R with less Cint would cut it by about 0.05
+       points per 15 % of R but adds about 3 e- of noise at ss_hot, where 0.6 e- of margin
+       is left.
      - linearity and noise at every corner; supply_current
    * - R16
      - The bench's ADC switch, a transmission gate of unequal devices, put 0.3 to 0.6 % of full
@@ -178,7 +180,7 @@ the entry says that the integrator was extracted.
      - The harness models the ADC as bottom-plate sampling on 2 pF MIM per side, the
        bottom-plate switch opening about 1 ns before the top-plate switches. The frame,
        linearity and pedestal benches print the output difference just before HOLD falls
-       (direct_) beside the sampled value. Both plates return to VDD/2 during XFER, so that
+       (``direct_``) beside the sampled value. Both plates return to VDD/2 during XFER, so that
        no sample carries charge into the next HOLD edge.
      - frame, linearity and pedestal
    * - R17
@@ -242,27 +244,60 @@ The gain row
 ------------
 
 The charge gain is (T / (R Cint)) * 2 / Cf with no trim, so it follows the kit's passive
-corners directly. Worked through the kit's models, res_high_po moves by 13.8 % with its sheet
-corner, by about 3 % with temperature between 27 C and either end of the range (0.514e-3/K and
-1.22e-6/K2), and by about 1 % with the poly width at W = 1 um. A MIM capacitor moves by 11.5 %
-in area plus its edge term, about 1.7 % for the 11 um Cint units and 1.9 % for the 9.9 um Cf
-units. R, Cint and Cf all move the same way, so the gain factor comes to about 0.71 at ss_cold,
-0.67 at ss_hot and 1.55 at ff_cold, against 0.85 to 1.15 for the row.
+corners directly. R, Cint and Cf all move the same way, so the gain factor against tt came to
+about 0.71 at ss_cold, 0.67 at ss_hot and 1.55 at ff_cold, against 0.85 to 1.15 for the row.
+Each candidate passive was measured alone in a scratch deck with the kit's corner files, as
+its shift against tt at 27 C:
 
-Three attempts were made.
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - res_high_po, W = 0.35 um
+     - +7.1 %
+     - +13.7 %
+     - -14.2 %
+   * - res_high_po, W = 1 um
+     - +9.4 %
+     - +16.3 %
+     - -16.2 %
+   * - res_high_po, W = 2 um
+     - +10.0 %
+     - +17.0 %
+     - -16.7 %
+   * - res_generic_po
+     - +11.5 %
+     - +24.5 %
+     - -19.4 %
+   * - MIM, 11 um
+     - +13.4 %
+     - +13.4 %
+     - -12.5 %
+   * - cap_vpp
+     - +23.1 %
+     - +23.1 %
+     - -22.4 %
+
+The kit widens poly by 11 nm at ss and narrows it at ff, which works against the sheet shift,
+so the narrowest resistor moves least. res_xhigh_po looks flat with temperature in ngspice only
+because its temperature coefficient is ignored there; its model card gives about -2.5e-3/K.
+No capacitor moves less than the MIM, and nothing in the kit moves the other way.
+
+Three attempts were made (frame bench, schematic, with the ADC model of that time).
 
 1. The first cut, with Cf as one 5 um MIM unit: 16.11 uV/e- at tt, 11.23 at ss_cold, 10.54 at
-   ss_hot and 25.53 at ff_cold (linearity bench, schematic).
-2. Cf built from four 9.93 um units in series, which cuts the edge term, with the typical gain
-   kept at 16 uV/e-. Cf's spread fell from +15.7 and -14.4 % to +13.6 and -12.7 % in the
-   preamp_loop fit. This is the design that is kept: 15.09 uV/e- at tt, 10.73 at ss_cold,
-   10.05 at ss_hot and 23.42 at ff_cold (frame bench, extracted integrator).
-3. Ra and Rb segments twice as wide (W = 2 um, twice the length), which halves the poly width
-   term, the largest term left inside the specified blocks. The analysis above puts its
-   effect near 1 % at each end. Its runs on the schematic did not finish in this landing,
-   so its figures are still to be recorded.
+   ss_hot and 25.53 at ff_cold (linearity bench).
+2. Cf built from four 9.93 um units in series, which cuts the edge term: 15.61 uV/e- at tt,
+   11.07 at ss_cold, 10.35 at ss_hot and 24.41 at ff_cold.
+3. Ra and Rb as four 0.35 um wide segments, with Cint re-centred to 10.62 um units: 16.75
+   uV/e- at tt, 12.12 at ss_cold, 11.34 at ss_hot and 25.59 at ff_cold. The corner factor
+   improves by about 2 % at each end, and this design is kept. On the extracted integrator
+   the typical gain is 16.12 uV/e- on the sampled value (frame bench, tt).
 
 What remains is the sheet resistance, its temperature coefficient and the MIM area term,
-which no choice of size inside the specified blocks can cancel, because all three parts of the
-gain move together. Closing the row needs a trim or a loop that locks R Cint to the clock,
-which lies outside the specified blocks.
+which no choice of device inside the specified blocks can cancel, because all three parts of
+the gain move together. Closing the row needs windows timed from an on-chip RC of the same
+devices, or a trim, which lie outside the specified blocks.
