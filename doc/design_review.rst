@@ -132,11 +132,10 @@ the entry says that the integrator was extracted.
      - Folding devices widened for a lower vdsat, and each cascode bias taken from IBIAS
        through a poly resistor in series with a triode device (MB14, MB15), whose resistance
        rises at the slow corner where IBIAS times the resistor falls. Steady margins are now
-       at least 104 mV at every corner at zero and full-scale output. Open: 10 to 20 ns after
-       HOLD rises, the ADC's kick still takes MIP out of saturation at tt and ff_cold and MKN
-       to 69 to 80 mV.
-     - scratch operating-point runs (schematic); ``make oppoint`` writes the same table,
-       not yet run on this tree; inl at every corner
+       at least 103 mV at ss_cold and ff_cold outside HOLD. Open: just after HOLD rises, the
+       ADC's kick takes MIP out of saturation at ff_cold (-109 mV) and MKN to 83 and 91 mV,
+       and at the end of HOLD at ff_cold MCPP keeps 74 mV.
+     - doc/operating_points.md (``make oppoint``, schematic); inl at every corner
    * - R13
      - A1's folding sinks kept 37 to 53 mV (16 to 28 mV at the RST edge), its mirror loads 14
        to 57 mV, and the loads entered triode just after RST rose.

@@ -13,7 +13,7 @@ siskin-cds is one readout channel of a soft-x-ray CCD readout chip in SKY130, bu
   CLK, EN --[sequencer]-- RST CLR PHIR PHIS HOLD XFER        bias: beta multiplier, start-up, mirrors
 ```
 
-The channel runs at 2.5 MHz from a 40 MHz clock in a 16-cycle frame: reset with the previous result held for the ADC (cycles 0 to 3), reset-level window (4 to 7), charge transfer and settling (8 to 11) and signal-level window (12 to 15). The held output is (T / (R Cint)) * 2 Q / Cf, with T = 100 ns, R Cint = 40 ns (about 77 kOhm and 0.5 pF) and Cf = 50 fF.
+The channel runs at 2.5 MHz from a 40 MHz clock in a 16-cycle frame: reset with the previous result held for the ADC (cycles 0 to 3), reset-level window (4 to 7), charge transfer and settling (8 to 11) and signal-level window (12 to 15). The held output is (T / (R Cint)) * 2 Q / Cf, with T = 100 ns, R Cint = 40 ns (about 79 kOhm and 0.5 pF) and Cf = 50 fF.
 
 ## Results
 
@@ -50,7 +50,7 @@ The gain row misses at the three passive corners, because the gain follows (T / 
 | preamp | xschem/preamp.sch | A1: two-stage Miller charge amplifier, pfet_01v8_lvt folded-cascode input, Ahuja compensation, NMOS follower with its body in an isolated p-well; Cf of 50 fF as four MIM units in series, and in reset Cr of 0.45 pF with extra compensation |
 | reset_amp | xschem/reset_amp.sch | A2: symmetrical OTA near 100 uS, on only while RST is high, restoring PRE to VRST through IN |
 | s2d | xschem/s2d.sch | unity-gain inverting two-stage amplifier about VREF with res_high_po resistors |
-| integrator | xschem/integrator.sch, layout/integrator.tcl | fully differential folded-cascode OTA with resistive-averaging CMFB, Ra and Rb of about 77 kOhm in four segments, Cint of about 0.5 pF per side as two MIM units, steering, park and clear switches and their drivers; drawn in Magic |
+| integrator | xschem/integrator.sch, layout/integrator.tcl | fully differential folded-cascode OTA with resistive-averaging CMFB, Ra and Rb of about 79 kOhm as four 0.35 um wide segments, Cint of about 0.49 pF per side as two 10.62 um MIM units, steering, park and clear switches and their drivers; drawn in Magic |
 | bias | xschem/bias.sch | beta multiplier with start-up, four 10 uA PMOS outputs, off while EN is low |
 | sequencer | rtl/sequencer.sv | 16-cycle frame counter with a wake-up count, synthesised to sky130_fd_sc_hd cells and simulated as the kit's transistor netlists |
 | channel | spice/channel.spice | the top, wiring the cells together |
@@ -59,11 +59,11 @@ Every cell is a wired xschem schematic with a symbol beside it. The netlists are
 
 ## Layout
 
-The integrator is the drawn core. layout/integrator.tcl places the kit's device generators and wires them on named tracks, symmetric about a vertical centre line: a common-centroid input quad with dummies, Ra and Rb interleaved with dummy strips, the four Cint units in a 2 x 2 common-centroid array inside a ring of dummy units, mirrored switches, and the drivers and bias behind a substrate ring at the bottom edge. It measures 135 x 486 um (65,747 um2). Its own configuration, signoff/integrator.toml, passes DRC in both decks, LVS and capacitance extraction, and holds the CMFB row on the extracted cell alone. doc/integrator_layout.md describes the floorplan.
+The integrator is the drawn core. layout/integrator.tcl places the kit's device generators and wires them on named tracks, symmetric about a vertical centre line: a common-centroid input quad with dummies, Ra and Rb interleaved with dummy strips, the four Cint units in a 2 x 2 common-centroid array inside a ring of dummy units, mirrored switches, and the drivers and bias behind a substrate ring at the bottom edge. It measures 135 x 444 um (60,025 um2). Its own configuration, signoff/integrator.toml, passes DRC in both decks, LVS and capacitance extraction, and holds the CMFB row on the extracted cell alone. doc/integrator_layout.md describes the floorplan.
 
 ![Integrator layout](doc/integrator_layout.png)
 
-The extracted wiring puts about 23 fF of MIM fringe across each Cint, which takes the gain at tt about 4 % below the schematic's. Cint is not yet resized for it.
+The extracted wiring puts about 22 fF of MIM fringe across each Cint. The Cint units are sized with it counted, so the extracted channel gives 16.12 uV/e- at tt on the sampled value (frame bench at tt, extracted integrator).
 
 ## Ports
 
@@ -102,7 +102,7 @@ make all
 signoff sim signoff/channel.toml frame --corner tt
 ```
 
-The tests (unit tests of the measurements, the sequencer test in Icarus, then the whole sign-off of both configurations) run with `make test`, and CI runs `bash .ci/run`, which installs what is missing first. The frame bench takes about 10 minutes at one corner, because the sequencer clocks through its wake-up count in every channel bench. `make oppoint` writes the operating-point margins at ss_cold and ff_cold to doc/operating_points.md (not yet run on this tree), and `make crossed` runs each block's shortest bench at the crossed corners (doc/crossed_corners.md). Neither runs in CI.
+The tests (unit tests of the measurements, the sequencer test in Icarus, then the whole sign-off of both configurations) run with `make test`, and CI runs `bash .ci/run`, which installs what is missing first. The frame bench takes about 10 minutes at one corner, because the sequencer clocks through its wake-up count in every channel bench. `make oppoint` writes the operating-point margins at ss_cold and ff_cold to doc/operating_points.md (run on the committed tree), and `make crossed` runs each block's shortest bench at the crossed corners (doc/crossed_corners.md). Neither runs in CI.
 
 ## Measurements
 
@@ -112,5 +112,6 @@ The gain and nonlinearity come from the ADC's sampled values, by siskin/linearit
 
 - doc/design_review.rst: the faults found in the plan and in the first channel, their fixes and the runs that cover them, and the analysis of the gain row.
 - doc/crossed_corners.md: each block's shortest bench at the crossed corners.
+- doc/operating_points.md: the smallest vds - vdsat of every signal-path transistor at ss_cold and ff_cold, written by `make oppoint`.
 - doc/integrator_layout.md: the integrator's floorplan, wiring and checks.
 - doc/failures/: a short note for each design failure met on the way, with its cause and fix.
