@@ -187,11 +187,13 @@ the entry says that the integrator was extracted.
        schematic had neither.
      - understates PRE's load
      - The kit's p-well to deep n-well (182 um2) and deep n-well to substrate (342 um2)
-       diodes are in the preamp schematic. The kit's p-well junction puts a few picoohms in
-       series on an internal node, which stalled every channel transient when tied to PRE,
-       so it sits with its anode on VSS under a unity copy of VDD - PRE, and a current copy
-       returns its current to PRE. The junction sees exactly PRE - VDD, and the sources
-       stand for no drawn device. preamp_pm is 57.6 deg at worst (ss_hot, 0.5 pF).
+       diodes were put into the preamp schematic. The kit's p-well junction puts a few
+       picoohms in series on an internal node, which stalled every channel transient when
+       tied to PRE, and a copy of it driven through controlled sources slowed the channel
+       benches 2.5 times with the extracted integrator. PRE's load is therefore the
+       junction's capacitance, 63 fF to VDD, taken from the kit diode at 1.2 V of reverse
+       bias; the deep n-well diode between the supplies is the kit device. Open: the kit's
+       p-well diode itself.
      - preamp_pm at 0.5, 1 and 1.5 pF at every corner
    * - R18
      - The loop benches fed IBIAS from ideal 10 uA sources and loaded PRE with resistors.

@@ -408,25 +408,13 @@ C {sky130_fd_pr/diode.sym} 2900 -620 0 0 {name=DNW model=model__parasitic__diode
 C {devices/lab_pin.sym} 2900 -650 0 1 {name=l82 lab=VDD}
 C {devices/lab_pin.sym} 2900 -590 0 1 {name=l83 lab=VSS}
 T {follower sink, 175 uA} 2740 -260 0 0 0.2 0.2 {}
-T {p-well to deep n-well junction, 182 um2, 54 um} 3120 -360 0 0 0.2 0.2 {}
-T {The kit diode sits on VSS under a copy of VDD - PRE, and FPW returns its current to PRE
-and VDD. Wired to PRE itself, its 5 pOhm series node stalls every transient.} 3120 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 3150 -140 0 0 {name=DPW model=model__parasitic__diode_pw2dn area=182 perim=54 spiceprefix=X}
-C {devices/lab_pin.sym} 3150 -110 0 0 {name=l252 lab=VSS}
-N 3150 -170 3150 -200 {lab=PWK}
-C {devices/lab_wire.sym} 3150 -185 0 1 {name=l259 lab=PWK}
-C {devices/ammeter.sym} 3150 -230 2 0 {name=VPW savecurrent=false}
-N 3150 -260 3150 -280 {lab=PWC}
-N 3150 -280 3300 -280 {lab=PWC}
-N 3300 -280 3300 -260 {lab=PWC}
-C {devices/lab_wire.sym} 3230 -280 0 0 {name=l253 lab=PWC}
-C {devices/vcvs.sym} 3300 -230 0 0 {name=EPW value=1}
-C {devices/lab_pin.sym} 3260 -250 0 0 {name=l254 lab=VDD}
-C {devices/lab_pin.sym} 3260 -210 0 0 {name=l255 lab=PRE}
-C {devices/lab_pin.sym} 3300 -200 0 0 {name=l256 lab=VSS}
-C {devices/cccs.sym} 3420 -230 0 0 {name=FPW vnam=VPW value=1}
-C {devices/lab_pin.sym} 3420 -260 0 1 {name=l257 lab=PRE}
-C {devices/lab_pin.sym} 3420 -200 0 1 {name=l258 lab=VDD}
+T {p-well to deep n-well junction, 182 um2, 54 um: the kit diode gives 63 fF at 1.2 V
+reverse and 60 to 66 fF over the swing of PRE. The diode itself, tied to PRE, stalls the
+transients on its picoohm series node, and its copy through controlled sources slowed the
+channel benches 2.5 times, so its capacitance stands in.} 3120 -340 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3150 -230 0 0 {name=CPW m=1 value=63f}
+C {devices/lab_pin.sym} 3150 -260 0 0 {name=l252 lab=VDD}
+C {devices/lab_pin.sym} 3150 -200 0 0 {name=l253 lab=PRE}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 -300 0 0 {name=MNF W=30 L=2 nf=15 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

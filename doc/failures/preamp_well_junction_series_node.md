@@ -13,3 +13,5 @@ With the junction in, the frame bench at tt finished in 5 min 4 s (5 min 32 s wi
 The preamp's phase margin with the junction in was 59.5 deg at its lowest (ss_hot, 0.5 pF) over the four corners and 0.5, 1 and 1.5 pF (preamp_loop, schematic).
 
 Seen in the frame bench at tt and a scratch transient of the analog path at tt, schematic.
+
+With the integrator extracted, the same copy slowed every channel transient about 2.5 times: the frame bench took 1550 s at ss_hot and more than 29 minutes at tt on a loaded machine, against 677 s at tt with the junction left out and 543 s with every cell from its schematic and the copy in place (frame bench, tt, extracted integrator; CI run of the merged tree, stopped). The linearity bench would then not finish within its hour. The junction is therefore modelled by its capacitance alone: CPW, 63 fF between PRE and VDD, which is the kit diode's capacitance at 1.2 V of reverse bias (60 to 66 fF over 1.0 to 1.4 V, from an .ac run of the kit's pw2dn model at tt with 182 um2 and 54 um). Its leakage and its bias dependence of a few percent are left out, and the kit device itself stays open in the list of open items.
