@@ -192,8 +192,8 @@ the entry says that the integrator was extracted.
        tied to PRE, and a copy of it driven through controlled sources slowed the channel
        benches 2.5 times with the extracted integrator. PRE's load is therefore the
        junction's capacitance, 63 fF to VDD, taken from the kit diode at 1.2 V of reverse
-       bias; the deep n-well diode between the supplies is the kit device. Open: the kit's
-       p-well diode itself.
+       bias, and the deep n-well junction is likewise 58 fF between the supplies. Open: the
+       kit's diodes themselves.
      - preamp_pm at 0.5, 1 and 1.5 pF at every corner
    * - R18
      - The loop benches fed IBIAS from ideal 10 uA sources and loaded PRE with resistors.

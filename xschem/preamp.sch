@@ -403,8 +403,8 @@ N 3100 -400 3250 -400 {lab=PRE}
 N 3250 -400 3350 -400 {lab=PRE}
 N 3350 -400 3450 -400 {lab=PRE}
 T {isolated p-well of MF, 14 x 13 um, its junction below} 2820 -490 0 0 0.2 0.2 {}
-T {deep n-well under it, 19 x 18 um} 2920 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 2900 -620 0 0 {name=DNW model=model__parasitic__diode_ps2dn area=342 perim=74 spiceprefix=X}
+T {deep n-well under it, 19 x 18 um, to substrate: 58 fF, the kit ps2dn diode at 1.8 V} 2920 -640 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2900 -620 0 0 {name=CDNW m=1 value=58f}
 C {devices/lab_pin.sym} 2900 -650 0 1 {name=l82 lab=VDD}
 C {devices/lab_pin.sym} 2900 -590 0 1 {name=l83 lab=VSS}
 T {follower sink, 175 uA} 2740 -260 0 0 0.2 0.2 {}
@@ -455,14 +455,16 @@ N 3100 -820 3250 -820 {lab=IN}
 N 3250 -820 3250 -790 {lab=IN}
 T {Cf, 50 fF as four 100 um2 units in series} 2860 -980 0 0 0.2 0.2 {}
 T {A large unit has less edge to spread with the process, so Cf follows the 11.5 % area
-term more closely than one 5 um square would. The diodes give the middle nodes a DC path.} 2860 -950 0 0 0.2 0.2 {}
+term more closely than one 5 um square would. RFA to RFC stand for the leakage of the
+middle nodes' tie-down diodes: the kit diode's picoohm series node on a free node stops
+the transients from converging.} 2860 -950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 -760 0 0 {name=CF model=cap_mim_m3_1 W=9.93 L=9.93 MF=1 spiceprefix=X}
 N 3100 -730 3100 -710 {lab=CFA}
 N 3100 -710 3100 -690 {lab=CFA}
 N 3100 -710 3000 -710 {lab=CFA}
 N 3000 -710 3000 -690 {lab=CFA}
 C {devices/lab_wire.sym} 3050 -710 0 0 {name=l91 lab=CFA}
-C {sky130_fd_pr/diode.sym} 3000 -660 0 0 {name=DFA model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/res.sym} 3000 -660 0 0 {name=RFA value=1T m=1}
 C {devices/lab_pin.sym} 3000 -630 0 0 {name=l92 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 -660 0 0 {name=CFB model=cap_mim_m3_1 W=9.93 L=9.93 MF=1 spiceprefix=X}
 N 3100 -630 3100 -610 {lab=CFB}
@@ -470,7 +472,7 @@ N 3100 -610 3100 -590 {lab=CFB}
 N 3100 -610 3000 -610 {lab=CFB}
 N 3000 -610 3000 -590 {lab=CFB}
 C {devices/lab_wire.sym} 3050 -610 0 0 {name=l93 lab=CFB}
-C {sky130_fd_pr/diode.sym} 3000 -560 0 0 {name=DFB model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/res.sym} 3000 -560 0 0 {name=RFB value=1T m=1}
 C {devices/lab_pin.sym} 3000 -530 0 0 {name=l94 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 -560 0 0 {name=CFC model=cap_mim_m3_1 W=9.93 L=9.93 MF=1 spiceprefix=X}
 N 3100 -530 3100 -510 {lab=CFC}
@@ -478,7 +480,7 @@ N 3100 -510 3100 -490 {lab=CFC}
 N 3100 -510 3000 -510 {lab=CFC}
 N 3000 -510 3000 -490 {lab=CFC}
 C {devices/lab_wire.sym} 3050 -510 0 0 {name=l95 lab=CFC}
-C {sky130_fd_pr/diode.sym} 3000 -460 0 0 {name=DFC model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/res.sym} 3000 -460 0 0 {name=RFC value=1T m=1}
 C {devices/lab_pin.sym} 3000 -430 0 0 {name=l96 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 -460 0 0 {name=CFD model=cap_mim_m3_1 W=9.93 L=9.93 MF=1 spiceprefix=X}
 N 3100 -430 3100 -400 {lab=PRE}
