@@ -165,7 +165,7 @@ the entry says that the integrator was extracted.
      - The summing nodes sat 15 to 22 mV apart in the signal window, 5 to 7 % of the 320 mV
        input, so the gain followed the OTA's gm.
      - degrades gain and INL
-     - Ra and Rb of about 77 kOhm in four segments, each Cint two 0.25 pF MIM units, no
+     - Ra and Rb of about 79 kOhm in four segments, each Cint two 0.24 pF MIM units, no
        compensation capacitor across the outputs, a 520 uA tail and a 480/0.35 input pair.
        The error is now 1.01 to 1.19 % against 1 % (1.06 % at tt, 1.01 at ss_cold, 1.09 at
        ss_hot, 1.19 at ff_cold), open. More R with less Cint would cut it by about 0.05
@@ -180,7 +180,10 @@ the entry says that the integrator was extracted.
        bottom-plate switch opening about 1 ns before the top-plate switches. The frame,
        linearity and pedestal benches print the output difference just before HOLD falls
        (``direct_``) beside the sampled value. Both plates return to VDD/2 during XFER, so that
-       no sample carries charge into the next HOLD edge.
+       no sample carries charge into the next HOLD edge. Open: the sample is read from the
+       floating bottom plates after the top plates go to VDD/2, which puts the switches'
+       voltage-dependent junctions into the read, so the sampled INL at ff_cold is 0.318 %
+       against 0.018 % on the output (linearity bench, CI run of 6cc12e3).
      - frame, linearity and pedestal
    * - R17
      - The follower's isolated p-well needs a deep n-well, whose junctions load PRE, and the

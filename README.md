@@ -17,31 +17,30 @@ The channel runs at 2.5 MHz from a 40 MHz clock in a 16-cycle frame: reset with 
 
 ## Results
 
-The rows below come from the runs named in the last column, of the tree as committed with this table unless the note under the table says otherwise. The integrator is simulated as its extracted layout and every other cell as its schematic, with the sequencer as sky130_fd_sc_hd transistor netlists in every channel bench. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). The noise is an estimate from .noise weighted by the dual-slope windows, not a transient measurement.
+Every figure below comes from one run, F: `bash .ci/run` in a clean clone of commit 6cc12e3 on 2026-12-20, which ran the unit tests, the Icarus sequencer test and `signoff run` on both configurations in 42 minutes on 8 cores. The integrator is simulated as its extracted layout and every other cell as its schematic, with the sequencer as sky130_fd_sc_hd transistor netlists in every channel bench. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). The noise is an estimate from .noise weighted by the dual-slope windows, not a transient measurement. The tree committed with this table differs from 6cc12e3 only in signoff/pending and the documents.
 
-| Row | Limit | Typical (tt) | Worst | Worst at | Margin | Status | Run |
-|---|---|---|---|---|---|---|---|
-| Charge gain, frame at typical | 13.6 to 18.4 uV/e- | 14.95 | 14.95 | tt | 1.35 | met | E |
-| Held full scale for 50 ke- | 0.45 to 1.45 V | 0.747 | 0.498 | ss_hot | 0.048 | met | E (A at ss_cold and ff_cold) |
-| Supply current, frame mean | at most 2.6 mA | 2.575 | 2.575 | tt | 0.025 | met | A |
-| Charge gain, 11 steps | 13.6 to 18.4 uV/e- | see note | 10.05 | ss_hot | -3.55 | missed | A |
-| Integral nonlinearity | at most 0.25 % FS | see note | 0.057 | ss_hot | 0.19 | met at ss_hot | A |
-| Input-referred noise (estimate) | at most 120 e- rms | 97.3 | 119.9 | ss_hot | 0.1 | met | A |
-| 200 ke- injection, residual at end of reset | at most 0.1 % FS | 0.0043 | 0.0125 | ss_hot | 0.088 | met | A |
-| 20 mV pedestal, output shift | at most 0.1 % FS | 0.023 | 0.125 | ss_hot | -0.025 | missed at ss_hot | B |
-| 20 mV pedestal over 8 mismatch samples | at most 0.1 % FS | not finished | | | | | B |
-| Preamp phase margin (RST low and high, 0.5 to 1.5 pF) | at least 55 deg | 63.75 | 60.40 | ss_hot, 0.5 pF | 5.4 | met | B |
-| Reset loop phase margin (0.5 to 1.5 pF) | at least 45 deg | 53.61 | 49.46 | ff_cold, 1.5 pF | 4.5 | met | B |
-| CMFB phase margin (integrate, clear, hold) | at least 55 deg | 84.11 | 83.68 | ff_cold | 28.7 | met | B |
-| S2D phase margin | at least 45 deg | 70.93 | 65.87 | ff_cold | 20.9 | met | B |
-| Integrator phase margin | at least 45 deg | 57.49 | 53.04 | ss_cold | 8.0 | met | B |
-| Bias current 1 us after a 10 us ramp | at least 1 uA | 10.06 | 7.00 | ss_cold | 6.0 | met | B |
-| Sequencer outputs unknown after reset | at most 0 | 0 | 0 | | 0 | met | C |
-| CMFB phase margin, extracted integrator alone | at least 55 deg | 84.1 | 83.56 | ff_cold | 28.6 | met | D |
+| Row | Limit | Typical (tt) | Worst | Worst at | Margin | Status |
+|---|---|---|---|---|---|---|
+| Charge gain, frame at typical | 13.6 to 18.4 uV/e- | 16.03 | 16.03 | tt | 2.37 | met |
+| Held full scale for 50 ke- | 0.45 to 1.45 V | 0.801 | 0.549 | ss_hot | 0.099 | met |
+| Supply current, frame mean | at most 2.6 mA | 2.579 | 2.579 | tt | 0.021 | met |
+| Charge gain, 11 steps | 13.6 to 18.4 uV/e- | 16.02 | 24.41 | ff_cold | -6.01 | missed at ss_cold (11.65), ss_hot (10.97) and ff_cold |
+| Integral nonlinearity | at most 0.25 % FS | 0.126 | 0.318 | ff_cold | -0.068 | missed at ff_cold on the sampled value (0.018 % on the output) |
+| Input-referred noise (estimate) | at most 120 e- rms | 97.6 | 119.4 | ss_hot | 0.6 | met |
+| 200 ke- injection, residual at end of reset | at most 0.1 % FS | 0.0036 | 0.0116 | ss_hot | 0.088 | met |
+| 20 mV pedestal, output shift | at most 0.1 % FS | 0.035 | 0.045 | ss_cold | 0.055 | met |
+| 20 mV pedestal over 8 mismatch samples | at most 0.1 % FS | | 0.040 | tt, sample 7 | 0.060 | met |
+| Preamp phase margin (RST low and high, 0.5 to 1.5 pF) | at least 55 deg | 61.3 | 57.8 | ss_hot, 0.5 pF | 2.8 | met |
+| Reset loop phase margin (0.5 to 1.5 pF) | at least 45 deg | 53.4 | 49.2 | ff_cold, 1.5 pF | 4.2 | met |
+| CMFB phase margin (integrate, clear, hold) | at least 55 deg | 84.1 | 83.7 | ff_cold | 28.7 | met |
+| S2D phase margin | at least 45 deg | 67.5 | 62.7 | ff_cold | 17.7 | met |
+| Integrator phase margin | at least 45 deg | 57.6 | 53.0 | ss_cold | 8.0 | met |
+| Bias current 1 us after a 10 us ramp | at least 1 uA | 10.06 | 7.00 | ss_cold | 6.0 | met |
+| Sequencer outputs unknown after reset | at most 0 | 0 | 0 | | 0 | met |
+| CMFB phase margin, extracted integrator alone | at least 55 deg | 84.1 | 83.6 | ff_cold | 28.6 | met |
+| Planted faults (A1's Miller switch inverted; a via left out of a Cint unit) | caught | | | | | caught by preamp_pm and by LVS |
 
-Runs: A is `signoff run signoff/channel.toml` in a clean clone of 86da5d8 on 2026-12-20, stopped before its end because its pedestal figures came from an ADC model with 8 um sampling switches. Its frame, injection and noise benches finished at every corner and its linearity bench at ss_hot only. The committed tree has 24 um sampling switches, whose larger junctions share about 1 % more of the sampled charge. E is `signoff sim signoff/channel.toml frame` of the committed tree at tt and ss_hot: 14.95 uV/e- and 0.747 V at tt (15.14 uV/e- on the output difference before HOLD falls) and 0.498 V at ss_hot. B is `signoff sim signoff/channel.toml BENCH` of the committed tree at the four corners (the mismatch samples did not finish). C is the Icarus sequencer test. D is `signoff run signoff/integrator.toml`, SIGNOFF PASS, with DRC in both decks, LVS, extraction and the planted layout fault. Every channel figure is on the extracted integrator with the schematic cells around it.
-
-The gain row misses at the three passive corners, because the gain follows (T / (R Cint)) * 2 / Cf with no trim and the kit moves the poly resistors and the MIM capacitors together. The typical gain sits at 14.95 uV/e- on the sampled value and 15.14 uV/e- on the output, 5 to 7 % low, because the extracted MIM fringe adds about 4.6 % to Cint and the ADC's switch junctions share about 1 % of the charge. The pedestal row misses at ss_hot on the ADC's sampled value only (0.023 % on the output difference just before HOLD falls). Both, the design-review targets still short and the parts not built yet stand in signoff/pending. The stretch rows (noise 70 e-, nonlinearity 0.1 %) gate nothing.
+The gain row misses at the three passive corners, because the gain follows (T / (R Cint)) * 2 / Cf with no trim and the kit moves the poly resistors and the MIM capacitors together; doc/design_review.rst gives the three attempts and the analysis. The nonlinearity row misses at ff_cold on the ADC's sampled value only: the bench reads the sample from floating bottom plates whose switch junctions follow the voltage, and the output difference itself is within 0.018 % FS. In run F, CI failed on that row and on the pedestal row's entry in the open items, which the pedestal no longer needed; the committed list carries the nonlinearity row and drops the pedestal's. The model, the sequencer's self-checking bench and its flow are not built yet. These rows, the design-review targets still short and the parts not built stand in signoff/pending. The stretch rows (noise 70 e-, nonlinearity 0.1 %) gate nothing.
 
 ## Blocks
 
@@ -63,7 +62,7 @@ The integrator is the drawn core. layout/integrator.tcl places the kit's device 
 
 ![Integrator layout](doc/integrator_layout.png)
 
-The extracted wiring puts about 22 fF of MIM fringe across each Cint. The Cint units are sized with it counted, so the extracted channel gives 16.12 uV/e- at tt on the sampled value (frame bench at tt, extracted integrator).
+The extracted wiring puts about 22 fF of MIM fringe across each Cint. The Cint units are sized with it counted, so the extracted channel gives 16.03 uV/e- at tt on the sampled value (frame bench, run F).
 
 ## Ports
 
@@ -89,7 +88,7 @@ While EN is low the bias is off and the sequencer holds RST and CLR high. When E
 | First held result against the third, settled one | 0.071 % FS | 0.012 % FS |
 | Supply current with EN low and the clock running | 17.9 uA | 14.8 uA |
 
-From `signoff sim signoff/channel.toml wakeup` of the committed tree at tt and ss_cold, extracted integrator. The other two corners were not run.
+From `signoff sim signoff/channel.toml wakeup` at tt and ss_cold, extracted integrator, on the tree of commit 44d3110. The wakeup bench has no row, so CI does not run it, and it was not rerun after the preamp, S2D, integrator and ADC-model changes that followed; the other two corners were not run.
 
 ## Running it
 
@@ -102,7 +101,7 @@ make all
 signoff sim signoff/channel.toml frame --corner tt
 ```
 
-The tests (unit tests of the measurements, the sequencer test in Icarus, then the whole sign-off of both configurations) run with `make test`, and CI runs `bash .ci/run`, which installs what is missing first. The frame bench takes about 10 minutes at one corner, because the sequencer clocks through its wake-up count in every channel bench. `make oppoint` writes the operating-point margins at ss_cold and ff_cold to doc/operating_points.md (run on the committed tree), and `make crossed` runs each block's shortest bench at the crossed corners (doc/crossed_corners.md). Neither runs in CI.
+The tests (unit tests of the measurements, the sequencer test in Icarus, then the whole sign-off of both configurations) run with `make test`, and CI runs `bash .ci/run`, which installs what is missing first. The frame bench takes about 10 to 14 minutes at one corner on a loaded machine and the linearity bench about 20, because the sequencer clocks through its wake-up count in every channel bench and each clock edge costs the whole netlist a few seconds. `make oppoint` writes the operating-point margins at ss_cold and ff_cold to doc/operating_points.md (run on the committed tree), and `make crossed` runs each block's shortest bench at the crossed corners (doc/crossed_corners.md). Neither runs in CI.
 
 ## Measurements
 
