@@ -40,6 +40,8 @@ cdetector det in {cdet}
 * During XFER the bottom plates return to VDD/2 as well, which empties both capacitors before
 * the next sample. Left floating, they carried the last sample into the next HOLD edge and
 * kicked the outputs' common mode by an amount that changed from frame to frame.
+* The read itself is not clean at large swings: the floating bottom plates carry the switches'
+* junctions, whose capacitance follows the voltage, so the held value bends at ff_cold.
 xbotb hold xfer 0 0 vdda vdda bot_off sky130_fd_sc_hd__nor2_2
 xboton bot_off 0 0 vdda vdda bot_on sky130_fd_sc_hd__inv_2
 xtopd hold 0 0 vdda vdda top_late sky130_fd_sc_hd__dlygate4sd3_1
