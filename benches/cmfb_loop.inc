@@ -25,8 +25,12 @@ fb 0 b vb 1
 
 * One integrator with its bias and both sense paths opened and probed in common mode. The
 * DC feedback across each Cint is rfb, and dv sets the input difference (integrate) or the
-* summing-node difference through 1 GOhm (hold), which sets the differential output.
-.subckt cm_probe phir phis clr outp outn vdd vss dv=0 rfb=1T rhold=1e15
+* summing-node difference through 1 GOhm (hold), which sets the differential output. A hold
+* copy with a servo gain and a target od instead servoes that summing-node difference until the differential
+* output is od, because a fixed difference gives an output that follows the OTA's own DC gain
+* and fell short at the fast-hot crossings. The servo acts in differential mode only, so it does
+* not enter the common-mode loop, and the 1 GOhm keep it far below the loop's band.
+.subckt cm_probe phir phis clr outp outn vdd vss dv=0 rfb=1T rhold=1e15 od=0 servo=0
 vref vref 0 0.45
 xbias ibias vdd vss probe_bias
 vpre pres 0 {0.45 + dv/2}
@@ -38,8 +42,8 @@ coutp outp 0 20f
 coutn outn 0 20f
 rdcp x1.sump outp {rfb}
 rdcn x1.sumn outn {rfb}
-vhp vhp 0 {0.45 + dv/2}
-vhn vhn 0 {0.45 - dv/2}
+bhp vhp 0 v={0.45 + dv/2} + {servo}*(v(outp) - v(outn) - {od})/2
+bhn vhn 0 v={0.45 - dv/2} - {servo}*(v(outp) - v(outn) - {od})/2
 rhp x1.sump vhp {rhold}
 rhn x1.sumn vhn {rhold}
 xcutp outp x1.vcms avg_cancel
@@ -71,15 +75,15 @@ voff off 0 0
 
 * Integrate copies have 1 MOhm across each Cint when they carry a differential output, so that
 * the output is -(1 MOhm/Ra) times the input difference. Hold copies keep the summing nodes near
-* VREF through 1 GOhm, which is far below the band of the loop, and the 1 TOhm across each Cint
-* turn a summing-node difference dv into about -460 dv at the outputs at tt.
+* VREF through 1 GOhm, which is far below the band of the loop, and their servo sets 0.4 V and
+* 0.65 V of differential output.
 xint0 on off off int0p int0n vdd vss cm_probe
 xint1 on off off int1p int1n vdd vss cm_probe dv=-32.6m rfb=1meg
 xint2 on off off int2p int2n vdd vss cm_probe dv=-53m rfb=1meg
 xclr off off on clrp clrn vdd vss cm_probe
 xhld0 off off off hld0p hld0n vdd vss cm_probe rhold=1g
-xhld1 off off off hld1p hld1n vdd vss cm_probe rhold=1g dv=-0.87m
-xhld2 off off off hld2p hld2n vdd vss cm_probe rhold=1g dv=-1.44m
+xhld1 off off off hld1p hld1n vdd vss cm_probe rhold=1g od=0.4 servo=10
+xhld2 off off off hld2p hld2n vdd vss cm_probe rhold=1g od=0.65 servo=10
 xadc0 hld0p hld0n on off vdd vss adc_load
 xadc1 hld1p hld1n on off vdd vss adc_load
 xadc2 hld2p hld2n on off vdd vss adc_load
