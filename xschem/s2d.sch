@@ -18,21 +18,22 @@ N -920 230 -840 230 {lab=IBIAS}
 N -840 230 -840 300 {lab=IBIAS}
 N -880 300 -840 300 {lab=IBIAS}
 N -840 300 -720 300 {lab=IBIAS}
-T {input diode, 10 uA} -1040 360 0 0 0.15 0.15 {}
+T {input diode, 10 uA} -930 360 0 1 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -900 300 0 1 {name=MB0 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N -920 300 -920 330 {lab=VSS}
 C {devices/lab_pin.sym} -920 330 0 0 {name=l1 lab=VSS}
-T {2 units, 20 uA} -660 360 0 0 0.15 0.15 {}
+T {2 units, 20 uA} -670 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -700 300 0 0 {name=MB1 W=2 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N -680 300 -680 330 {lab=VSS}
 C {devices/lab_pin.sym} -680 330 0 1 {name=l2 lab=VSS}
-T {PMOS unit, 20 uA, wide for the tail's headroom at 1.62 V} -660 -470 0 0 0.15 0.15 {}
+T {PMOS unit, 20 uA,
+wide for the tail's headroom at 1.62 V} -650 -470 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -400 0 0 {name=MP0 W=12 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -44,13 +45,18 @@ N -680 -340 -680 270 {lab=PB}
 N -720 -400 -750 -400 {lab=PB}
 N -750 -400 -750 -340 {lab=PB}
 N -750 -340 -680 -340 {lab=PB}
+N -680 -340 -40 -340 {lab=PB}
+N -40 -340 -40 -480 {lab=PB}
+N -40 -400 -20 -400 {lab=PB}
+N -40 -480 460 -480 {lab=PB}
+N 460 -480 460 -400 {lab=PB}
+N 460 -400 480 -400 {lab=PB}
 C {devices/lab_wire.sym} -680 0 0 0 {name=l4 lab=PB}
-T {tail, 5 units, 100 uA} 40 -470 0 0 0.15 0.15 {}
+T {tail, 5 units, 100 uA} 30 -450 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MP1 W=12 L=1 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -20 -400 0 0 {name=l5 lab=PB}
 N 20 -430 20 -400 {lab=VDD}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l6 lab=VDD}
 N 20 -370 20 -250 {lab=TAIL}
@@ -65,10 +71,11 @@ N -500 -310 -400 -310 {lab=PRE}
 N -400 -310 -300 -310 {lab=PRE}
 N -400 -310 -400 -280 {lab=PRE}
 N -300 -310 -300 -280 {lab=PRE}
-T {input, 40 kOhm} -560 -270 0 0 0.15 0.15 {}
+T {input, 40 kOhm} -385 -300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} -400 -250 0 0 {name=RIN W=1 L=122 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -420 -250 0 0 {name=l8 lab=VSS}
-T {0.1 pF, keeps gain flat} -280 -290 0 0 0.15 0.15 {}
+T {0.1 pF,
+keeps gain flat} -260 -300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -250 0 0 {name=CNI model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 N -400 -220 -400 -150 {lab=SUM}
 N -400 -150 -400 -110 {lab=SUM}
@@ -78,23 +85,30 @@ N -400 -150 -300 -150 {lab=SUM}
 N -300 -150 -220 -150 {lab=SUM}
 N -220 -150 -140 -150 {lab=SUM}
 C {devices/lab_wire.sym} -180 -150 0 0 {name=l9 lab=SUM}
-T {feedback, equal to RIN} -590 -90 0 0 0.15 0.15 {}
+T {feedback,
+equal to RIN} -385 -130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} -400 -80 0 0 {name=RF W=1 L=122 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -420 -80 0 0 {name=l10 lab=VSS}
-T {0.1 pF, cancels pair gate pole} -280 -70 0 0 0.15 0.15 {}
+T {0.1 pF, cancels
+pair gate pole} -290 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -80 0 0 {name=CNF model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 N -400 -50 -400 -20 {lab=INV}
 N -300 -50 -300 -20 {lab=INV}
 N -400 -20 -300 -20 {lab=INV}
-C {devices/lab_pin.sym} -300 -20 0 1 {name=l11 lab=INV}
+N -450 -20 -400 -20 {lab=INV}
+N -450 -20 -450 320 {lab=INV}
+N -450 320 300 320 {lab=INV}
+N 300 240 300 320 {lab=INV}
 T {amplifier} -100 -580 0 0 0.4 0.4 {}
-T {inverting input, 0.4 mS at 50 uA} -330 -190 0 0 0.15 0.15 {}
+T {inverting input,
+0.4 mS at 50 uA} -150 -215 0 1 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -120 -150 0 0 {name=M1 W=32 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -100 -150 0 1 {name=l12 lab=VDD}
-T {reference input, matched to M1} 190 -190 0 0 0.15 0.15 {}
+T {reference input,
+matched to M1} 190 -215 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -150 0 1 {name=M2 W=32 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -116,13 +130,15 @@ N 300 0 420 0 {lab=X1}
 N 420 0 420 150 {lab=X1}
 N 420 150 480 150 {lab=X1}
 C {devices/lab_wire.sym} 140 -60 0 1 {name=l15 lab=X1}
-T {mirror load, lvt and wide, so that D1 leaves the pair 0.1 V at fs and 85 C} -330 140 0 0 0.15 0.15 {}
+T {mirror load, lvt and wide,
+so that D1 leaves the pair
+0.1 V at fs and 85 C} -200 80 0 1 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -80 150 0 1 {name=M3 W=60 L=1 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -100 150 0 0 {name=l16 lab=VSS}
-T {mirror load} 190 140 0 0 0.15 0.15 {}
+T {mirror load} 150 95 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 150 0 0 {name=M4 W=60 L=1 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -134,21 +150,21 @@ N -100 180 -100 220 {lab=S3}
 C {devices/lab_wire.sym} -100 200 0 0 {name=l18 lab=S3}
 N 140 180 140 220 {lab=S4}
 C {devices/lab_wire.sym} 140 200 0 1 {name=l19 lab=S4}
-T {degeneration, 1.6 kOhm, cuts load noise} -330 240 0 0 0.15 0.15 {}
+T {degeneration, 1.6 kOhm,
+cuts load noise} -140 270 0 1 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} -100 250 0 0 {name=RS3 W=1 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -120 250 0 0 {name=l20 lab=VSS}
 C {devices/lab_pin.sym} -100 280 0 0 {name=l21 lab=VSS}
-T {degeneration} 190 240 0 0 0.15 0.15 {}
+T {degeneration} 180 270 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 140 250 0 1 {name=RS4 W=1 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 160 250 0 1 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 140 280 0 1 {name=l23 lab=VSS}
 T {output stage} 460 -580 0 0 0.4 0.4 {}
-T {output load, 8 units, 160 uA} 540 -470 0 0 0.15 0.15 {}
+T {output load, 8 units, 160 uA} 530 -450 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -400 0 0 {name=MP2 W=12 L=1 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 480 -400 0 0 {name=l24 lab=PB}
 N 520 -430 520 -400 {lab=VDD}
 C {devices/lab_pin.sym} 520 -430 0 1 {name=l25 lab=VDD}
 N 520 -370 520 -100 {lab=INV}
@@ -159,14 +175,16 @@ N 650 -100 700 -100 {lab=INV}
 N 600 -100 600 240 {lab=INV}
 N 300 240 600 240 {lab=INV}
 N 300 210 300 240 {lab=INV}
-T {output, low Vdsat for INV down to 0.25 V; X1 then sits near D1} 540 170 0 0 0.15 0.15 {}
+T {output, low Vdsat for INV
+down to 0.25 V; X1 then
+sits near D1} 550 185 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 150 0 0 {name=M5 W=128 L=1 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 520 150 520 180 {lab=VSS}
 C {devices/lab_pin.sym} 520 180 0 1 {name=l26 lab=VSS}
-T {7 kOhm, LHP zero} 320 50 0 0 0.15 0.15 {}
+T {7 kOhm, LHP zero} 325 8 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 300 60 0 0 {name=RZ W=1 L=20 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 280 60 0 0 {name=l27 lab=VSS}
 N 300 90 300 150 {lab=CZ}
