@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all netlists sequencer layout test unit rtl-test signoff oppoint crossed clean
+.PHONY: all netlists sequencer layout test unit rtl-test signoff oppoint crossed schematic-pictures clean
 
 all: netlists sequencer layout
 
@@ -54,6 +54,12 @@ signoff: all
 	wait $$integrator; integrator=$$?; \
 	cat build/integrator_signoff.log; \
 	test $$integrator -eq 0 -a $$channel -eq 0
+
+# The datasheet's pictures of the schematics, through xschem's SVG output (needs rsvg-convert and
+# ImageMagick as well)
+schematic-pictures:
+	@mkdir -p $(HOME)/.xschem
+	$(PYTHON) scripts/plot_schematics.py
 
 clean:
 	rm -rf build spec

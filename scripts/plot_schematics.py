@@ -6,7 +6,8 @@ import tempfile
 from pathlib import Path
 
 CELLS = ["preamp", "reset_amp", "s2d", "integrator", "bias"]
-WIDTH = 1600       # pixels of the finished picture
+SCALE = 0.8        # pixels a schematic unit, so that every sheet's texts come out the same size
+WIDTHS = (1400, 2800)
 COLOURS = 64       # palette size, which keeps each picture near 100 kB
 MARGIN = 40        # schematic units around the drawing
 
@@ -37,17 +38,18 @@ def drawing_box(source):
 def draw(cell, out_folder, scratch):
     source = Path("xschem") / f"{cell}.sch"
     x1, y1, x2, y2 = drawing_box(source)
-    height = round(WIDTH * (y2 - y1) / (x2 - x1))
+    width = round(min(max(SCALE * (x2 - x1), WIDTHS[0]), WIDTHS[1]))
+    height = round(width * (y2 - y1) / (x2 - x1))
     svg = scratch / f"{cell}.svg"
     script = scratch / f"{cell}.tcl"
-    script.write_text(f"xschem print svg {svg} {WIDTH} {height} {x1} {y1} {x2} {y2}\n")
+    script.write_text(f"xschem print svg {svg} {width} {height} {x1} {y1} {x2} {y2}\n")
     subprocess.run(["xschem", "-x", "-q", "--rcfile", "xschem/xschemrc", "--tcl", "set dark_colorscheme 0",
                     "--script", str(script), str(source)], check=True, capture_output=True)
     if not svg.exists():
         raise SystemExit(f"xschem wrote no picture of {cell}")
 
     full = scratch / f"{cell}.png"
-    subprocess.run(["rsvg-convert", "-b", "white", "-w", str(WIDTH), str(svg), "-o", str(full)], check=True)
+    subprocess.run(["rsvg-convert", "-b", "white", "-w", str(width), str(svg), "-o", str(full)], check=True)
     png = out_folder / f"schematic_{cell}.png"
     subprocess.run(["convert", str(full), "-colors", str(COLOURS), f"PNG8:{png}"], check=True)
     print(f"{png}: {png.stat().st_size // 1024} kB")
