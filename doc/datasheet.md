@@ -71,7 +71,7 @@ The result of a frame is on OUTP and OUTN from the end of PHIS until CLR, and th
 
 ![Frame waveforms](frame_waveforms.png)
 
-The figure shows a frame that receives 50 ke- in cycle 8, followed by the next frame's hold. It was drawn by scripts/plot_frame.py from a copy of the frame bench at tt (1.8 V, 27 C) with the controls, PRE and INV saved, run on the circuit of run F with the schematic cells and the extracted integrator.
+The figure shows a frame that receives 50 ke- in cycle 8, followed by the next frame's hold. It was drawn by scripts/plot_frame.py from a scratch copy of the frame bench at tt (1.8 V, 27 C) with more nodes saved, because the bench saves only what it measures. The run was made on commit bf757bb, whose circuits and benches are those of run F, with the schematic cells and the extracted integrator. `signoff sim signoff/channel.toml frame --corner tt` on the same tree gave 16.03 uV/e-, 0.801 V and 2.579 mA, as in run F.
 
 ## Enable and wake-up
 
@@ -105,9 +105,10 @@ In the Source column, "S+X" stands for schematic cells with the extracted integr
 | Bias current 1 us after a 10 us supply ramp | at least 1 uA | 10.06 | 7.00 | ss_cold | 6.0 | S+X, startup | F | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 | 0 | | 0 | RTL | F | met |
 | Model charge gain against the transistors | at most 2 % | | | | | model | | not built |
-| EN rise to the first valid sample | | 3.69 us | 3.69 us | ss_cold | | S+X, wakeup | W | no row |
-| First held result against a settled one | | 0.071 % FS | 0.012 % FS | ss_cold | | S+X, wakeup | W | no row |
-| Supply current with EN low, clock running | | 17.9 uA | 14.8 uA | ss_cold | | S+X, wakeup | W | no row |
+| Planted faults (A1's Miller switch inverted; a via left out of a Cint unit) | caught | | | | | S+X, preamp_loop; X, LVS | F | caught |
+| EN rise to the first valid sample | | 3.69 us | 3.69 us | tt and ss_cold | | S+X, wakeup | W | no row |
+| First held result against a settled one | | 0.071 % FS | 0.071 % FS | tt (ss_cold 0.012) | | S+X, wakeup | W | no row |
+| Supply current with EN low, clock running | | 17.9 uA | 17.9 uA | tt (ss_cold 14.8) | | S+X, wakeup | W | no row |
 
 Run W is `signoff sim signoff/channel.toml wakeup` at tt and ss_cold on the tree of commit 44d3110. The wakeup bench has no row, so CI does not run it, and it was not rerun after the later preamp, S2D, integrator and ADC-model changes. Its other two corners were not run.
 
@@ -117,7 +118,7 @@ The noise is an estimate. ngspice has no periodic noise analysis, so the noise b
 
 Two binding rows are not met, and the parts listed after them are not built yet. Each stands in the project's open items with its best figure.
 
-**Charge gain at the passive corners.** The gain is (T / (R Cint)) * 2 / Cf with no trim, and the kit moves the poly resistors and the MIM capacitors together, so the corner factor spans about 0.68 to 1.53 against the 0.85 to 1.15 that the row allows. Run F gives 16.02 uV/e- at tt, 11.65 at ss_cold, 10.97 at ss_hot and 24.41 at ff_cold. Three attempts were recorded (the first cut, Cf as four MIM units in series, and Ra and Rb as 0.35 um wide segments), and the last one is kept. Closing the row needs windows timed from an on-chip RC of the same devices, or a trim, both outside the specified blocks. The design review document gives the analysis in its section on the gain row.
+**Charge gain at the passive corners.** The gain is (T / (R Cint)) * 2 / Cf with no trim, and the kit moves the poly resistors and the MIM capacitors together, so the corner factor spans about 0.68 to 1.53 against the 0.85 to 1.15 that the row allows. Run F gives 16.02 uV/e- at tt, 11.65 at ss_cold, 10.97 at ss_hot and 24.41 at ff_cold. Three attempts were recorded (the first cut, Cf as four MIM units in series, and Ra and Rb as 0.35 um wide segments), and the last one is kept. Closing the row needs windows timed from an on-chip RC of the same devices, or a trim, both outside the specified blocks. The analysis is in the design review, section "The gain row".
 
 **Integral nonlinearity at ff_cold.** The row is met at tt, ss_cold and ss_hot (0.126, 0.027 and 0.039 % FS) and missed at ff_cold with 0.318 % FS on the ADC's sampled value. The output difference just before HOLD falls is within 0.018 % FS there. The bench's ADC model reads its sample from floating bottom plates after it ties the top plates to VDD/2, so the switches' junction capacitance, which follows the voltage, bends the read at ff_cold's 1.22 V full scale. A readout of the voltage across each sampling capacitor is the fix being tried. A designer placing the channel should expect the channel's own nonlinearity to be near the direct figure, and should size the ADC's sampling switches with this effect in mind.
 
@@ -148,13 +149,13 @@ These are targets of the design review, not rows of the specification. They are 
 
 ![Noise weighting](noise_weighting.png)
 
-The upper plot shows the source-referred noise density of the integrated part of the output, as simulated and as seen through the path's departure from an ideal integrator, with the dual-slope weight |W(f)|^2 / T^2. The weight peaks near 2.5 MHz and falls to zero at DC, which is how the correlated double sampling removes low-frequency noise and pedestals. The lower plot is the running total of the weighted integral, which reaches 96.7 e- rms, and with the 13.1 e- of the sampled part the total is 97.6 e- rms, as in run F at tt. The figure was drawn by scripts/plot_noise.py, with siskin/noise.py's own weighting, from `signoff sim signoff/channel.toml noise --corner tt` on the circuit of run F (schematic cells, extracted integrator). It is a .noise estimate, not a transient measurement.
+The upper plot shows the noise of the integrated part of the output, referred to the detector source. The light line is the density from .noise, and the dark line is the same density scaled by the path's transfer against an ideal integrator, which is what the weighting integrates. The orange line is the dual-slope weight |W(f)|^2 / T^2. The weight peaks at 2.3 MHz and falls to zero at DC, which is how the correlated double sampling removes low-frequency noise and pedestals. The lower plot is the running total of the weighted integral, which reaches 96.7 e- rms, and with the 13.1 e- of the sampled part the total is 97.6 e- rms, as in run F at tt. The figure was drawn by scripts/plot_noise.py, with siskin/noise.py's own weighting, from `signoff sim signoff/channel.toml noise --corner tt` on commit bf757bb, whose circuits and benches are those of run F (schematic cells, extracted integrator). It is a .noise estimate, not a transient measurement.
 
 ### Layout
 
 ![Integrator layout](integrator_layout.png)
 
-The integrator is drawn in Magic, 135 x 444 um, symmetric about its vertical centre line, and passes DRC, LVS and extraction in its own configuration. The picture is drawn by scripts/plot_layout.py from the GDS that `make layout` builds. The integrator layout document describes the floorplan.
+The integrator is drawn in Magic, 135 x 444 um, symmetric about its vertical centre line, and passes DRC, LVS and extraction in its own configuration. The picture is drawn by scripts/plot_layout.py from the GDS that `make layout` builds. The floorplan is described in the integrator layout document, section "Floorplan".
 
 ## Schematics
 
