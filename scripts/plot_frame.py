@@ -68,7 +68,12 @@ out.set_ylabel("V")
 out.set_xlabel("time from the start of the frame (ns)")
 out.legend(loc="upper left", fontsize=8, frameon=False)
 
+pre.annotate("50 ke- in", xy=(8.2 * CLOCK * 1e9, 0.45), xytext=(120, 0.55), fontsize=8,
+             arrowprops={"arrowstyle": "->", "lw": 0.6})
+pre.text(FRAME * 1e9 + 3, 0.36, "next\nframe", fontsize=8)
+
 for axis in (logic, pre, out):
+    axis.axvline(FRAME * 1e9, color="grey", lw=0.6, ls="--")
     axis.set_xticks(np.arange(0, t[-1] + 1, 100))
     axis.set_xticks(np.arange(0, t[-1] + 1, 25), minor=True)
     axis.grid(True, which="both", axis="x", alpha=0.25)

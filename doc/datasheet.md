@@ -71,7 +71,7 @@ The result of a frame is on OUTP and OUTN from the end of PHIS until CLR, and th
 
 ![Frame waveforms](frame_waveforms.png)
 
-The figure shows a frame that receives 50 ke- in cycle 8, followed by the next frame's hold. It was drawn by scripts/plot_frame.py from a scratch copy of the frame bench at tt (1.8 V, 27 C) with more nodes saved, because the bench saves only what it measures. The run was made on commit bf757bb, whose circuits and benches are those of run F, with the schematic cells and the extracted integrator. `signoff sim signoff/channel.toml frame --corner tt` on the same tree gave 16.03 uV/e-, 0.801 V and 2.579 mA, as in run F.
+The figure shows a frame that receives 50 ke- in cycle 8, followed by the next frame's hold. PRE steps by about 160 mV when the packet arrives and INV mirrors it about VREF. The outputs stay flat through PHIR, because both inputs sit at the reset level, and ramp apart through PHIS. When HOLD rises, the ADC's 2 pF capacitors pull both outputs for about 15 ns, and they settle again well before HOLD falls. It was drawn by scripts/plot_frame.py from a scratch copy of the frame bench at tt (1.8 V, 27 C) with more nodes saved, because the bench saves only what it measures. The run was made on commit bf757bb, whose circuits and benches are those of run F, with the schematic cells and the extracted integrator. `signoff sim signoff/channel.toml frame --corner tt` on the same tree gave 16.03 uV/e-, 0.801 V and 2.579 mA, as in run F.
 
 ## Enable and wake-up
 
