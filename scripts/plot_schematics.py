@@ -51,7 +51,7 @@ def draw(cell, out_folder, scratch):
     full = scratch / f"{cell}.png"
     subprocess.run(["rsvg-convert", "-b", "white", "-w", str(width), str(svg), "-o", str(full)], check=True)
     png = out_folder / f"schematic_{cell}.png"
-    subprocess.run(["convert", str(full), "-colors", str(COLOURS), f"PNG8:{png}"], check=True)
+    subprocess.run(["convert", str(full), "-strip", "-colors", str(COLOURS), f"PNG8:{png}"], check=True)
     print(f"{png}: {png.stat().st_size // 1024} kB")
 
 
