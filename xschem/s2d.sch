@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -500 -310 0 0 {name=p1 lab=PRE}
+C {devices/ipin.sym} -600 -310 0 0 {name=p1 lab=PRE}
 C {devices/ipin.sym} 260 -150 0 1 {name=p2 lab=VREF}
 C {devices/opin.sym} 700 -100 0 0 {name=p3 lab=INV}
 C {devices/ipin.sym} -1000 200 0 0 {name=p4 lab=IBIAS}
@@ -66,38 +66,38 @@ N 80 -250 140 -250 {lab=TAIL}
 N -100 -250 -100 -180 {lab=TAIL}
 N 140 -250 140 -180 {lab=TAIL}
 C {devices/lab_wire.sym} -40 -250 0 0 {name=l7 lab=TAIL}
-T {input network} -500 -580 0 0 0.4 0.4 {}
-N -500 -310 -400 -310 {lab=PRE}
-N -400 -310 -300 -310 {lab=PRE}
-N -400 -310 -400 -280 {lab=PRE}
+T {input network} -600 -580 0 0 0.4 0.4 {}
+N -600 -310 -540 -310 {lab=PRE}
+N -540 -310 -300 -310 {lab=PRE}
+N -540 -310 -540 -280 {lab=PRE}
 N -300 -310 -300 -280 {lab=PRE}
-T {input, 40 kOhm} -385 -300 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} -400 -250 0 0 {name=RIN W=1 L=122 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -420 -250 0 0 {name=l8 lab=VSS}
+T {input, 40 kOhm} -525 -300 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} -540 -250 0 0 {name=RIN W=1 L=122 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -560 -250 0 0 {name=l8 lab=VSS}
 T {0.1 pF,
 keeps gain flat} -260 -300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -250 0 0 {name=CNI model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-N -400 -220 -400 -150 {lab=SUM}
-N -400 -150 -400 -110 {lab=SUM}
+N -540 -220 -540 -150 {lab=SUM}
+N -540 -150 -540 -110 {lab=SUM}
 N -300 -220 -300 -150 {lab=SUM}
 N -300 -150 -300 -110 {lab=SUM}
-N -400 -150 -300 -150 {lab=SUM}
+N -540 -150 -300 -150 {lab=SUM}
 N -300 -150 -220 -150 {lab=SUM}
 N -220 -150 -140 -150 {lab=SUM}
 C {devices/lab_wire.sym} -180 -150 0 0 {name=l9 lab=SUM}
 T {feedback,
-equal to RIN} -385 -130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} -400 -80 0 0 {name=RF W=1 L=122 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -420 -80 0 0 {name=l10 lab=VSS}
+equal to RIN} -525 -130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} -540 -80 0 0 {name=RF W=1 L=122 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -560 -80 0 0 {name=l10 lab=VSS}
 T {0.1 pF, cancels
 pair gate pole} -290 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -80 0 0 {name=CNF model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-N -400 -50 -400 -20 {lab=INV}
+N -540 -50 -540 -20 {lab=INV}
 N -300 -50 -300 -20 {lab=INV}
-N -400 -20 -300 -20 {lab=INV}
-N -450 -20 -400 -20 {lab=INV}
-N -450 -20 -450 320 {lab=INV}
-N -450 320 300 320 {lab=INV}
+N -540 -20 -300 -20 {lab=INV}
+N -580 -20 -540 -20 {lab=INV}
+N -580 -20 -580 320 {lab=INV}
+N -580 320 300 320 {lab=INV}
 N 300 240 300 320 {lab=INV}
 T {amplifier} -100 -580 0 0 0.4 0.4 {}
 T {inverting input,
@@ -177,7 +177,7 @@ N 300 240 600 240 {lab=INV}
 N 300 210 300 240 {lab=INV}
 T {output, low Vdsat for INV
 down to 0.25 V; X1 then
-sits near D1} 550 185 0 0 0.15 0.15 {}
+sits near D1} 560 200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 150 0 0 {name=M5 W=128 L=1 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
