@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all netlists sequencer layout test unit rtl-test signoff oppoint crossed clean
+.PHONY: all netlists sequencer layout test unit rtl-test flow signoff oppoint crossed clean
 
 all: netlists sequencer layout
 
@@ -42,8 +42,17 @@ test: unit rtl-test signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The bench prints its counts and exits 0 when it ran to the end, so the counts decide here
 rtl-test:
-	SIGNOFF_DIR=build/rtl bash benches/sequencer.sh
+	@mkdir -p build/rtl
+	set -o pipefail; SIGNOFF_DIR=build/rtl bash benches/sequencer.sh | tee build/rtl/sequencer.log
+	@for figure in failures unknown_outputs reset_test_failures; do \
+		grep -qx "$$figure = 0" build/rtl/sequencer.log || { echo "rtl-test: $$figure is not 0"; exit 1; }; \
+	done
+
+# Sequencer in the stock OpenROAD flow, about two minutes on two cores
+flow:
+	bash flow/run.sh
 
 # The integrator's own sign-off is mostly single-threaded layout checks, so it runs beside the
 # channel's; its log is printed after the channel's
