@@ -12,6 +12,6 @@ set_timing_derate -late 1.05
 set_false_path -from [get_ports en]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports en]
 
-# Controls leave within a fifth of the period into the switch drivers
+# The switch drivers and the wiring to them get a fifth of the period
 set_output_delay 5 -clock clk [all_outputs]
 set_load 0.02 [all_outputs]
