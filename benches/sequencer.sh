@@ -10,10 +10,9 @@ iverilog -g2012 -Wall -o "$folder/sequencer_tb" rtl/sequencer.sv tests/sequencer
 # The held check runs at the specification's noise limit of 120 e- rms
 vvp -n "$folder/channel_tb" +noise_e=120 | tee "$folder/channel_tb.log"
 
-# The reset test stops with an error when one of its own checks fails, which is a result here
-# and not a crash, so its summary line decides whether it ran to the end
-vvp -n "$folder/sequencer_tb" | tee "$folder/sequencer_tb.log" || true
+vvp -n "$folder/sequencer_tb" | tee "$folder/sequencer_tb.log"
 
+# Failed checks are counts for the rows to judge, so each bench must only have run to the end
 check_end() {
     if ! grep -Eq "$2" "$folder/$1.log"; then
         echo "$1 did not run to the end: no line matches '$2'" >&2
