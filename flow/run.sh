@@ -22,7 +22,7 @@ start=$SECONDS
     echo "flow failed, log in $folder/flow.log" >&2
     exit 1
 }
-echo "flow_seconds = $((SECONDS - start))"
+echo "flow wall time: $((SECONDS - start)) s"
 
 python3 "$root/flow/reports.py" \
     "$work/reports/sky130hd/sequencer/base" "$work/results/sky130hd/sequencer/base"

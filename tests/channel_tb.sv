@@ -73,6 +73,9 @@ module channel_tb;
             edge_time[control][edge_count[control]]  = $realtime;
             edge_level[control][edge_count[control]] = level;
             edge_count[control]++;
+        end else begin
+            checks++;
+            fail($sformatf("%s edge log full", name_of(control)));
         end
     endtask
 
