@@ -1,0 +1,230 @@
+"""The model bench: fits the channel model from block runs and checks it against the channel.
+
+Every simulation it compares is made here, at the corner that signoff gives. The preamp,
+S2D and integrator decks give three transfers, which are chained into the held output for a
+packet and reduced to a gain and two bow terms. The model then runs in Icarus, and the
+whole channel on transistors, with 0, 25 and 50 ke-, and the two endpoint gains are compared.
+
+    python3 -m siskin.model              (as a signoff command bench)
+    python3 -m siskin.model fit FOLDER   (refit from the block logs in FOLDER)
+"""
+
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .linearity import endpoint_fit, held_outputs
+from .runlog import MeasurementError, number, printed, read_text
+
+ROOT = Path(__file__).resolve().parent.parent
+FULL_SCALE = 50_000
+FRAME_PACKETS = (0, 25_000, 50_000)
+PARAMETERS = "model.json"
+MODEL_SOURCES = ("model/channel_model.sv", "rtl/sequencer.sv", "model/frames_tb.sv")
+
+# Lines of an ngspice log that void the run
+SPICE_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|^\s*error:|timestep too small|"
+                         r"simulation\(s\) aborted|\bfailed!|no such vector|unable to open")
+
+
+def single(text, name):
+    """The one value printed as `name = value`."""
+    words = printed(text, re.escape(name)).get(name.lower(), [])
+    if len(words) != 1:
+        raise MeasurementError(f"{name} was printed {len(words)} times")
+    return number(words[0], name)
+
+
+def series(text, prefix):
+    """{N: value} from the lines `PREFIX_N = value`, each printed once."""
+    found = {}
+    for name, words in printed(text, rf"{prefix}_\d+").items():
+        if len(words) != 1:
+            raise MeasurementError(f"{name} was printed {len(words)} times")
+        found[int(name.rsplit("_", 1)[1])] = number(words[0], name)
+    return found
+
+
+# Block transfers
+
+def preamp_transfer(text):
+    """[(electrons, PRE volts)] in rising charge."""
+    points = sorted(series(text, "pre").items())
+    if len(points) < 4 or points[0][0] != 0:
+        raise MeasurementError(f"the preamp run needs pre_0 and three more packets, found {len(points)}")
+    return points
+
+
+def s2d_transfer(text):
+    """[(PRE volts, INV volts)] in rising PRE."""
+    pre, inv = series(text, "s2d_pre"), series(text, "s2d_inv")
+    if sorted(pre) != sorted(inv):
+        raise MeasurementError("the S2D run printed PRE and INV for different points")
+    if len(pre) < 4:
+        raise MeasurementError(f"the S2D run needs four points at least, found {len(pre)}")
+    return sorted((pre[index], inv[index]) for index in pre)
+
+
+def integrator_transfer(text):
+    """[(PRE - INV step in volts, held volts)] in rising input."""
+    step = single(text, "int_step")
+    held = series(text, "int_out")
+    if sorted(held) != list(range(len(held))) or len(held) < 4:
+        raise MeasurementError(f"the integrator run needs int_out_0 and three more levels in order, found {sorted(held)}")
+    return [(index * step, held[index]) for index in sorted(held)]
+
+
+def cubic(points):
+    """Least-squares cubic through [(x, y)], as a numpy polynomial."""
+    x, y = np.array(points, dtype=float).T
+    return np.polynomial.Polynomial.fit(x, y, 3).convert()
+
+
+def chain(preamp, s2d, integrator, grid=101):
+    """[(electrons, held volts)] of the three blocks in series.
+
+    The integrator takes PRE - INV, so the packet's step at its input is the preamp's step
+    times (1 - g_s2d), and the reset level common to both windows drops out.
+    """
+    pre = cubic(preamp)
+    inv = cubic(s2d)
+    held = cubic(integrator)
+    charge = np.linspace(0, FULL_SCALE, grid)
+    reset = preamp[0][1]
+    signal = reset + pre(charge) - pre(0.0)
+    difference = (signal - inv(signal)) - (reset - inv(reset))
+    return list(zip(charge, held(difference)))
+
+
+def fit(preamp, s2d, integrator):
+    """Model parameters from the three block transfers."""
+    points = chain(preamp, s2d, integrator)
+    offset, first, second, third = cubic(points).coef
+    if first == 0:
+        raise MeasurementError("the chained transfer does not move with charge")
+    pre_gain = cubic(preamp).coef[1]
+    (low, inv_low), (high, inv_high) = s2d[0], s2d[-1]
+    return {
+        "gain": first,
+        "bow2": second * FULL_SCALE / first,
+        "bow3": third * FULL_SCALE**2 / first,
+        "offset": offset,
+        "pre_gain": pre_gain,
+        "g_s2d": (inv_high - inv_low) / (high - low),
+        "g_int": (integrator[-1][1] - integrator[0][1]) / (integrator[-1][0] - integrator[0][0]),
+    }
+
+
+# Runs
+
+def spice_text(log):
+    text = read_text(log)
+    if match := SPICE_ERROR.search(text):
+        line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
+        raise MeasurementError(f"{log.name}: {line.strip()}")
+    return text
+
+
+def simulate(deck, folder, header, netlist, pre_lines=()):
+    """Run one of the bench decks with the corner's header and cells; its log's text."""
+    title, _, body = (ROOT / deck).read_text().partition("\n")
+    name = Path(deck).stem
+    run = folder / f"{name}.sp"
+    run.write_text("\n".join([title, f'.include "{header}"', f'.include "{netlist}"', *pre_lines, body]))
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        subprocess.run(["ngspice", "-b", str(run)], cwd=folder, stdout=output, stderr=subprocess.STDOUT, check=False)
+    return spice_text(log)
+
+
+def model_outputs(parameters, folder, steps=len(FRAME_PACKETS)):
+    """[(electrons, held volts)] of the model in Icarus, noise off."""
+    binary = folder / "channel_model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *(str(ROOT / name) for name in MODEL_SOURCES)], check=True)
+    arguments = [f"+{name}={parameters[name]:.12g}" for name in ("gain", "bow2", "bow3", "offset", "pre_gain")]
+    done = subprocess.run(["vvp", "-n", str(binary), f"+steps={steps}", "+noise_e=0", *arguments],
+                          capture_output=True, text=True, check=False)
+    (folder / "channel_model.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise MeasurementError(f"the model run failed: {(done.stdout + done.stderr).strip().splitlines()[-1:]}")
+    points = held_outputs(done.stdout)
+    if len(points) != steps:
+        raise MeasurementError(f"the model printed {len(points)} held results for {steps} packets")
+    return points
+
+
+def gain_error(model_points, channel_points):
+    """Model gain against the channel's, in percent of the channel's, signed."""
+    model_gain = endpoint_fit(model_points)[0]
+    channel_gain = endpoint_fit(channel_points)[0]
+    return 100 * (model_gain - channel_gain) / channel_gain
+
+
+def block_fit(folder):
+    preamp = preamp_transfer(spice_text(folder / "model_preamp.log"))
+    s2d = s2d_transfer(spice_text(folder / "model_s2d.log"))
+    integrator = integrator_transfer(spice_text(folder / "model_integrator.log"))
+    return fit(preamp, s2d, integrator)
+
+
+def bench():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        raise MeasurementError(f"{missing.args[0]} is not set: run this as signoff's model bench") from None
+    kit_cells = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+    # Blocks and fit
+    for deck in ("benches/model_preamp.sp", "benches/model_s2d.sp", "benches/model_integrator.sp"):
+        simulate(deck, folder, header, netlist)
+    parameters = block_fit(folder)
+    parameters["corner"] = os.environ.get("SIGNOFF_CORNER", "")
+    (folder / PARAMETERS).write_text(json.dumps(parameters, indent=1) + "\n")
+
+    # Model and transistors, 0, 25 and 50 ke-
+    model = model_outputs(parameters, folder)
+    text = simulate("benches/model_frame.sp", folder, header, netlist, [f'.include "{kit_cells}"'])
+    direct = held_outputs(text, "direct")
+    held = held_outputs(text)
+    for points in (direct, held):
+        if [charge for charge, _ in points] != list(FRAME_PACKETS):
+            raise MeasurementError("the channel frame did not print every packet")
+
+    error = gain_error(model, direct)
+    return {
+        "model_gain_uv_per_e": endpoint_fit(model)[0] * 1e6,
+        "channel_gain_uv_per_e": endpoint_fit(direct)[0] * 1e6,
+        "channel_held_gain_uv_per_e": endpoint_fit(held)[0] * 1e6,
+        "bow2_pct": 100 * parameters["bow2"],
+        "bow3_pct": 100 * parameters["bow3"],
+        "gain_error_signed_pct": error,
+        "gain_error_pct": abs(error),
+        "held_gain_error_pct": abs(gain_error(model, held)),
+    }
+
+
+def main(argv):
+    try:
+        if argv[1:2] == ["fit"] and len(argv) == 3:
+            result = block_fit(Path(argv[2]))
+        elif len(argv) == 1:
+            result = bench()
+        else:
+            print(__doc__.strip().splitlines()[-2:], file=sys.stderr)
+            return 2
+    except (MeasurementError, subprocess.CalledProcessError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
