@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all netlists sequencer layout test unit rtl-test signoff oppoint crossed clean
+.PHONY: all netlists sequencer layout test unit rtl-test signoff oppoint crossed sweep clean
 
 all: netlists sequencer layout
 
@@ -68,3 +68,9 @@ oppoint: all
 CROSSED := ss_cold_hv,ff_hot_lv,tt_rc_high,tt_rc_low,ss_cold_rc_low,ff_cold_rc_high,sf_cold,sf_hot,fs_cold,fs_hot
 crossed: all
 	signoff sim benches/crossed.toml preamp_loop reset_loop s2d_loop integrator_loop cmfb_loop startup frame --corner $(CROSSED) --schematic --out build/crossed
+
+# 101-step linearity sweep on the model, with the parameters that the model bench fitted at
+# each corner (signoff sim signoff/channel.toml model --corner CORNER)
+MODEL_RUNS ?= build/signoff/channel.sim.model/spec/model
+sweep:
+	$(PYTHON) -m siskin.sweep $(MODEL_RUNS)

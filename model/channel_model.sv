@@ -13,7 +13,7 @@ module channel_model #(
     parameter real OFFSET      = 0.0,
     parameter real VCM         = 0.9,
     parameter real PRE_GAIN    = 3.2e-6,
-    parameter real NOISE_E     = 0.0,
+    parameter real NOISE_E     = 97.6,
     parameter int  SEED        = 1,
     parameter real WINDOW      = 100.0,
     parameter real STEP        = 1.0,
