@@ -8,7 +8,8 @@ export VERILOG_FILES = $(FLOW_DIR)/../rtl/sequencer.sv
 export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# Timing at the slow and fast ends of the supply and temperature range
+# Timing at the slow and fast ends of the supply and temperature range. The kit's fastest
+# Liberty is at 1.95 V, 30 mV under the top of the supply, so hold is repaired with a margin.
 LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib

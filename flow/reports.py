@@ -91,6 +91,11 @@ def corner_slack(reports, finish):
     if sorted(setup) != sorted(CORNERS):
         raise ReportError(f"corners in the slack report are {sorted(setup)}, expected {list(CORNERS)}")
 
+    # OpenSTA gives a slack of 1e30 where nothing is timed
+    for corner in CORNERS:
+        if max(setup[corner], hold[corner]) > 1.0e6:
+            raise ReportError(f"no timed path at the {corner} corner")
+
     # The final report's own worst slack, over both corners, must agree
     worst = last_number(finish, r"^worst slack max (-?\d+\.\d+)$", "worst setup slack")
     if abs(worst - min(setup.values())) > 0.006:

@@ -93,6 +93,7 @@ def test_smaller_derate_is_reported(run, capsys):
 @pytest.mark.parametrize("kind, file, text", [
     ("reports", "6_finish_corners.rpt", CORNERS + "corner fast setup_slack_ns x hold_slack_ns 1\n"),
     ("reports", "6_finish_corners.rpt", CORNERS.splitlines()[0] + "\n"),
+    ("reports", "6_finish_corners.rpt", CORNERS.replace("0.0966", "1000000000000000019884624838656.0000")),
     ("reports", "6_finish.rpt", FINISH.replace("max cap violation count 0", "max cap violation count")),
     ("reports", "6_finish.rpt", FINISH.replace("worst slack max 5.01", "worst slack max 4.00")),
     ("reports", "6_drc.lyrdb", DRC[:80]),
