@@ -6,8 +6,8 @@ module sequencer_tb;
     localparam real PERIOD = 25.0;
     localparam real HALF   = PERIOD / 2.0;
     localparam int  FRAMES = 4;
-    localparam int  WAKE   = 128;
 
+    int   wake;
     logic clk = 1'b0;
     logic en  = 1'b0;
     logic rst, hold, clr, phir, phis, xfer;
@@ -108,6 +108,8 @@ module sequencer_tb;
     initial begin
         real start, first_start, en_rise, holds_before;
 
+        wake = dut.WAKE_CYCLES;
+
         // Power-up with EN low, released off the clock grid
         #(3 * PERIOD + 3.0);
         reset_seen = 1;
@@ -119,17 +121,17 @@ module sequencer_tb;
         end
         en = 1'b1;
         en_rise = $realtime;
-        #((WAKE + FRAMES * 16 + 3) * PERIOD);
+        #((wake + FRAMES * 16 + 3) * PERIOD);
 
         // PHIR opens four cycles into the first frame. RST and CLR are already high when the
         // first frame starts: RST's first fall belongs to frame 0 and its first rise to frame 1,
         // and CLR's waiting level ends as frame 0 begins. HOLD first rises in frame 1.
         first_start = rise_time[PHIR][0] - 4 * PERIOD;
-        expect_at_least("wake-up before frame 0", first_start - en_rise, WAKE * PERIOD);
+        expect_at_least("wake-up before frame 0", first_start - en_rise, wake * PERIOD);
         checks++;
-        if (first_start - en_rise > (WAKE + 2) * PERIOD) begin
+        if (first_start - en_rise > (wake + 2) * PERIOD) begin
             failures++;
-            $display("FAIL wake-up: frame 0 starts %0.2f ns after EN, at most %0.2f ns expected", first_start - en_rise, (WAKE + 2) * PERIOD);
+            $display("FAIL wake-up: frame 0 starts %0.2f ns after EN, at most %0.2f ns expected", first_start - en_rise, (wake + 2) * PERIOD);
         end
         expect_near("rst waiting fall", fall_time[RST][0] - first_start, 3.5 * PERIOD);
         expect_near("clr waiting fall", fall_time[CLR][0] - first_start, 0.0);
@@ -169,7 +171,7 @@ module sequencer_tb;
         // EN back high with the clock running: HOLD stays low through the wake-up and frame 0
         holds_before = rises[HOLD];
         en = 1'b1;
-        #((WAKE + 16) * PERIOD);
+        #((wake + 16) * PERIOD);
         checks++;
         if (rises[HOLD] != holds_before) begin
             failures++;
