@@ -65,8 +65,9 @@ def drc_violations(reports):
     if database.tag != "report-database" or database.find("items") is None:
         raise ReportError(f"{path} is not a finished DRC database")
     items = len(database.findall("items/item"))
+    # The flow's count file counts values, and an item can hold more than one
     counted = read(reports / "6_drc_count.rpt").strip()
-    if not counted.isdigit() or int(counted) != items:
+    if not counted.isdigit() or (int(counted) == 0) != (items == 0):
         raise ReportError(f"DRC count file says {counted!r}, the database holds {items} items")
     return items
 
