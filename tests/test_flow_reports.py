@@ -85,6 +85,13 @@ def test_violations_add_up(run, capsys):
     assert figures(run, capsys)["violations"] == "3"
 
 
+def test_drc_items_are_counted(run, capsys):
+    item = "  <item><category>m1.2</category><values><value>box: (0,0;1,1)</value></values></item>\n"
+    (run["reports"] / "6_drc.lyrdb").write_text(DRC.replace(" </items>", item * 2 + " </items>"))
+    (run["reports"] / "6_drc_count.rpt").write_text("2\n")
+    assert figures(run, capsys)["drc_violations"] == "2"
+
+
 def test_smaller_derate_is_reported(run, capsys):
     (run["results"] / "6_final.sdc").write_text(SDC.replace("1.0500", "1.0200"))
     assert float(figures(run, capsys)["derate_pct"]) == pytest.approx(2.0)
