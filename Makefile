@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all netlists sequencer layout test unit rtl-test signoff oppoint crossed schematic-pictures clean
+.PHONY: all netlists sequencer layout test unit rtl-test flow signoff oppoint crossed sweep schematic-pictures clean
 
 all: netlists sequencer layout
 
@@ -42,8 +42,17 @@ test: unit rtl-test signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The bench prints its counts and exits 0 when it ran to the end, so the counts decide here
 rtl-test:
-	SIGNOFF_DIR=build/rtl bash benches/sequencer.sh
+	@mkdir -p build/rtl
+	set -o pipefail; SIGNOFF_DIR=build/rtl bash benches/sequencer.sh | tee build/rtl/sequencer.log
+	@for figure in failures unknown_outputs reset_test_failures; do \
+		grep -qx "$$figure = 0" build/rtl/sequencer.log || { echo "rtl-test: $$figure is not 0"; exit 1; }; \
+	done
+
+# Sequencer in the stock OpenROAD flow, about two minutes on two cores
+flow:
+	bash flow/run.sh
 
 # The integrator's own sign-off is mostly single-threaded layout checks, so it runs beside the
 # channel's; its log is printed after the channel's
@@ -74,3 +83,9 @@ oppoint: all
 CROSSED := ss_cold_hv,ff_hot_lv,tt_rc_high,tt_rc_low,ss_cold_rc_low,ff_cold_rc_high,sf_cold,sf_hot,fs_cold,fs_hot
 crossed: all
 	signoff sim benches/crossed.toml preamp_loop reset_loop s2d_loop integrator_loop cmfb_loop startup frame --corner $(CROSSED) --schematic --out build/crossed
+
+# 101-step linearity sweep on the model, with the parameters that the model bench fitted at
+# each corner (signoff sim signoff/channel.toml model --corner CORNER)
+MODEL_RUNS ?= build/signoff/channel.sim.model/spec/model
+sweep:
+	$(PYTHON) -m siskin.sweep $(MODEL_RUNS)
