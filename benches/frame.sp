@@ -12,12 +12,12 @@ vrst vrst_src 0 0.45
 xch in vref vrst en clk outp outn hold xfer vdd 0 channel
 .include benches/harness.inc
 
-.save v(adcbp) v(adcbn) i(vdd) v(xch.xana.pre) v(outp) v(outn) v(hold) v(xch.rst)
+.save v(adcp) v(adcn) i(vdd) v(xch.xana.pre) v(outp) v(outn) v(hold) v(xch.rst)
 .tran 1n {tfirst + 2*tframe + 3.6*tclk} 0 1n
 
-.meas tran held_0 find par('v(adcbn)-v(adcbp)') at={tfirst + tframe + 3.4*tclk}
+.meas tran held_0 find par('v(adcp)-v(adcn)') at={tfirst + tframe + 3.4*tclk}
 .meas tran direct_0 find par('v(outp)-v(outn)') at={tfirst + tframe + 2.45*tclk}
-.meas tran held_50000 find par('v(adcbn)-v(adcbp)') at={tfirst + 2*tframe + 3.4*tclk}
+.meas tran held_50000 find par('v(adcp)-v(adcn)') at={tfirst + 2*tframe + 3.4*tclk}
 .meas tran direct_50000 find par('v(outp)-v(outn)') at={tfirst + 2*tframe + 2.45*tclk}
 .meas tran idd_avg avg i(vdd) from={tfirst + tframe} to={tfirst + 2*tframe}
 .meas tran idd_ma param='-idd_avg*1e3'

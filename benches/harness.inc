@@ -33,23 +33,27 @@ cdetector det in {cdet}
 * ADC input: bottom-plate sampling on 2 pF per side. While HOLD is high each capacitor sits
 * between OUT and VDD/2 through two 24 um switches, because two 8 um switches in series left
 * the capacitors up to 2.9 mV from OUT when HOLD fell at 1.62 V and 85 C. The bottom-plate
-* switch to VDD/2 opens first, so the charge it freezes does not depend on the signal, and the top-plate switch opens about 1 ns later
-* through a kit delay cell. A little later the top plates are tied to VDD/2 until HOLD rises
-* again, as a flip-around ADC would do, and the bottom plates then carry the sampled
-* difference with its sign turned: held = v(adcbn) - v(adcbp).
-* During XFER the bottom plates return to VDD/2 as well, which empties both capacitors before
-* the next sample. Left floating, they carried the last sample into the next HOLD edge and
-* kicked the outputs' common mode by an amount that changed from frame to frame.
-* The read itself is not clean at large swings: the floating bottom plates carry the switches'
-* junctions, whose capacitance follows the voltage, so the held value bends at ff_cold.
+* switch to VDD/2 opens first, so the charge that it freezes on the bottom plate does not
+* depend on the signal, and the top-plate switch opens about 1 ns later through three kit delay
+* cells. One delay cell gave only 0.4 ns at tt, while the bottom switch took 0.8 ns to open.
+* The ADC then reads that charge the way a flip-around stage does: its amplifier drives the top
+* plate until the bottom plate is back at VDD/2, and the top plate carries the sample,
+* held = v(adcp) - v(adcn). Reading the floating bottom plates against top plates tied to VDD/2
+* instead swung the switches' junctions with the signal, which bent the read at ff_cold.
+* During XFER both plates return to VDD/2, which empties the capacitors before the next sample.
 xbotb hold xfer 0 0 vdda vdda bot_off sky130_fd_sc_hd__nor2_2
 xboton bot_off 0 0 vdda vdda bot_on sky130_fd_sc_hd__inv_2
-xtopd hold 0 0 vdda vdda top_late sky130_fd_sc_hd__dlygate4sd3_1
+xtopd1 hold 0 0 vdda vdda top_d1 sky130_fd_sc_hd__dlygate4sd3_1
+xtopd2 top_d1 0 0 vdda vdda top_d2 sky130_fd_sc_hd__dlygate4sd3_1
+xtopd3 top_d2 0 0 vdda vdda top_late sky130_fd_sc_hd__dlygate4sd3_1
 xtopb top_late 0 0 vdda vdda top_off sky130_fd_sc_hd__inv_2
 xtopon top_off 0 0 vdda vdda top_on sky130_fd_sc_hd__inv_2
-xreadd top_late 0 0 vdda vdda read_late sky130_fd_sc_hd__dlygate4sd3_1
-xreadon hold read_late 0 0 vdda vdda read_on sky130_fd_sc_hd__nor2_1
+xreadd1 top_late 0 0 vdda vdda read_d1 sky130_fd_sc_hd__dlygate4sd3_1
+xreadd2 read_d1 0 0 vdda vdda read_late sky130_fd_sc_hd__dlygate4sd3_1
+xreadon hold read_late xfer 0 0 vdda vdda read_on sky130_fd_sc_hd__nor3_1
 xreadb read_on 0 0 vdda vdda read_off sky130_fd_sc_hd__inv_2
+xclearb xfer 0 0 vdda vdda clear_off sky130_fd_sc_hd__inv_2
+xclearon clear_off 0 0 vdda vdda clear_on sky130_fd_sc_hd__inv_2
 
 * top-plate switches
 xsnp outp top_on adcp 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -67,11 +71,24 @@ xbpp adcbp bot_off vmid vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=24 ad=6.96 as=
 xbnn adcbn bot_on vmid 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xbpn adcbn bot_off vmid vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* top plates to VDD/2 between samples
-xrnp vmid read_on adcp 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrpp vmid read_off adcp vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrnn vmid read_on adcn 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrpn vmid read_off adcn vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* flip-around read: a 1 mS transconductor on 1.6 pF, 100 MHz of gain-bandwidth, whose output
+* current clips at 0.75 mA (behavioural, it belongs to the ADC)
+bampp vmid ampp i=0.75m*tanh((v(vmid)-v(adcbp))/0.75)
+campp ampp vmid 1.6p
+rampp ampp vmid 100meg
+bampn vmid ampn i=0.75m*tanh((v(vmid)-v(adcbn))/0.75)
+campn ampn vmid 1.6p
+rampn ampn vmid 100meg
+xrnp ampp read_on adcp 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrpp ampp read_off adcp vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnn ampn read_on adcn 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrpn ampn read_off adcn vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* top plates to VDD/2 during XFER
+xcnp vmid clear_on adcp 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcpp vmid clear_off adcp vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcnn vmid clear_on adcn 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcpn vmid clear_off adcn vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .include spice/channel.spice
 .include build/sequencer/sequencer.spice

@@ -16,13 +16,13 @@ vrst vrst_src 0 0.45
 xch in vref vrst en clk outp outn hold xfer vdd 0 channel
 .include benches/harness.inc
 
-.save v(adcbp) v(adcbn) v(outp) v(outn)
+.save v(adcp) v(adcn) v(outp) v(outn)
 .tran 1n {tfirst + 3*tframe + 3.6*tclk} 0 1n
 
-.meas tran held_0 find par('v(adcbn)-v(adcbp)') at={tfirst + 1*tframe + 3.4*tclk}
+.meas tran held_0 find par('v(adcp)-v(adcn)') at={tfirst + 1*tframe + 3.4*tclk}
 .meas tran direct_0 find par('v(outp)-v(outn)') at={tfirst + 1*tframe + 2.45*tclk}
-.meas tran held_25000 find par('v(adcbn)-v(adcbp)') at={tfirst + 2*tframe + 3.4*tclk}
+.meas tran held_25000 find par('v(adcp)-v(adcn)') at={tfirst + 2*tframe + 3.4*tclk}
 .meas tran direct_25000 find par('v(outp)-v(outn)') at={tfirst + 2*tframe + 2.45*tclk}
-.meas tran held_50000 find par('v(adcbn)-v(adcbp)') at={tfirst + 3*tframe + 3.4*tclk}
+.meas tran held_50000 find par('v(adcp)-v(adcn)') at={tfirst + 3*tframe + 3.4*tclk}
 .meas tran direct_50000 find par('v(outp)-v(outn)') at={tfirst + 3*tframe + 2.45*tclk}
 .end

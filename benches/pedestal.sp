@@ -15,12 +15,12 @@ vrst vrst_src 0 pwl(0 0.45 {tfirst + tframe + 0.1*tclk} 0.45 {tfirst + tframe + 
 xch in vref vrst en clk outp outn hold xfer vdd 0 channel
 .include benches/harness.inc
 
-.save v(adcbp) v(adcbn) v(outp) v(outn)
+.save v(adcp) v(adcn) v(outp) v(outn)
 .tran 1n {tfirst + 2*tframe + 3.6*tclk} 0 1n
 
-.meas tran held_level find par('v(adcbn)-v(adcbp)') at={tfirst + tframe + 3.4*tclk}
+.meas tran held_level find par('v(adcp)-v(adcn)') at={tfirst + tframe + 3.4*tclk}
 .meas tran direct_level find par('v(outp)-v(outn)') at={tfirst + tframe + 2.45*tclk}
-.meas tran held_pedestal find par('v(adcbn)-v(adcbp)') at={tfirst + 2*tframe + 3.4*tclk}
+.meas tran held_pedestal find par('v(adcp)-v(adcn)') at={tfirst + 2*tframe + 3.4*tclk}
 .meas tran direct_pedestal find par('v(outp)-v(outn)') at={tfirst + 2*tframe + 2.45*tclk}
 .meas tran shift_pct param='100*abs(held_pedestal - held_level)/abs(2*held_level)'
 .meas tran direct_shift_pct param='100*abs(direct_pedestal - direct_level)/abs(2*direct_level)'

@@ -13,15 +13,15 @@ vrst vrst_src 0 0.45
 xch in vref vrst en clk outp outn hold xfer vdd 0 channel
 .include benches/harness.inc
 
-.save v(adcbp) v(adcbn) v(hold) i(vdd)
+.save v(adcp) v(adcn) v(hold) i(vdd)
 .tran 1n {t0 + 3*tframe + 3.6*tclk} 0 1n
 
 .meas tran idd_off avg i(vdd) from=200n to={ton}
 .meas tran idd_off_ua param='-idd_off*1e6'
 .meas tran hold_fall when v(hold)={vdd/2} fall=1
 .meas tran wake_us param='(hold_fall - ton)*1e6'
-.meas tran held_first find par('v(adcbn)-v(adcbp)') at={t0 + tframe + 3.4*tclk}
-.meas tran held_second find par('v(adcbn)-v(adcbp)') at={t0 + 2*tframe + 3.4*tclk}
-.meas tran held_settled find par('v(adcbn)-v(adcbp)') at={t0 + 3*tframe + 3.4*tclk}
+.meas tran held_first find par('v(adcp)-v(adcn)') at={t0 + tframe + 3.4*tclk}
+.meas tran held_second find par('v(adcp)-v(adcn)') at={t0 + 2*tframe + 3.4*tclk}
+.meas tran held_settled find par('v(adcp)-v(adcn)') at={t0 + 3*tframe + 3.4*tclk}
 .meas tran wake_error_pct param='100*abs(held_first - held_settled)/abs(held_settled)'
 .end

@@ -177,13 +177,16 @@ the entry says that the integrator was extracted.
        scale of signal-dependent charge into the held value.
      - falsifies gain, INL and pedestal
      - The harness models the ADC as bottom-plate sampling on 2 pF MIM per side, the
-       bottom-plate switch opening about 1 ns before the top-plate switches. The frame,
-       linearity and pedestal benches print the output difference just before HOLD falls
-       (``direct_``) beside the sampled value. Both plates return to VDD/2 during XFER, so that
-       no sample carries charge into the next HOLD edge. Open: the sample is read from the
-       floating bottom plates after the top plates go to VDD/2, which puts the switches'
-       voltage-dependent junctions into the read, so the sampled INL at ff_cold is 0.318 %
-       against 0.018 % on the output (linearity bench, CI run of 6cc12e3).
+       bottom-plate switch opening about 1 ns before the top-plate switches, through three kit
+       delay cells. The frame, linearity and pedestal benches print the output difference just
+       before HOLD falls (``direct_``) beside the sampled value. The sample is read the way a
+       flip-around stage reads it: a behavioural transconductor of the ADC drives each top
+       plate until its bottom plate is back at VDD/2. Both plates return to VDD/2 during XFER,
+       so that no sample carries charge into the next HOLD edge. The earlier read from the
+       floating bottom plates, with a single delay cell that gave only 0.4 ns, put 0.318 % FS
+       of nonlinearity into the sample at ff_cold (CI run of 6cc12e3); the flip-around read
+       gives 0.016 % sampled against 0.025 % on the output, and 24.49 against 24.50 uV/e-
+       (`signoff sim` of the linearity bench at ff_cold, extracted integrator).
      - frame, linearity and pedestal
    * - R17
      - The follower's isolated p-well needs a deep n-well, whose junctions load PRE, and the
