@@ -69,8 +69,10 @@ CROSSED := ss_cold_hv,ff_hot_lv,tt_rc_high,tt_rc_low,ss_cold_rc_low,ff_cold_rc_h
 crossed: all
 	signoff sim benches/crossed.toml preamp_loop reset_loop s2d_loop integrator_loop cmfb_loop startup frame --corner $(CROSSED) --schematic --out build/crossed
 
-# 101-step linearity sweep on the model, with the parameters that the model bench fitted at
-# each corner (signoff sim signoff/channel.toml model --corner CORNER)
-MODEL_RUNS ?= build/signoff/channel.sim.model/spec/model
-sweep:
-	$(PYTHON) -m siskin.sweep $(MODEL_RUNS)
+# 101-step linearity sweep on the model, with the parameters fitted at each corner by the model
+# bench's block runs. The sweep runs even when a fit fails, so that the failure is recorded.
+SWEEP_CORNERS := tt,ss_cold,ss_hot,ff_cold
+sweep: all
+	signoff sim signoff/channel.toml model_fit --corner $(SWEEP_CORNERS) -j 2 --out build/sweep_fit; fit=$$?; \
+	$(PYTHON) -m siskin.sweep build/sweep_fit/spec/model_fit; sweep=$$?; \
+	test $$fit -eq 0 -a $$sweep -eq 0

@@ -5,7 +5,8 @@ S2D and integrator decks give three transfers, which are chained into the held o
 packet and reduced to a gain and two bow terms. The model then runs in Icarus, and the
 whole channel on transistors, with 0, 25 and 50 ke-, and the two endpoint gains are compared.
 
-    python3 -m siskin.model              (as a signoff command bench)
+    python3 -m siskin.model              (the model bench, as a signoff command)
+    python3 -m siskin.model blocks       (the block runs and the fit alone, as a signoff command)
     python3 -m siskin.model fit FOLDER   (refit from the block logs in FOLDER)
 """
 
@@ -172,20 +173,33 @@ def block_fit(folder):
     return fit(preamp, s2d, integrator)
 
 
-def bench():
+def signoff_files():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
-        raise MeasurementError(f"{missing.args[0]} is not set: run this as signoff's model bench") from None
-    kit_cells = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+        raise MeasurementError(f"{missing.args[0]} is not set: run this as a signoff command bench") from None
 
-    # Blocks and fit
+
+def blocks():
+    """Block runs and fit at signoff's corner; the parameters, also left in model.json."""
+    folder, header, netlist = signoff_files()
     for deck in ("benches/model_preamp.sp", "benches/model_s2d.sp", "benches/model_integrator.sp"):
         simulate(deck, folder, header, netlist)
     parameters = block_fit(folder)
     parameters["corner"] = os.environ.get("SIGNOFF_CORNER", "")
     (folder / PARAMETERS).write_text(json.dumps(parameters, indent=1) + "\n")
+    return parameters
+
+
+def fit_figures(parameters):
+    return {"model_gain_uv_per_e": parameters["gain"] * 1e6, "bow2_pct": 100 * parameters["bow2"],
+            "bow3_pct": 100 * parameters["bow3"], "offset_mv": 1e3 * parameters["offset"]}
+
+
+def bench():
+    parameters = blocks()
+    folder, header, netlist = signoff_files()
+    kit_cells = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
     # Model and transistors, 0, 25 and 50 ke-
     model = model_outputs(parameters, folder)
@@ -197,12 +211,10 @@ def bench():
             raise MeasurementError("the channel frame did not print every packet")
 
     error = gain_error(model, direct)
-    return {
-        "model_gain_uv_per_e": endpoint_fit(model)[0] * 1e6,
+    return fit_figures(parameters) | {
+        "model_frame_gain_uv_per_e": endpoint_fit(model)[0] * 1e6,
         "channel_gain_uv_per_e": endpoint_fit(direct)[0] * 1e6,
         "channel_held_gain_uv_per_e": endpoint_fit(held)[0] * 1e6,
-        "bow2_pct": 100 * parameters["bow2"],
-        "bow3_pct": 100 * parameters["bow3"],
         "gain_error_signed_pct": error,
         "gain_error_pct": abs(error),
         "held_gain_error_pct": abs(gain_error(model, held)),
@@ -213,10 +225,12 @@ def main(argv):
     try:
         if argv[1:2] == ["fit"] and len(argv) == 3:
             result = block_fit(Path(argv[2]))
+        elif argv[1:] == ["blocks"]:
+            result = fit_figures(blocks())
         elif len(argv) == 1:
             result = bench()
         else:
-            print(__doc__.strip().splitlines()[-2:], file=sys.stderr)
+            print("\n".join(__doc__.strip().splitlines()[-3:]), file=sys.stderr)
             return 2
     except (MeasurementError, subprocess.CalledProcessError) as error:
         print(f"model bench: {error}", file=sys.stderr)

@@ -1,10 +1,10 @@
 """The 101-step linearity sweep on the channel model, at each corner of the limits file.
 
-The parameters come from the model bench's run at that corner (model.json in its folder), and
-a corner without them is recorded as failed. The transfer and INL curves go to doc/ and the
-figures with the run's date to doc/model_sweep.md.
+The parameters come from the block runs and fit of the model bench at that corner (model.json
+in the run folder of model_fit), and a corner without them is recorded as failed. The transfer
+and INL curves go to doc/ and the figures with the run's date to doc/model_sweep.md.
 
-    python3 -m siskin.sweep MODEL_RUNS    (MODEL_RUNS/CORNER/model.json)
+    python3 -m siskin.sweep FIT_RUNS    (FIT_RUNS/CORNER/model.json)
 """
 
 import datetime
@@ -79,13 +79,13 @@ def status(value, row):
     return "met" if low <= value <= high else "missed"
 
 
-def record(results, failures, gain_row, inl_row, runs):
+def record(corners, results, failures, gain_row, inl_row, runs):
     lines = [
         "# Model linearity sweep",
         "",
         f"The channel model was swept over {STEPS} packets from 0 to 50 ke- at each corner on "
-        f"{datetime.date.today().isoformat()} by `make sweep`, with the parameters that the model bench "
-        f"fitted at that corner from its block runs (schematic cells with the extracted integrator), read from "
+        f"{datetime.date.today().isoformat()} by `make sweep`. The parameters at each corner come from the model "
+        f"bench's block runs and fit (bench model_fit, schematic cells with the extracted integrator), read from "
         f"{runs}/CORNER/model.json. The noise draw is off, so the curves show the fitted gain and bow alone. "
         "The gain is the endpoint slope and the INL the largest distance from the endpoint line, in percent of "
         "the endpoint span, as the linearity bench computes them on the transistors.",
@@ -93,10 +93,12 @@ def record(results, failures, gain_row, inl_row, runs):
         f"| Corner | Gain (uV/e-) | INL (% FS) | Held full scale (V) | Gain, {gain_row['min']:g} to {gain_row['max']:g} | INL, at most {inl_row['max']:g} |",
         "|---|---|---|---|---|---|",
     ]
-    for corner, (gain, inl, span) in results.items():
-        lines.append(f"| {corner} | {gain * 1e6:.2f} | {inl:.3f} | {span:.3f} | {status(gain * 1e6, gain_row)} | {status(inl, inl_row)} |")
-    for corner, reason in failures.items():
-        lines.append(f"| {corner} | | | | failed | failed |")
+    for corner in corners:
+        if corner in results:
+            gain, inl, span = results[corner]
+            lines.append(f"| {corner} | {gain * 1e6:.2f} | {inl:.3f} | {span:.3f} | {status(gain * 1e6, gain_row)} | {status(inl, inl_row)} |")
+        else:
+            lines.append(f"| {corner} | | | | failed | failed |")
     if failures:
         lines += ["", "Failed corners:", ""] + [f"- {corner}: {reason}" for corner, reason in failures.items()]
     lines += ["", "![Transfer](model_transfer.png)", "", "![INL](model_inl.png)", ""]
@@ -105,7 +107,7 @@ def record(results, failures, gain_row, inl_row, runs):
 
 def main(argv):
     if len(argv) != 2:
-        print("usage: python3 -m siskin.sweep MODEL_RUNS", file=sys.stderr)
+        print("usage: python3 -m siskin.sweep FIT_RUNS", file=sys.stderr)
         return 2
     runs = Path(argv[1])
     scratch = ROOT / "build/sweep"
@@ -127,7 +129,7 @@ def main(argv):
         shown = runs.resolve().relative_to(ROOT)
     except ValueError:
         shown = runs
-    record(results, failures, gain_row, inl_row, shown)
+    record(corners, results, failures, gain_row, inl_row, shown)
     return 1 if failures else 0
 
 
