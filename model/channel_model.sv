@@ -7,12 +7,12 @@
 `timescale 1ns/1ps
 
 module channel_model #(
-    parameter real GAIN        = 16.0e-6,
-    parameter real BOW2        = 0.0,
-    parameter real BOW3        = 0.0,
-    parameter real OFFSET      = 0.0,
+    parameter real GAIN        = 16.13e-6,
+    parameter real BOW2        = 0.0029,
+    parameter real BOW3        = -0.0026,
+    parameter real OFFSET      = -0.34e-3,
     parameter real VCM         = 0.9,
-    parameter real PRE_GAIN    = 3.2e-6,
+    parameter real PRE_GAIN    = 3.15e-6,
     parameter real NOISE_E     = 97.6,
     parameter int  SEED        = 1,
     parameter real WINDOW      = 100.0,
