@@ -102,6 +102,20 @@ def chain(preamp, s2d, integrator, grid=101):
     return list(zip(charge, held(difference)))
 
 
+def integrator_step(preamp, s2d, levels=5, reach=1.05):
+    """Step of the integrator run's input levels, so that the top one is just beyond full scale.
+
+    A cubic fitted over levels that the channel never reaches bends to follow the output's
+    compression there (1.48 V held at ff_cold), and that bend shows up as bow within the range.
+    """
+    pre, inv = cubic(preamp), cubic(s2d)
+    reset, top = preamp[0][1], preamp[-1][1]
+    full_scale = (top - inv(top)) - (reset - inv(reset))
+    if full_scale <= 0:
+        raise MeasurementError(f"PRE - INV does not grow with charge ({full_scale:.4g} V at full scale)")
+    return reach * full_scale / (2 * levels)
+
+
 def fit(preamp, s2d, integrator):
     """Model parameters from the three block transfers."""
     points = chain(preamp, s2d, integrator)
@@ -131,9 +145,17 @@ def spice_text(log):
     return text
 
 
-def simulate(deck, folder, header, netlist, pre_lines=()):
-    """Run one of the bench decks with the corner's header and cells; its log's text."""
+def simulate(deck, folder, header, netlist, pre_lines=(), parameters=()):
+    """Run one of the bench decks with the corner's header and cells; its log's text.
+
+    Parameters are changed where the deck defines them. A second .param line would not do,
+    because ngspice evaluates the parameters built on the first one before it reads the second.
+    """
     title, _, body = (ROOT / deck).read_text().partition("\n")
+    for key, value in parameters:
+        body, count = re.subn(rf"(?m)^(\.param\b.*\s{key}=)\S+", rf"\g<1>{value:.6g}", body)
+        if count != 1:
+            raise MeasurementError(f"{deck} defines {key} {count} times")
     name = Path(deck).stem
     run = folder / f"{name}.sp"
     run.write_text("\n".join([title, f'.include "{header}"', f'.include "{netlist}"', *pre_lines, body]))
@@ -183,8 +205,10 @@ def signoff_files():
 def blocks():
     """Block runs and fit at signoff's corner; the parameters, also left in model.json."""
     folder, header, netlist = signoff_files()
-    for deck in ("benches/model_preamp.sp", "benches/model_s2d.sp", "benches/model_integrator.sp"):
-        simulate(deck, folder, header, netlist)
+    preamp = preamp_transfer(simulate("benches/model_preamp.sp", folder, header, netlist))
+    s2d = s2d_transfer(simulate("benches/model_s2d.sp", folder, header, netlist))
+    step = integrator_step(preamp, s2d)
+    simulate("benches/model_integrator.sp", folder, header, netlist, parameters=[("dstep", step)])
     parameters = block_fit(folder)
     parameters["corner"] = os.environ.get("SIGNOFF_CORNER", "")
     (folder / PARAMETERS).write_text(json.dumps(parameters, indent=1) + "\n")

@@ -99,3 +99,17 @@ def test_command_exits_non_zero_on_a_missing_run(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode == 1
     assert done.stdout == ""
+
+
+def test_integrator_levels_reach_just_beyond_full_scale():
+    # PRE - INV at 50 ke- is 2 * 0.16 V in the known case
+    preamp, s2d, _ = known_transfers()
+    assert model.integrator_step(preamp, s2d) == pytest.approx(1.05 * 0.32 / 10, rel=1e-6)
+
+
+def test_deck_parameter_is_changed_in_place(tmp_path, monkeypatch):
+    monkeypatch.setattr(model.subprocess, "run", lambda *arguments, **options: None)
+    model.simulate("benches/model_integrator.sp", tmp_path, "header.spice", "cells.spice", parameters=[("dstep", 0.0336)])
+    deck = (tmp_path / "model_integrator.sp").read_text()
+    assert ".param tclk=25n tframe=400n dstep=0.0336\n" in deck
+    assert "0.044" not in deck
