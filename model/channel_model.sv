@@ -7,10 +7,10 @@
 `timescale 1ns/1ps
 
 module channel_model #(
-    parameter real GAIN        = 16.13e-6,
-    parameter real BOW2        = 0.0029,
-    parameter real BOW3        = -0.0026,
-    parameter real OFFSET      = -0.34e-3,
+    parameter real GAIN        = 16.15e-6,
+    parameter real BOW2        = -0.00085,
+    parameter real BOW3        = -0.0001,
+    parameter real OFFSET      = -0.37e-3,
     parameter real VCM         = 0.9,
     parameter real PRE_GAIN    = 3.15e-6,
     parameter real NOISE_E     = 97.6,

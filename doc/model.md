@@ -27,10 +27,10 @@ Every real parameter can be set at instantiation or overridden at run time with 
 
 | Parameter | Plusarg | Default | Unit | Meaning |
 |---|---|---|---|---|
-| GAIN | +gain | 16.13e-6 | V/e- | slope of OUTP - OUTN at zero charge |
-| BOW2 | +bow2 | 0.0029 | | second-order bow, as a fraction of GAIN * Q at full scale |
-| BOW3 | +bow3 | -0.0026 | | third-order bow, as a fraction of GAIN * Q at full scale |
-| OFFSET | +offset | -0.34e-3 | V | held difference for an empty packet |
+| GAIN | +gain | 16.15e-6 | V/e- | slope of OUTP - OUTN at zero charge |
+| BOW2 | +bow2 | -0.00085 | | second-order bow, as a fraction of GAIN * Q at full scale |
+| BOW3 | +bow3 | -0.0001 | | third-order bow, as a fraction of GAIN * Q at full scale |
+| OFFSET | +offset | -0.37e-3 | V | held difference for an empty packet |
 | VCM | +vcm | 0.9 | V | output common mode, VDD/2 |
 | PRE_GAIN | +pre_gain | 3.15e-6 | V/e- | preamp's charge gain, which scales the reset level |
 | NOISE_E | +noise_e | 97.6 | e- rms | noise added to each packet; 97.6 is the noise bench's estimate at tt |
@@ -49,9 +49,9 @@ The model bench (`signoff sim signoff/channel.toml model --corner CORNER`, siski
 |---|---|---|
 | preamp | benches/model_preamp.sp | PRE after packets of 0 to 50 ke- in steps of 10 ke-, released from reset |
 | S2D | benches/model_s2d.sp | INV against PRE from 0.40 to 0.70 V, settled |
-| integrator | benches/model_integrator.sp | held OUTP - OUTN with both inputs at VREF through PHIR and stepped apart by 0 to 0.44 V in the gap before PHIS |
+| integrator | benches/model_integrator.sp | held OUTP - OUTN with both inputs at VREF through PHIR and stepped apart in the gap before PHIS, in five equal steps up to 1.05 times the PRE - INV that 50 ke- gives at the corner |
 
-The integrator's run needs the step in the gap. An input held over both windows is cancelled by the crossed steering and would give no gain at all. The integrator takes PRE - INV, so the chain for a packet is the preamp's step times (1 - g_s2d), fed to the integrator, which makes the gain g_pre (1 - g_s2d) g_int with g_int taken against PRE - INV. Each transfer is fitted with a cubic, the cubics are chained over 0 to 50 ke-, and the chain is fitted again with a cubic, whose terms give OFFSET, GAIN, BOW2 and BOW3. The fit is written to model.json in the run folder.
+The integrator's levels are set from the preamp and S2D runs, because a cubic fitted over levels that the channel never reaches follows the output's compression there (1.48 V held at ff_cold) and bends within the range. The integrator's run also needs the step in the gap. An input held over both windows is cancelled by the crossed steering and would give no gain at all. The integrator takes PRE - INV, so the chain for a packet is the preamp's step times (1 - g_s2d), fed to the integrator, which makes the gain g_pre (1 - g_s2d) g_int with g_int taken against PRE - INV. Each transfer is fitted with a cubic, the cubics are chained over 0 to 50 ke-, and the chain is fitted again with a cubic, whose terms give OFFSET, GAIN, BOW2 and BOW3. The fit is written to model.json in the run folder.
 
 The bench then runs the model in Icarus (model/frames_tb.sv) and the whole channel on transistors (benches/model_frame.sp with the harness) with packets of 0, 25 and 50 ke-, and prints gain_error_pct, the difference between the two endpoint gains in percent of the channel's. The channel's gain is taken on OUTP - OUTN just before HOLD falls, the value that the model stands for, and the error against the ADC's sampled value is printed as held_gain_error_pct. Any failed simulation, unreadable log or missing figure ends the bench with a non-zero status. The bench model_fit makes the block runs and the fit alone, for the sweep.
 
