@@ -1,9 +1,7 @@
-"""The model bench: fits the channel model from block runs and checks it against the channel.
+"""Model bench: fits the channel model from block runs and compares it with the channel.
 
-Every simulation it compares is made here, at the corner that signoff gives. The preamp,
-S2D and integrator decks give three transfers, which are chained into the held output for a
-packet and reduced to a gain and two bow terms. The model then runs in Icarus, and the
-whole channel on transistors, with 0, 25 and 50 ke-, and the two endpoint gains are compared.
+Every simulation that it compares is made here, at the corner that signoff gives, because
+benches share no results.
 
     python3 -m siskin.model              (the model bench, as a signoff command)
     python3 -m siskin.model blocks       (the block runs and the fit alone, as a signoff command)

@@ -55,6 +55,19 @@ The integrator's levels are set from the preamp and S2D runs, because a cubic fi
 
 The bench then runs the model in Icarus (model/frames_tb.sv) and the whole channel on transistors (benches/model_frame.sp with the harness) with packets of 0, 25 and 50 ke-, and prints gain_error_pct, the difference between the two endpoint gains in percent of the channel's. The channel's gain is taken on OUTP - OUTN just before HOLD falls, the value that the model stands for, and the error against the ADC's sampled value is printed as held_gain_error_pct. Any failed simulation, unreadable log or missing figure ends the bench with a non-zero status. The bench model_fit makes the block runs and the fit alone, for the sweep.
 
+## Results
+
+From `signoff sim signoff/channel.toml model --corner tt,ss_cold,ss_hot,ff_cold -j 2` on commit ade552e, with the schematic cells and the extracted integrator. The row model_gain allows at most 2 %.
+
+| Corner | Fitted gain (uV/e-) | Model, endpoint (uV/e-) | Channel, OUTP - OUTN (uV/e-) | gain_error_pct | Channel, ADC sample (uV/e-) | held_gain_error_pct | Run time |
+|---|---|---|---|---|---|---|---|
+| tt | 16.150 | 16.135 | 16.147 | 0.076 | 16.030 | 0.65 | 11.2 min |
+| ss_cold | 11.790 | 11.793 | 11.797 | 0.031 | 11.725 | 0.58 | 12.0 min |
+| ss_hot | 11.069 | 11.068 | 11.075 | 0.064 | 11.042 | 0.23 | 8.6 min |
+| ff_cold | 24.458 | 24.452 | 24.464 | 0.052 | 24.294 | 0.65 | 11.8 min |
+
+The model is low by 0.03 to 0.08 % at every corner. The run times are wall-clock with two corners at a time on a shared machine. The channel frame takes all but about a minute of each, most of it in the sequencer's wake-up count. The linearity sweep on the model is recorded in doc/model_sweep.md.
+
 ## Planted fault
 
 The fault s2d_slow_compensation gives the S2D's Miller capacitor thirty units instead of one. The S2D's settled transfer is unchanged, so the fit does not move, but INV is still settling when PHIS opens and the channel's gain drops. A quick run of the analog path alone at tt, with the controls from ideal sources, showed the gain 0.02 % lower with ten units and 4.6 % lower with thirty, so the fault uses thirty.
