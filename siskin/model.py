@@ -28,7 +28,8 @@ MODEL_SOURCES = ("model/channel_model.sv", "rtl/sequencer.sv", "model/frames_tb.
 
 # Lines of an ngspice log that void the run
 SPICE_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|^\s*error:|timestep too small|"
-                         r"simulation\(s\) aborted|\bfailed!|no such vector|unable to open")
+                         r"simulation\(s\) aborted|\bfailed!|no such vector|unable to open|^undefined parameter|"
+                         r"no such command|is not a valid .* line|^too (few|many) parameters for subcircuit")
 
 
 def single(text, name):
@@ -159,8 +160,11 @@ def simulate(deck, folder, header, netlist, pre_lines=(), parameters=()):
     run.write_text("\n".join([title, f'.include "{header}"', f'.include "{netlist}"', *pre_lines, body]))
     log = folder / f"{name}.log"
     with open(log, "w") as output:
-        subprocess.run(["ngspice", "-b", str(run)], cwd=folder, stdout=output, stderr=subprocess.STDOUT, check=False)
-    return spice_text(log)
+        done = subprocess.run(["ngspice", "-b", str(run)], cwd=folder, stdout=output, stderr=subprocess.STDOUT, check=False)
+    text = spice_text(log)
+    if done.returncode != 0:
+        raise MeasurementError(f"ngspice exited with {done.returncode} on {run.name}; see {log}")
+    return text
 
 
 def model_outputs(parameters, folder, steps=len(FRAME_PACKETS)):
@@ -232,6 +236,8 @@ def bench():
         if [charge for charge, _ in points] != list(FRAME_PACKETS):
             raise MeasurementError("the channel frame did not print every packet")
 
+    # The row bounds the size of the error, and signoff fails a figure that is under a lone
+    # max only by being negative
     error = gain_error(model, direct)
     return fit_figures(parameters) | {
         "model_frame_gain_uv_per_e": endpoint_fit(model)[0] * 1e6,

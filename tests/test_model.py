@@ -108,8 +108,14 @@ def test_integrator_levels_reach_just_beyond_full_scale():
 
 
 def test_deck_parameter_is_changed_in_place(tmp_path, monkeypatch):
-    monkeypatch.setattr(model.subprocess, "run", lambda *arguments, **options: None)
+    monkeypatch.setattr(model.subprocess, "run", lambda *arguments, **options: model.subprocess.CompletedProcess(arguments, 0))
     model.simulate("benches/model_integrator.sp", tmp_path, "header.spice", "cells.spice", parameters=[("dstep", 0.0336)])
     deck = (tmp_path / "model_integrator.sp").read_text()
     assert ".param tclk=25n tframe=400n dstep=0.0336\n" in deck
     assert "0.044" not in deck
+
+
+def test_ngspice_error_in_a_log_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Netlist line no. 3:\nUndefined parameter [dstep]\n\nCircuit: model fit\n")
+    with pytest.raises(MeasurementError, match="Undefined parameter"):
+        model.spice_text(tmp_path / "run.log")
