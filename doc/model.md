@@ -66,8 +66,21 @@ From `signoff sim signoff/channel.toml model --corner tt,ss_cold,ss_hot,ff_cold 
 | ss_hot | 11.069 | 11.068 | 11.075 | 0.064 | 11.042 | 0.23 | 8.6 min |
 | ff_cold | 24.458 | 24.452 | 24.464 | 0.052 | 24.294 | 0.65 | 11.8 min |
 
-The model is low by 0.03 to 0.08 % at every corner. The run times are wall-clock with two corners at a time on a shared machine. The channel frame takes all but about a minute of each, most of it in the sequencer's wake-up count. The linearity sweep on the model is recorded in doc/model_sweep.md.
+The model is low by 0.03 to 0.08 % at every corner. The run times are wall-clock with two corners at a time on a shared machine. The channel frame takes all but about a minute of each, most of it in the sequencer's wake-up count.
+
+`make sweep` runs the 101-step linearity sweep on the model at each corner and records it in doc/model_sweep.md. It makes the block runs and fit again through the bench model_fit, about a minute for the four corners, so it needs no earlier run of the model bench. Note that the model's INL at ff_cold, 0.087 % FS, is larger than the 0.018 % FS that the linearity bench reads on the transistor channel's output difference. It comes from the integrator's block run, whose levels bend by 0.09 % of their span at ff_cold up to 1.28 V held, and the cause has not been looked into yet.
 
 ## Planted fault
 
 The fault s2d_slow_compensation gives the S2D's Miller capacitor thirty units instead of one. The S2D's settled transfer is unchanged, so the fit does not move, but INV is still settling when PHIS opens and the channel's gain drops. A quick run of the analog path alone at tt, with the controls from ideal sources, showed the gain 0.02 % lower with ten units and 4.6 % lower with thirty, so the fault uses thirty.
+
+The model bench on a patched copy (commit ade552e, schematic cells with the extracted integrator) misses the row at every corner:
+
+| Corner | Model (uV/e-) | Channel, OUTP - OUTN (uV/e-) | gain_error_pct | Run time |
+|---|---|---|---|---|
+| tt | 16.135 | 15.399 | 4.78 | 11.6 min |
+| ss_cold | 11.793 | 11.037 | 6.86 | 12.6 min |
+| ss_hot | 11.068 | 10.318 | 7.27 | 13.1 min |
+| ff_cold | 24.451 | 23.866 | 2.45 | 15.5 min |
+
+The fault check reruns the model bench at the four corners, which took 28 minutes of wall-clock time with two corners at a time, about 53 minutes of simulation.
