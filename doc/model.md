@@ -83,4 +83,4 @@ The model bench on a patched copy (commit ade552e, schematic cells with the extr
 | ss_hot | 11.068 | 10.318 | 7.27 | 13.1 min |
 | ff_cold | 24.451 | 23.866 | 2.45 | 15.5 min |
 
-The fault check reruns the model bench at the four corners, which took 28 minutes of wall-clock time with two corners at a time, about 53 minutes of simulation.
+The fault check reruns the model bench at the four corners, which took 28 minutes of wall-clock time with two corners at a time. The four runs add up to 53 minutes.
