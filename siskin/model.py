@@ -1,11 +1,10 @@
-"""The model bench: fits the channel model from block runs and checks it against the channel.
+"""Model bench: fits the channel model from block runs and compares it with the channel.
 
-Every simulation it compares is made here, at the corner that signoff gives. The preamp,
-S2D and integrator decks give three transfers, which are chained into the held output for a
-packet and reduced to a gain and two bow terms. The model then runs in Icarus, and the
-whole channel on transistors, with 0, 25 and 50 ke-, and the two endpoint gains are compared.
+Every simulation that it compares is made here, at the corner that signoff gives, because
+benches share no results.
 
-    python3 -m siskin.model              (as a signoff command bench)
+    python3 -m siskin.model              (the model bench, as a signoff command)
+    python3 -m siskin.model blocks       (the block runs and the fit alone, as a signoff command)
     python3 -m siskin.model fit FOLDER   (refit from the block logs in FOLDER)
 """
 
@@ -29,7 +28,8 @@ MODEL_SOURCES = ("model/channel_model.sv", "rtl/sequencer.sv", "model/frames_tb.
 
 # Lines of an ngspice log that void the run
 SPICE_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|^\s*error:|timestep too small|"
-                         r"simulation\(s\) aborted|\bfailed!|no such vector|unable to open")
+                         r"simulation\(s\) aborted|\bfailed!|no such vector|unable to open|^undefined parameter|"
+                         r"no such command|is not a valid .* line|^too (few|many) parameters for subcircuit")
 
 
 def single(text, name):
@@ -101,6 +101,20 @@ def chain(preamp, s2d, integrator, grid=101):
     return list(zip(charge, held(difference)))
 
 
+def integrator_step(preamp, s2d, levels=5, reach=1.05):
+    """Step of the integrator run's input levels, so that the top one is just beyond full scale.
+
+    A cubic fitted over levels that the channel never reaches bends to follow the output's
+    compression there (1.48 V held at ff_cold), and that bend shows up as bow within the range.
+    """
+    pre, inv = cubic(preamp), cubic(s2d)
+    reset, top = preamp[0][1], preamp[-1][1]
+    full_scale = (top - inv(top)) - (reset - inv(reset))
+    if full_scale <= 0:
+        raise MeasurementError(f"PRE - INV does not grow with charge ({full_scale:.4g} V at full scale)")
+    return reach * full_scale / (2 * levels)
+
+
 def fit(preamp, s2d, integrator):
     """Model parameters from the three block transfers."""
     points = chain(preamp, s2d, integrator)
@@ -130,16 +144,27 @@ def spice_text(log):
     return text
 
 
-def simulate(deck, folder, header, netlist, pre_lines=()):
-    """Run one of the bench decks with the corner's header and cells; its log's text."""
+def simulate(deck, folder, header, netlist, pre_lines=(), parameters=()):
+    """Run one of the bench decks with the corner's header and cells; its log's text.
+
+    Parameters are changed where the deck defines them. A second .param line would not do,
+    because ngspice evaluates the parameters built on the first one before it reads the second.
+    """
     title, _, body = (ROOT / deck).read_text().partition("\n")
+    for key, value in parameters:
+        body, count = re.subn(rf"(?m)^(\.param\b.*\s{key}=)\S+", rf"\g<1>{value:.6g}", body)
+        if count != 1:
+            raise MeasurementError(f"{deck} defines {key} {count} times")
     name = Path(deck).stem
     run = folder / f"{name}.sp"
     run.write_text("\n".join([title, f'.include "{header}"', f'.include "{netlist}"', *pre_lines, body]))
     log = folder / f"{name}.log"
     with open(log, "w") as output:
-        subprocess.run(["ngspice", "-b", str(run)], cwd=folder, stdout=output, stderr=subprocess.STDOUT, check=False)
-    return spice_text(log)
+        done = subprocess.run(["ngspice", "-b", str(run)], cwd=folder, stdout=output, stderr=subprocess.STDOUT, check=False)
+    text = spice_text(log)
+    if done.returncode != 0:
+        raise MeasurementError(f"ngspice exited with {done.returncode} on {run.name}; see {log}")
+    return text
 
 
 def model_outputs(parameters, folder, steps=len(FRAME_PACKETS)):
@@ -172,20 +197,35 @@ def block_fit(folder):
     return fit(preamp, s2d, integrator)
 
 
-def bench():
+def signoff_files():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
-        raise MeasurementError(f"{missing.args[0]} is not set: run this as signoff's model bench") from None
-    kit_cells = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+        raise MeasurementError(f"{missing.args[0]} is not set: run this as a signoff command bench") from None
 
-    # Blocks and fit
-    for deck in ("benches/model_preamp.sp", "benches/model_s2d.sp", "benches/model_integrator.sp"):
-        simulate(deck, folder, header, netlist)
+
+def blocks():
+    """Block runs and fit at signoff's corner; the parameters, also left in model.json."""
+    folder, header, netlist = signoff_files()
+    preamp = preamp_transfer(simulate("benches/model_preamp.sp", folder, header, netlist))
+    s2d = s2d_transfer(simulate("benches/model_s2d.sp", folder, header, netlist))
+    step = integrator_step(preamp, s2d)
+    simulate("benches/model_integrator.sp", folder, header, netlist, parameters=[("dstep", step)])
     parameters = block_fit(folder)
     parameters["corner"] = os.environ.get("SIGNOFF_CORNER", "")
     (folder / PARAMETERS).write_text(json.dumps(parameters, indent=1) + "\n")
+    return parameters
+
+
+def fit_figures(parameters):
+    return {"model_gain_uv_per_e": parameters["gain"] * 1e6, "bow2_pct": 100 * parameters["bow2"],
+            "bow3_pct": 100 * parameters["bow3"], "offset_mv": 1e3 * parameters["offset"]}
+
+
+def bench():
+    parameters = blocks()
+    folder, header, netlist = signoff_files()
+    kit_cells = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
     # Model and transistors, 0, 25 and 50 ke-
     model = model_outputs(parameters, folder)
@@ -196,13 +236,13 @@ def bench():
         if [charge for charge, _ in points] != list(FRAME_PACKETS):
             raise MeasurementError("the channel frame did not print every packet")
 
+    # The row bounds the size of the error, and signoff fails a figure that is under a lone
+    # max only by being negative
     error = gain_error(model, direct)
-    return {
-        "model_gain_uv_per_e": endpoint_fit(model)[0] * 1e6,
+    return fit_figures(parameters) | {
+        "model_frame_gain_uv_per_e": endpoint_fit(model)[0] * 1e6,
         "channel_gain_uv_per_e": endpoint_fit(direct)[0] * 1e6,
         "channel_held_gain_uv_per_e": endpoint_fit(held)[0] * 1e6,
-        "bow2_pct": 100 * parameters["bow2"],
-        "bow3_pct": 100 * parameters["bow3"],
         "gain_error_signed_pct": error,
         "gain_error_pct": abs(error),
         "held_gain_error_pct": abs(gain_error(model, held)),
@@ -213,10 +253,12 @@ def main(argv):
     try:
         if argv[1:2] == ["fit"] and len(argv) == 3:
             result = block_fit(Path(argv[2]))
+        elif argv[1:] == ["blocks"]:
+            result = fit_figures(blocks())
         elif len(argv) == 1:
             result = bench()
         else:
-            print(__doc__.strip().splitlines()[-2:], file=sys.stderr)
+            print("\n".join(__doc__.strip().splitlines()[-3:]), file=sys.stderr)
             return 2
     except (MeasurementError, subprocess.CalledProcessError) as error:
         print(f"model bench: {error}", file=sys.stderr)
