@@ -222,20 +222,23 @@ the entry says that the integrator was extracted.
        crossed steering cancels.
      - blocks model_gain
      - The integrator's block run sits at the reset level in PHIR and steps in the gap; the
-       gain is g_pre (1 - g_s2d) g_int.
-     - model_gain (the model is not built yet)
+       gain is g_pre (1 - g_s2d) g_int. The model bench (siskin/model.py) fits the chain
+       from the three block runs and compares the model with a transistor frame.
+     - model_gain at every corner
    * - R21
      - The fault meant to move the model was aimed where the model bench never runs.
      - the faults check cannot pass
-     - The model's fault is a slip that only the assembled channel shows (a slow S2D), aimed
-       at model_gain.
-     - faults (not planted yet, with the model)
+     - The model's fault is a slip that only the assembled channel shows, aimed at
+       model_gain: the S2D's Miller capacitor thirty times too large, so INV is still
+       settling when PHIS opens while its settled transfer is unchanged. Ten times was too
+       little to move the channel's gain (0.02 % at tt).
+     - faults (s2d_slow_compensation)
    * - R22
      - The plan's frame table disagreed with the built sequencer.
      - plan and circuit disagreed
      - The frame as built (RST 12.5 to 87.5 ns, HOLD 12.5 to 62.5 ns, CLR 75 to 87.5 ns) is
-       what the sequencer test checks.
-     - the sequencer test
+       what the sequencer test and the self-checking bench around the model check.
+     - the sequencer bench
    * - W1
      - With EN low for a while and the clock running, the channel presented wrong held
        results for several frames after EN rose, because A1's bias filter and cascode bias

@@ -141,9 +141,11 @@ These are targets of the design review, not rows of the specification. They are 
 
 ### Transfer and nonlinearity
 
-> **Placeholder: model transfer curve.** doc/model_transfer.png (name to be confirmed), the held output against charge over the 101-step sweep of the real-number model, made by `make sweep`. The model is not built yet, so no figure stands here.
+![Model transfer](model_transfer.png)
 
-> **Placeholder: model nonlinearity curve.** doc/model_inl.png (name to be confirmed), the distance from the endpoint line over the same sweep, made by `make sweep`.
+![Model nonlinearity](model_inl.png)
+
+The curves are the 101-step linearity sweep of the real-number model at the four corners, drawn by `make sweep` (siskin/sweep.py) from the model bench's block fits on schematic cells with the extracted integrator. The model's gain is within 0.1 % of the transistor channel's at every corner (model bench), so the curves show the channel's transfer as the model carries it. Its nonlinearity comes from a cubic fit of three block runs, so it is an estimate and not a transistor measurement. The model linearity sweep document gives the figures and the date of the run.
 
 ### Noise
 
