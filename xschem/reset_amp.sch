@@ -75,15 +75,15 @@ C {devices/lab_pin.sym} -170 -150 0 0 {name=l8 lab=RSTI}
 N -130 -180 -130 -150 {lab=VDD}
 C {devices/lab_pin.sym} -130 -180 0 1 {name=l9 lab=VDD}
 T {degenerated input pair} 100 -650 0 0 0.4 0.4 {}
-T {split tail, 20 uA} 125 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -450 0 0 {name=MTA W=8 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {split tail, 10 uA, sets the slew into IN} 125 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -450 0 0 {name=MTA W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 120 -480 120 -450 {lab=VDD}
 C {devices/lab_pin.sym} 120 -480 0 1 {name=l11 lab=VDD}
-T {split tail, 20 uA} 555 -500 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -450 0 1 {name=MTB W=8 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {split tail, 10 uA} 555 -500 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -450 0 1 {name=MTB W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
