@@ -10,18 +10,26 @@ Cr now hangs on PRE with its top plate as the free plate, and MSR joins that pla
 
 With the high-R passives at 85 C, MP3 kept only 43 mV at idle. The cascode bias puts the drop of RB2 across MP1, which grows with temperature and with R, while the room for MP1 and MP3 together (MP1's threshold less MP3's vdsat) shrinks with temperature. MP3 and MP4 went to 180/0.35 (vdsat 0.14 to 0.10 V at ss_hot), MB6 to 20/0.35 to keep MP3's density, and RB2 from 44 to 39 um. At idle MP1 now keeps 132 mV at ss_cold and 168 mV at ss_hot, and MP3 122 mV at ss_hot.
 
-## Still open
+## Reset amplifier start-up drove PRE
 
-From about 10 ns after RST rises, A2 pulls PRE back to VRST at up to 28 mV/ns at ss_hot and 40 mV/ns at ff_cold, and A1 has to drive CC2 (1.15 pF) from X to follow it. The pair then steers 30 to 45 uA into the mirror, D1 falls by up to 60 mV, and MP1 keeps 94 mV at ss_cold and 70 mV at ff_cold, MP2 91 and 93 mV, and MP3 89 mV at ss_hot. At ff_cold CC2's own join still moves PRE by 45 mV and IN by 13 mV, but the mirror's low point comes with A2's slew. The drop of RB2 cannot give MP1 more room at cold and MP3 more at hot at once, so a cascode bias that follows the mirror's threshold, or a slower reset slew, is still needed.
+What pulled PRE back at the RST rise was not the reset loop's small-signal response but the way A2 starts. Outside reset MKA and MKB hold DA and DB at ground and MKC holds G3 at VDD, so when RST rises the sink MNO conducts as soon as DA has charged, and the source MPO only once MNC has pulled G3 down by a threshold. For 3 to 10 ns one of the two runs alone, at the copy of its side's current, which is up to twice a tail. At ss_hot the sink came first with about 10 uA for 2 to 3 ns, PRE rose by 40 mV 12 ns after RST rose and MP3 fell to 83 mV. At ff_cold the source came first with 28 to 30 uA, PRE fell at up to 47 mV/ns, undershot VRST and MP1 fell to 71 mV. At ss_cold the source ran alone for about 10 ns while the detector's return (25 ns after RST rises in the oppoint bench) arrived.
+
+The tails of A2 (MTA, MTB) went from 20 to 10 uA each (4/1, now a copy of MB2). This bounds the current that either half of the output can deliver while the other is still off. The sink-first kick at ss_hot is gone, the tail MTA of A2 itself now keeps 106 mV at ss_cold instead of 57 mV, and A2 draws less. The reset loop crosses over lower (17.8 MHz instead of 22.7 MHz at ss_hot, cdet 1 pF) and has more phase margin at ff_cold (52.6 degrees instead of 49.2 at cdet 1.5 pF, scratch copy of benches/reset_loop.sp).
 
 | Device | ss_cold idle | ss_cold reset | ss_hot idle | ss_hot reset | ff_cold idle | ff_cold reset |
 |---|---|---|---|---|---|---|
-| MP1 | 132 | 94 | 168 | 126 | 132 | 70 |
-| MP2 | 133 | 91 | 183 | 134 | 162 | 93 |
-| MP3 | 466 | 429 | 122 | 89 | 264 | 212 |
-| MC2 | 368 | 362 | 161 | 141 | 289 | 281 |
-| MS1 | 130 | 119 | 168 | 156 | 168 | 152 |
-| MS2 | 130 | 114 | 165 | 150 | 160 | 139 |
-| MNF | 411 | 262 | 298 | 145 | 431 | 220 |
+| MP1 | 133 | 95 (95) | 168 | 138 (128) | 132 | 78 (71) |
+| MP2 | 133 | 92 (93) | 183 | 149 (136) | 162 | 103 (95) |
+| MP3 | 466 | 433 (433) | 122 | 101 (83) | 264 | 211 (212) |
+| MC2 | 368 | 364 (364) | 160 | 154 (137) | 289 | 281 (281) |
+| MS1 | 130 | 119 (119) | 168 | 159 (156) | 168 | 154 (152) |
+| MS2 | 130 | 114 (114) | 165 | 150 (150) | 160 | 139 (139) |
+| MNF | 413 | 266 (261) | 299 | 152 (145) | 433 | 209 (222) |
 
-Margins in mV between vds and vdsat. Idle is PRE holding 50 ke- just before RST rises, and reset is the smallest from RST rising to 25 ns after it falls. Every other device of A1 keeps at least 141 mV. From a scratch copy of benches/oppoint.sp that saves vds and vdsat of A1's devices through the reset that follows a 50 ke- frame, schematic. Before these changes the same run gave MP1 and MP2 94 and 87 mV at ss_cold, MP3 43 mV idle and -36 mV in reset at ss_hot, and MP1 72 mV at ff_cold.
+Margins in mV between vds and vdsat, with 10 uA tails and, in parentheses, with 20 uA tails. Idle is PRE holding 50 ke- just before RST rises, and reset is the smallest from RST rising to 25 ns after it falls. Every other device of A1 keeps at least 141 mV. From a scratch transient at ss_cold, ss_hot and ff_cold built from benches/oppoint.sp with the sequencer replaced by an RST source (RST rises 150 ns after a 50 ke- packet, stays high for 75 ns, and the detector returns 25 ns after it rises), the integrator parked as in benches/reset_loop.sp, schematic. It saves vds and vdsat of A1 and A2. With 20 uA tails it reproduces the earlier figures (MP1 94 and MP2 91 mV at ss_cold, MP3 89 mV at ss_hot, MP1 70 mV at ff_cold) within 6 mV.
+
+## Still open
+
+MP1 and MP2 keep only 95 and 92 mV at ss_cold, and MP1 78 mV at ff_cold. At these corners the source of A2 still runs alone at its full copy (8 to 10 uA at ss_cold, 17 to 18 uA at ff_cold) until DA has charged, because A2's side that senses PRE carries almost no current while PRE is well above VRST. At ss_cold even 12 to 16 mV/ns costs A1's mirror 40 mV. Tails of 5 uA with RD cut to 2 um gave 105 and 107 mV at ss_cold and 97 mV at ff_cold, but the reset loop at ss_hot fell to 16 MHz and the injection residual in the scratch transient rose to 0.095 % (0.028 % with 10 uA tails, 0.010 % with 20 uA), too close to the 0.1 % row. Halving the output mirrors instead gave 0.115 %. Whatever the amplifier, the cold corners need roughly 30 mV more room for MP1, which MP3 has there (433 mV at ss_cold, 211 mV at ff_cold) but not at ss_hot (101 mV). The cascode bias has to give MP1 more at cold than at hot. RB2's drop does the reverse. A diode MB6 of lvt 1/0.55 in place of RB2 and MB6 gave 153, 174 and 154 mV idle at ss_cold, ss_hot and ff_cold, no better. A regular-Vt MB6 without RB2 gave 297, 181 and 355 mV, but left MP3 only 20 mV at ff_cold. A bias that takes a fraction of that threshold difference is the next thing to try.
+
+A2 itself needs 8 to 11 ns from the RST rise before its output conducts with 20 uA tails, and 10 to 18 ns with 10 uA tails, because BPA starts from VDD and DA, DB and G3 from their clamps. The oppoint bench's first snapshot, 2 ns after RST rises, finds all of A2 still off, so the switch MKA (its vds is DA) and the diodes MNA, MNB and MPC show about -40 mV there. The restore is still complete well before RST falls, and the injection row, which adds 200 ke- 25 ns into reset, is met at ss_hot and ff_cold.
