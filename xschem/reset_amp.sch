@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} -170 -150 0 0 {name=l8 lab=RSTI}
 N -130 -180 -130 -150 {lab=VDD}
 C {devices/lab_pin.sym} -130 -180 0 1 {name=l9 lab=VDD}
 T {degenerated input pair} 100 -650 0 0 0.4 0.4 {}
-T {split tail, 10 uA, sets the slew into IN} 125 -500 0 0 0.2 0.2 {}
+T {split tail, 10 uA, bounds the drive into IN} 125 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -450 0 0 {name=MTA W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -101,7 +101,7 @@ N 340 -300 560 -300 {lab=SB}
 C {devices/lab_wire.sym} 450 -300 0 0 {name=l15 lab=SB}
 T {10 k between
 the sources,
-gm near 100 uS} 350 -290 0 0 0.2 0.2 {}
+gm near 80 uS} 350 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 340 -350 0 0 {name=RD W=0.69 L=14 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 320 -350 0 0 {name=l16 lab=VDD}
 N 0 -250 80 -250 {lab=PRE}
