@@ -14,7 +14,7 @@ With the high-R passives at 85 C, MP3 kept only 43 mV at idle. The cascode bias 
 
 What pulled PRE back at the RST rise was not the reset loop's small-signal response but the way A2 starts. Outside reset MKA and MKB hold DA and DB at ground and MKC holds G3 at VDD, so when RST rises the sink MNO conducts as soon as DA has charged, and the source MPO only once MNC has pulled G3 down by a threshold. For 3 to 10 ns one of the two runs alone, at the copy of its side's current, which is up to twice a tail. At ss_hot the sink came first with about 10 uA for 2 to 3 ns, PRE rose by 40 mV 12 ns after RST rose and MP3 fell to 83 mV. At ff_cold the source came first with 28 to 30 uA, PRE fell at up to 47 mV/ns, undershot VRST and MP1 fell to 71 mV. At ss_cold the source ran alone for about 10 ns while the detector's return (25 ns after RST rises in the oppoint bench) arrived.
 
-The tails of A2 (MTA, MTB) went from 20 to 10 uA each (4/1, now a copy of MB2). This bounds the current that either half of the output can deliver while the other is still off. The sink-first kick at ss_hot is gone, the tail MTA of A2 itself now keeps 106 mV at ss_cold instead of 57 mV, and A2 draws less. The reset loop crosses over lower (17.8 MHz instead of 22.7 MHz at ss_hot and cdet 1 pF, scratch copy of benches/reset_loop.sp) and its worst phase margin rose from 49.2 to 52.6 degrees (reset_loop bench, ff_cold, cdet 1.5 pF, schematic). The slower loop leaves more of the injection row in use, 0.026 % at ss_hot and 0.0025 % at ff_cold (inject bench, schematic).
+The tails of A2 (MTA, MTB) went from 20 to 10 uA each (4/1, now a copy of MB2). This bounds the current that either half of the output can deliver while the other is still off. The sink-first kick at ss_hot is gone, the tail MTA of A2 itself now keeps 106 mV at ss_cold instead of 57 mV, and A2 draws less. The reset loop crosses over lower (17.8 MHz instead of 22.7 MHz at ss_hot and cdet 1 pF, scratch copy of benches/reset_loop.sp) and its worst phase margin rose from 49.2 to 52.6 degrees (reset_loop bench, ff_cold, cdet 1.5 pF, schematic). The slower loop leaves more of the injection row in use, 0.026 % at ss_hot and 0.0025 % at ff_cold (inject bench, schematic). A2's mean current over a 400 ns frame fell from 15.6 to 9.0 uA at tt (scratch transient below). The step of PRE when RST falls (44 ns after against just before) changed from -2.2 to +2.6 mV at tt, -4.5 to -0.9 mV at ss_cold, -3.6 to +0.1 mV at ss_hot and +0.4 to +5.7 mV at ff_cold (scratch transient). The frame, linearity and pedestal benches have not been run with the new tails.
 
 | Device | ss_cold idle | ss_cold reset | ss_hot idle | ss_hot reset | ff_cold idle | ff_cold reset |
 |---|---|---|---|---|---|---|
