@@ -14,7 +14,7 @@ With the high-R passives at 85 C, MP3 kept only 43 mV at idle. The cascode bias 
 
 What pulled PRE back at the RST rise was not the reset loop's small-signal response but the way A2 starts. Outside reset MKA and MKB hold DA and DB at ground and MKC holds G3 at VDD, so when RST rises the sink MNO conducts as soon as DA has charged, and the source MPO only once MNC has pulled G3 down by a threshold. For 3 to 10 ns one of the two runs alone, at the copy of its side's current, which is up to twice a tail. At ss_hot the sink came first with about 10 uA for 2 to 3 ns, PRE rose by 40 mV 12 ns after RST rose and MP3 fell to 83 mV. At ff_cold the source came first with 28 to 30 uA, PRE fell at up to 47 mV/ns, undershot VRST and MP1 fell to 71 mV. At ss_cold the source overshot to 17 uA while the sink carried 5 uA, and PRE fell at 17 mV/ns from 17 ns after RST rose.
 
-The tails of A2 (MTA, MTB) went from 20 to 10 uA each (4/1, now a copy of MB2). This bounds the current that either half of the output can deliver while the other is still off. The sink-first kick at ss_hot is gone, the tail MTA of A2 itself now keeps 106 mV at ss_cold instead of 57 mV, and A2 draws less. The reset loop crosses over lower (17.8 MHz instead of 22.7 MHz at ss_hot and cdet 1 pF, scratch copy of benches/reset_loop.sp) and its worst phase margin rose from 49.2 to 52.6 degrees (reset_loop bench, ff_cold, cdet 1.5 pF, schematic). The slower loop uses more of the injection row, 0.026 % at ss_hot and 0.0025 % at ff_cold (inject bench, schematic). A2's mean current over a 400 ns frame fell from 15.6 to 9.0 uA at tt (scratch transient below). The step of PRE when RST falls (44 ns after against just before) changed from -2.2 to +2.6 mV at tt, -4.5 to -0.9 mV at ss_cold, -3.6 to +0.1 mV at ss_hot and +0.4 to +5.7 mV at ff_cold (scratch transient). The frame, linearity and pedestal benches have not been run with the new tails.
+The tails of A2 (MTA, MTB) went from 20 to 10 uA each (4/1, now a copy of MB2). This bounds the current that either half of the output can deliver while the other is still off. The sink-first kick at ss_hot is gone, the tail MTA of A2 itself now keeps 106 mV at ss_cold instead of 57 mV, and A2 draws less. The reset loop crosses over lower (17.8 MHz instead of 22.7 MHz at ss_hot and cdet 1 pF, scratch copy of benches/reset_loop.sp) and its worst phase margin rose from 49.2 to 52.6 degrees (reset_loop bench, ff_cold, cdet 1.5 pF, schematic). The slower loop uses more of the injection row, 0.026 % at ss_hot, 0.0093 % at ss_cold and 0.0025 % at ff_cold (inject bench, schematic). A2's mean current over a 400 ns frame fell from 15.6 to 9.0 uA at tt (scratch transient below). The step of PRE when RST falls (44 ns after against just before) changed from -2.2 to +2.6 mV at tt, -4.5 to -0.9 mV at ss_cold, -3.6 to +0.1 mV at ss_hot and +0.4 to +5.7 mV at ff_cold (scratch transient). The frame, linearity and pedestal benches have not been run with the new tails.
 
 | Device | ss_cold idle | ss_cold reset | ss_hot idle | ss_hot reset | ff_cold idle | ff_cold reset |
 |---|---|---|---|---|---|---|
@@ -32,4 +32,4 @@ Margins in mV between vds and vdsat, with 10 uA tails and, in parentheses, with 
 
 MP1 and MP2 keep only 95 and 92 mV at ss_cold, and MP1 78 mV at ff_cold. At these corners the source of A2 still runs alone at its full copy (8 to 10 uA at ss_cold, 17 to 18 uA at ff_cold) until DA has charged, because A2's side that senses PRE carries almost no current while PRE is well above VRST. At ss_cold even 12 to 16 mV/ns costs A1's mirror 40 mV. Tails of 5 uA with RD cut to 2 um gave 105 and 107 mV at ss_cold and 97 mV at ff_cold, but the reset loop at ss_hot fell to 16 MHz and the injection residual in the scratch transient rose to 0.095 % (0.028 % with 10 uA tails, 0.010 % with 20 uA), too close to the 0.1 % row. Halving the output mirrors instead gave 0.115 %. Whatever the amplifier, the cold corners need roughly 30 mV more room for MP1, which MP3 has there (433 mV at ss_cold, 211 mV at ff_cold) but not at ss_hot (101 mV). The cascode bias has to give MP1 more at cold than at hot. RB2's drop does the reverse. With RB2 shorted and MB6 shrunk to 1/0.55, MP1 kept 153, 174 and 154 mV idle at ss_cold, ss_hot and ff_cold, no better. A regular-Vt MB6 with RB2 shorted gave 297, 181 and 355 mV, but left MP3 only 20 mV at ff_cold. A bias that takes a fraction of that threshold difference is the next thing to try.
 
-A2 itself needs 8 to 11 ns from the RST rise before its output conducts with 20 uA tails, and 10 to 18 ns with 10 uA tails, because BPA starts from VDD and DA, DB and G3 from their clamps. The oppoint bench's first snapshot, 2 ns after RST rises, finds all of A2 still off, so the switch MKA (its vds is DA) and the diodes MNA, MNB and MPC show about -40 mV there. The restore is still complete well before RST falls, and the injection row, which adds 200 ke- 25 ns into reset, is met at ss_hot and ff_cold.
+A2 itself needs 8 to 11 ns from the RST rise before its output conducts with 20 uA tails, and 10 to 18 ns with 10 uA tails, because BPA starts from VDD and DA, DB and G3 from their clamps. The oppoint bench's first snapshot, 2 ns after RST rises, finds all of A2 still off, so the switch MKA (its vds is DA) and the diodes MNA, MNB and MPC show about -40 mV there. The restore is still complete well before RST falls, and the injection row, which adds 200 ke- 25 ns into reset, is met at ss_cold, ss_hot and ff_cold.
