@@ -146,8 +146,14 @@ the entry says that the integrator was extracted.
        At the RST rise, closing Cr's switch shared the held charge between Cf and Cr at
        once, so Cr is now switched at IN and its free plate is held near VREF between
        resets, the mirror cascodes are 180/0.35 and their bias was retuned. The join now
-       moves IN by under 1 mV. Open: while A2 pulls PRE back at 28 to 40 mV/ns, MP1 and MP2
-       keep 94 and 91 mV at ss_cold, MP3 89 mV at ss_hot and MP1 70 mV at ff_cold.
+       moves IN by under 1 mV. What pulls PRE back after the rise is mostly A2's start-up,
+       whose sink and source turn on at different times and for a few nanoseconds drive IN
+       alone at up to twice a tail current. A2's tails went from 20 to 10 uA, which also
+       raised the reset loop's worst margin from 49.2 to 52.6 deg and took about 6.6 uA off
+       the frame's mean current. Open: MP1 and MP2 keep 95 and 92 mV at ss_cold and MP1
+       78 mV at ff_cold; ss_hot is met (MP3 101 mV). A2's own XMKA reads about -40 mV 2 ns
+       after the rise, while all of A2 is still off; it is a switch, not a signal-path
+       device, and the restore ends well within the reset (injection row).
      - scratch transients of the oppoint deck through the reset (schematic); injection and
        preamp_pm at every corner
    * - R14
