@@ -72,11 +72,14 @@ xbnn adcbn bot_on vmid 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=24 ad=6.96 as=6.96
 xbpn adcbn bot_off vmid vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * flip-around read: a 1 mS transconductor on 1.6 pF, 100 MHz of gain-bandwidth, whose output
-* current clips at 0.75 mA (behavioural, it belongs to the ADC)
-bampp vmid ampp i=0.75m*tanh((v(vmid)-v(adcbp))/0.75)
+* current clips at 0.75 mA (behavioural, it belongs to the ADC). It is held at VDD/2 until
+* 50 ns, because at the operating point its loop is open through the capacitors and its DC
+* gain drove the top plates, and through the off switches the channel's outputs, above VDD.
+vampen ampen 0 pwl(0 0 50n 0 51n 1)
+bampp vmid ampp i=v(ampen)*0.75m*tanh((v(vmid)-v(adcbp))/0.75) - (1-v(ampen))*1m*(v(ampp)-v(vmid))
 campp ampp vmid 1.6p
 rampp ampp vmid 100meg
-bampn vmid ampn i=0.75m*tanh((v(vmid)-v(adcbn))/0.75)
+bampn vmid ampn i=v(ampen)*0.75m*tanh((v(vmid)-v(adcbn))/0.75) - (1-v(ampen))*1m*(v(ampn)-v(vmid))
 campn ampn vmid 1.6p
 rampn ampn vmid 100meg
 xrnp ampp read_on adcp 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

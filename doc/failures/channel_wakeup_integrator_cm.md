@@ -1,14 +1,9 @@
-# Channel: the integrator's common mode after the wake-up
+# Benches: the ADC model's read amplifier pulled the channel's outputs above VDD
 
-The wakeup bench gives the first held result 0.10 % of full scale away from the third at tt and 0.12 % at ss_cold (extracted integrator, tree of commit e8b2a0a). A scratch copy of the wakeup deck that saves the bias lines, the outputs and PRE for seven frames shows where it comes from (tt, extracted integrator). The bias lines are settled to 0.1 mV by the first frame, but the integrator's output common mode is not:
+With the flip-around read in the harness, the first held results after EN rose were up to 0.1 % of full scale away from later ones (wakeup bench: 0.10 % at tt and 0.12 % at ss_cold, extracted integrator), and the linearity bench at ss_hot read 0.227 % FS of nonlinearity, against 0.039 % before the read changed. Its residuals fell frame by frame from -1.2 mV at the second step to zero at the last, which is a settling drift and not a bend of the transfer.
 
-| Frame after the wake-up | 0 | 1 | 2 | 3 | 4 to 6 |
-|---|---|---|---|---|---|
-| Output common mode at the end of PHIS (V) | 0.844 | 0.894 | 0.903 | 0.904 | 0.905 |
-| OUTP - OUTN at the end of PHIS, 50 ke- (mV) | 795.12 | 794.85 | 794.22 | 794.23 | 794.15 to 794.22 |
+A scratch copy of the wakeup deck that saved the outputs, PRE and the bias lines for seven frames (tt, extracted integrator) showed the bias settled by the first frame, but the integrator's output common mode at 1.43 V through the wake-up clear and 0.84, 0.89 and 0.90 V at the end of PHIS in the first three frames. With EN low the outputs sat at 2.13 V, above VDD.
 
-With EN low the integrator has no bias, and its outputs float up to 2.13 V, above VDD. Through the wake-up count the sequencer holds CLR high, and the outputs, shorted together, stay at 1.43 V, where the common-mode loop has run out of range. When CLR falls in frame 0 the common mode drops to 0.74 V after PHIR and recovers to VDD/2 over about three frames. While it does, the held difference is up to 0.09 % of full scale higher, so the first two results after the wake-up are off by that much.
+The outputs were not floating up by themselves. At the operating point the read amplifier's loop is open, because the sampling capacitors block DC, and its DC gain of 1e5 turned a 10 mV leakage offset on the bottom plate into an output pinned at 2.15 V by the read switches' junctions. That pulled the top plates up, and the top-plate switches, off but with their drains above VDD, pulled the channel's outputs up with them (scratch deck of the frame bench's first 300 ns, tt: outputs at 2.13 V with the amplifier and at 0.08 V with the earlier harness). The amplifier's 1.6 pF then kept the error for microseconds.
 
-Releasing CLR halfway through the wake-up count, so that the integrator idles with its resistors parked for the second half, made it worse: the first held result was 0.18 % from the third (wakeup bench, tt, extracted integrator, scratch change to the sequencer). The change was not kept.
-
-The benches that compare the first frames are touched by this. The pedestal bench compares the results of frames 1 and 2, and the linearity bench takes its 0 ke- point from frame 1. A designer placing the channel should discard the first two held results after EN rises. The cause is in the integrator's common-mode loop, whose range ends where its sense pair takes the whole tail current, and a clamp of the outputs to VDD/2 while EN is low, or a common-mode range that reaches 1.4 V, is the mend still to try on the drawn cell.
+The amplifier is now held at VDD/2 until 50 ns into the run, and the outputs start at 0.08 V as before. Releasing the integrator's clear halfway through the wake-up count was tried first, on the belief that the common-mode loop was stuck, and made the first result worse (0.18 %, wakeup bench, tt); that change was not kept.
