@@ -151,9 +151,10 @@ the entry says that the integrator was extracted.
        alone at up to twice a tail current. A2's tails went from 20 to 10 uA, which also
        raised the reset loop's worst margin from 49.2 to 52.6 deg and took about 6.6 uA off
        the frame's mean current. Open: MP1 and MP2 keep 95 and 92 mV at ss_cold and MP1
-       78 mV at ff_cold; ss_hot is met (MP3 101 mV). A2's own XMKA reads about -40 mV 2 ns
-       after the rise, while all of A2 is still off; it is a switch, not a signal-path
-       device, and the restore ends well within the reset (injection row).
+       78 mV at ff_cold; ss_hot is met (MP3 101 mV). A2's own diodes read -36 to -40 mV
+       2 ns after the rise, while all of A2 is still off and carries no current; its output
+       starts 10 to 18 ns after the rise, and the restore ends well within the reset
+       (injection row). Both stand in the open items.
      - scratch transients of the oppoint deck through the reset (schematic); injection and
        preamp_pm at every corner
    * - R14
@@ -191,8 +192,11 @@ the entry says that the integrator was extracted.
        so that no sample carries charge into the next HOLD edge. The earlier read from the
        floating bottom plates, with a single delay cell that gave only 0.4 ns, put 0.318 % FS
        of nonlinearity into the sample at ff_cold (CI run of 6cc12e3); the flip-around read
-       gives 0.016 % sampled against 0.025 % on the output, and 24.49 against 24.50 uV/e-
-       (`signoff sim` of the linearity bench at ff_cold, extracted integrator).
+       gives 0.012 % sampled against 0.022 % on the output, and 24.49 against 24.49 uV/e-
+       (linearity bench at ff_cold, extracted integrator, run H of commit 4de43ba). The read
+       amplifier is held at VDD/2 until 50 ns, because at the operating point its open loop
+       pulled the channel's outputs above VDD (failure note "Benches: the ADC model's read
+       amplifier pulled the channel's outputs above VDD").
      - frame, linearity and pedestal
    * - R17
      - The follower's isolated p-well needs a deep n-well, whose junctions load PRE, and the

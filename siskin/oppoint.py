@@ -29,7 +29,7 @@ ACTIVE = {"reset_amp": {"rst_rise", "clear"}}
 # are its triode bias resistors
 EXCLUDED = {
     "preamp": r"xmd\d*|xmsc|xmsr|xmdr|xmtr|xmbyn?|xmi[pn]\d|xmcd",
-    "reset_amp": r"xmd\d*|xms\w*|xmi[pn]\d*|xmen\w*|xmoff\w*",
+    "reset_amp": r"xmd\d*|xms\w*|xmi[pn]\d*|xmen\w*|xmoff\w*|xmk[abc]",
     "s2d": r"xmd\d*",
     "integrator": r"xmb1[45]|xmd\d+[pn]|xms[ab][pn]|xmp[ab]\d|xmc[pn]|xmco[pn]|xmdum\w*",
     "bias": r"xmoff\w*|xminv\w*|xmsu\d",

@@ -17,48 +17,73 @@ The channel runs at 2.5 MHz from a 40 MHz clock in a 16-cycle frame: reset with 
 
 ## Results
 
-Every figure below comes from one run, F: `bash .ci/run` in a clean clone of commit 6cc12e3 on 2026-12-20, which ran the unit tests, the Icarus sequencer test and `signoff run` on both configurations in 42 minutes on 8 cores. The integrator is simulated as its extracted layout and every other cell as its schematic, with the sequencer as sky130_fd_sc_hd transistor netlists in every channel bench. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). The noise is an estimate from .noise weighted by the dual-slope windows, not a transient measurement. The tree committed with this table differs from 6cc12e3 only in signoff/pending and the documents.
+Every figure below comes from one run, H: `bash .ci/run` in a clean clone of commit 4de43ba on 2026-12-21, which ran the unit tests, the Icarus sequencer benches and `signoff run` on both configurations in 98 minutes (5896 s) on 8 cores, with a few scratch simulations sharing the machine, and ended in SIGNOFF OPEN for the channel, with only the gain row open, and SIGNOFF PASS for the integrator. The integrator is simulated as its extracted layout and every other cell as its schematic, with the sequencer as sky130_fd_sc_hd transistor netlists in every channel bench. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). The noise is an estimate from .noise weighted by the dual-slope windows, not a transient measurement. The tree committed with this table differs from 4de43ba only in the documents, signoff/pending and the operating-point script's list of switches. The datasheet carries the same table. In the Source column, "S+X" stands for schematic cells with the extracted integrator, "X" for the extracted integrator alone, "M" for the real-number model against S+X, "RTL" for the sequencer's SystemVerilog in Icarus and "flow" for the sequencer's OpenROAD run.
 
-| Row | Limit | Typical (tt) | Worst | Worst at | Margin | Status |
-|---|---|---|---|---|---|---|
-| Charge gain, frame at typical | 13.6 to 18.4 uV/e- | 16.03 | 16.03 | tt | 2.37 | met |
-| Held full scale for 50 ke- | 0.45 to 1.45 V | 0.801 | 0.549 | ss_hot | 0.099 | met |
-| Supply current, frame mean | at most 2.6 mA | 2.579 | 2.579 | tt | 0.021 | met |
-| Charge gain, 11 steps | 13.6 to 18.4 uV/e- | 16.02 | 24.41 | ff_cold | -6.01 | missed at ss_cold (11.65), ss_hot (10.97) and ff_cold |
-| Integral nonlinearity | at most 0.25 % FS | 0.126 | 0.318 | ff_cold | -0.068 | missed at ff_cold on the sampled value (0.018 % on the output) |
-| Input-referred noise (estimate) | at most 120 e- rms | 97.6 | 119.4 | ss_hot | 0.6 | met |
-| 200 ke- injection, residual at end of reset | at most 0.1 % FS | 0.0036 | 0.0116 | ss_hot | 0.088 | met |
-| 20 mV pedestal, output shift | at most 0.1 % FS | 0.035 | 0.045 | ss_cold | 0.055 | met |
-| 20 mV pedestal over 8 mismatch samples | at most 0.1 % FS | | 0.040 | tt, sample 7 | 0.060 | met |
-| Preamp phase margin (RST low and high, 0.5 to 1.5 pF) | at least 55 deg | 61.3 | 57.8 | ss_hot, 0.5 pF | 2.8 | met |
-| Reset loop phase margin (0.5 to 1.5 pF) | at least 45 deg | 53.4 | 49.2 | ff_cold, 1.5 pF | 4.2 | met |
-| CMFB phase margin (integrate, clear, hold) | at least 55 deg | 84.1 | 83.7 | ff_cold | 28.7 | met |
-| S2D phase margin | at least 45 deg | 67.5 | 62.7 | ff_cold | 17.7 | met |
-| Integrator phase margin | at least 45 deg | 57.6 | 53.0 | ss_cold | 8.0 | met |
-| Bias current 1 us after a 10 us ramp | at least 1 uA | 10.06 | 7.00 | ss_cold | 6.0 | met |
-| Sequencer outputs unknown after reset | at most 0 | 0 | 0 | | 0 | met |
-| CMFB phase margin, extracted integrator alone | at least 55 deg | 84.1 | 83.6 | ff_cold | 28.6 | met |
-| Planted faults (A1's Miller switch inverted; a via left out of a Cint unit) | caught | | | | | caught by preamp_pm and by LVS |
+| Row | Limit | Typical (tt) | Worst | Worst at | Margin | Source | Status |
+|---|---|---|---|---|---|---|---|
+| Charge gain, frame at typical | 13.6 to 18.4 uV/e- | 16.14 | 16.14 | tt | 2.26 | S+X, frame | met |
+| Held full scale for 50 ke- | 0.45 to 1.45 V | 0.807 | 0.551 | ss_hot | 0.101 | S+X, frame | met |
+| Supply current, frame mean | at most 2.6 mA | 2.572 | 2.572 | tt | 0.028 | S+X, frame | met |
+| Charge gain, 11 steps | 13.6 to 18.4 uV/e- | 16.13 | 24.49 | ff_cold | -6.09 | S+X, linearity | missed at ss_cold (11.74), ss_hot (11.01) and ff_cold |
+| Integral nonlinearity | at most 0.25 % FS | 0.019 | 0.083 | ss_cold | 0.167 | S+X, linearity | met |
+| Integral nonlinearity, stretch | at most 0.1 % FS | 0.019 | 0.083 | ss_cold | 0.017 | S+X, linearity | met, gates nothing |
+| Input-referred noise (estimate) | at most 120 e- rms | 97.6 | 119.4 | ss_hot | 0.6 | S+X, noise | met |
+| Input-referred noise, stretch | at most 70 e- rms | 97.6 | 119.4 | ss_hot | -49.4 | S+X, noise | missed, gates nothing |
+| 200 ke- injection, residual at end of reset | at most 0.1 % FS | 0.0079 | 0.0256 | ss_hot | 0.074 | S+X, inject | met |
+| 20 mV pedestal, output shift | at most 0.1 % FS | 0.032 | 0.084 | ss_cold | 0.016 | S+X, pedestal | met |
+| 20 mV pedestal over 8 mismatch samples | at most 0.1 % FS |  | 0.029 | tt, sample 1 | 0.071 | S+X, pedestal | met |
+| Preamp phase margin (RST low and high, 0.5 to 1.5 pF) | at least 55 deg | 61.3 | 57.8 | ss_hot, 0.5 pF | 2.8 | S+X, preamp_loop | met |
+| Reset loop phase margin (0.5 to 1.5 pF) | at least 45 deg | 56.7 | 52.6 | ff_cold, 1.5 pF | 7.6 | S+X, reset_loop | met |
+| CMFB phase margin (integrate, clear, hold) | at least 55 deg | 84.1 | 83.7 | ff_cold | 28.7 | S+X, cmfb_loop | met |
+| CMFB phase margin, integrator alone | at least 55 deg | 84.1 | 83.6 | ff_cold | 28.6 | X, cmfb_loop | met |
+| S2D phase margin | at least 45 deg | 67.5 | 62.7 | ff_cold | 17.7 | S+X, s2d_loop | met |
+| Integrator phase margin | at least 45 deg | 57.6 | 53.0 | ss_cold | 8.0 | S+X, integrator_loop | met |
+| Bias current 1 us after a 10 us supply ramp | at least 1 uA | 10.06 | 7.00 | ss_cold | 6.0 | S+X, startup | met |
+| Model charge gain against the transistors | at most 2 % | 0.054 | 0.061 | ss_hot | 1.94 | M, model | met |
+| Sequencer bench, failed checks | at most 0 | 0 | 0 |  | 0 | RTL, sequencer | met |
+| Sequencer outputs unknown after reset | at most 0 | 0 | 0 |  | 0 | RTL, sequencer | met |
+| Flow: routing and DRC violations | at most 0 | 0 | 0 |  | 0 | flow | met |
+| Flow: setup slack, 5 % derate | at least 0 ns |  | 5.007 | slow | 5.007 | flow | met |
+| Flow: hold slack, 5 % derate | at least 0 ns |  | 0.198 | fast | 0.198 | flow | met |
+| Flow: timing derate, early and late | at least 5 % |  | 5 |  | 0 | flow | met |
+| Planted faults | caught |  |  |  |  | S+X, X, RTL | all four caught |
 
-The gain row misses at the three passive corners, because the gain follows (T / (R Cint)) * 2 / Cf with no trim and the kit moves the poly resistors and the MIM capacitors together; doc/design_review.rst gives the three attempts and the analysis. The nonlinearity row misses at ff_cold on the ADC's sampled value only: the bench reads the sample from floating bottom plates whose switch junctions follow the voltage, and the output difference itself is within 0.018 % FS. In run F, CI failed on that row and on the pedestal row's entry in the open items, which the pedestal no longer needed; the committed list carries the nonlinearity row and drops the pedestal's. The model, the sequencer's self-checking bench and its flow are not built yet. These rows, the design-review targets still short and the parts not built stand in signoff/pending. The stretch rows (noise 70 e-, nonlinearity 0.1 %) gate nothing.
+The gain row misses at the three passive corners, because the gain follows (T / (R Cint)) * 2 / Cf with no trim and the kit moves the poly resistors and the MIM capacitors together; the design review, section "The gain row", gives the three attempts and the analysis. It is the one row of the specification that is open. The design-review targets that are still short (the integrator's headroom during the ADC's kick and its hold settling, the summing-node error, A1's headroom at the RST rise at the cold corners, the reset amplifier's start, the follower's well junction and the integrator's common mode at fs_cold) stand in signoff/pending with their figures. The stretch rows (noise 70 e-, nonlinearity 0.1 %) gate nothing; the nonlinearity meets its stretch goal at every corner and the noise does not.
+
+The flow times the sequencer at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, the nearest that the kit has to the channel's corners.
 
 ## Blocks
 
 | Cell | Source | What it is |
 |---|---|---|
 | preamp | xschem/preamp.sch | A1: two-stage Miller charge amplifier, pfet_01v8_lvt folded-cascode input, Ahuja compensation, NMOS follower with its body in an isolated p-well; Cf of 50 fF as four MIM units in series, and in reset Cr of 0.45 pF with extra compensation |
-| reset_amp | xschem/reset_amp.sch | A2: symmetrical OTA near 100 uS, on only while RST is high, restoring PRE to VRST through IN |
+| reset_amp | xschem/reset_amp.sch | A2: symmetrical OTA near 80 uS with 10 uA tails, on only while RST is high, restoring PRE to VRST through IN |
 | s2d | xschem/s2d.sch | unity-gain inverting two-stage amplifier about VREF with res_high_po resistors |
 | integrator | xschem/integrator.sch, layout/integrator.tcl | fully differential folded-cascode OTA with resistive-averaging CMFB, Ra and Rb of about 79 kOhm as four 0.35 um wide segments, Cint of about 0.49 pF per side as two 10.62 um MIM units, steering, park and clear switches and their drivers; drawn in Magic |
 | bias | xschem/bias.sch | beta multiplier with start-up, four 10 uA PMOS outputs, off while EN is low |
-| sequencer | rtl/sequencer.sv | 16-cycle frame counter with a wake-up count, synthesised to sky130_fd_sc_hd cells and simulated as the kit's transistor netlists |
+| sequencer | rtl/sequencer.sv | 16-cycle frame counter with a wake-up count, synthesised to sky130_fd_sc_hd cells and simulated as the kit's transistor netlists in every channel bench |
+| model | model/channel_model.sv | timed real-number model of the channel around the sequencer RTL |
 | channel | spice/channel.spice | the top, wiring the cells together |
 
 Every cell is a wired xschem schematic with a symbol beside it. The netlists are built from the xschem sources (`make netlists`), the sequencer's cell netlist by Yosys (`make sequencer`) and the integrator's layout by Magic (`make layout`).
 
+## Model
+
+model/channel_model.sv is a timed real-number SystemVerilog model of the channel with the sequencer RTL inside, so HOLD and XFER come from the same logic as on silicon. It takes the packet in electrons at XFER, adds a noise draw from $dist_normal with a fixed seed, and ramps OUTP - OUTN during PHIR on the reset level and during PHIS on the signal level, as the integrator does. The held difference is OFFSET + GAIN * Q * (1 + BOW2 * x + BOW3 * x^2) with x = Q / 50 ke-. The channel model document gives its ports, parameters and plusargs.
+
+The model bench (`signoff sim signoff/channel.toml model --corner CORNER`, siskin/model.py) fits those parameters at a corner from three block runs on the corner's netlists: the preamp's charge to PRE, the S2D's transfer, and the integrator with its inputs at the reset level through PHIR and stepped apart in the gap before PHIS. The chain is g_pre (1 - g_s2d) g_int, with g_int taken against PRE - INV. The bench then runs the model in Icarus and the whole channel on transistors with 0, 25 and 50 ke-, and prints gain_error_pct, the model's endpoint gain against the channel's. `make sweep` runs the 101-step linearity sweep on the model at the four corners and records it with its curves in the model linearity sweep document.
+
+![Model transfer](doc/model_transfer.png)
+
+## Sequencer bench and flow
+
+tests/channel_tb.sv runs the model with the sequencer RTL in Icarus. It drives EN and a 40 MHz clock with 0.4 ns edges, checks every control edge of every frame, the 12.5 ns guards between controls that act on one node, the wake-up count, EN dropped and raised again with the clock running, and each held OUTP - OUTN against gain times packet, and prints its failed checks. The Icarus reset test (tests/sequencer_tb.sv) still fails on any unknown output after reset. Both run in `make rtl-test` and in the sequencer bench.
+
+flow/run.sh runs the sequencer through the kit's stock OpenROAD flow on sky130hd, from Yosys with the slang reader to the routed, filled layout and the flow's own DRC. It times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries together, with the clock at 25 ns on both edges, a 5 % early and late derate and hold repaired to 0.2 ns of margin. The kit has no fast library at 1.98 V, and the hold margin covers that step. The script reads the flow's own reports and prints violations (router DRC, antennas, KLayout DRC, slew, capacitance and fanout), the worst setup and hold slack over both corners and the derate read back from the final SDC. A report that is missing or cannot be read fails the bench. It runs with `make flow` or `signoff sim signoff/channel.toml sequencer_flow`.
+
 ## Layout
 
-The integrator is the drawn core. layout/integrator.tcl places the kit's device generators and wires them on named tracks, symmetric about a vertical centre line: a common-centroid input quad with dummies, Ra and Rb interleaved with dummy strips, the four Cint units in a 2 x 2 common-centroid array inside a ring of dummy units, mirrored switches, and the drivers and bias behind a substrate ring at the bottom edge. It measures 135 x 444 um (60,025 um2). Its own configuration, signoff/integrator.toml, passes DRC in both decks, LVS and capacitance extraction, and holds the CMFB row on the extracted cell alone. doc/integrator_layout.md describes the floorplan.
+The integrator is the drawn core. layout/integrator.tcl places the kit's device generators and wires them on named tracks, symmetric about a vertical centre line: a common-centroid input quad with dummies, Ra and Rb interleaved with dummy strips, the four Cint units in a 2 x 2 common-centroid array inside a ring of dummy units, mirrored switches, and the drivers and bias behind a substrate ring at the bottom edge. It measures 135 x 444 um (60,025 um2). Its own configuration, signoff/integrator.toml, passes DRC in both decks, LVS and capacitance extraction, and holds the CMFB row on the extracted cell alone. The integrator layout document describes the floorplan.
 
 ![Integrator layout](doc/integrator_layout.png)
 
@@ -85,10 +110,10 @@ While EN is low the bias is off and the sequencer holds RST and CLR high. When E
 | Figure | tt | ss_cold |
 |---|---|---|
 | EN rise to the first valid sample | 3.69 us | 3.69 us |
-| First held result against the third, settled one | 0.071 % FS | 0.012 % FS |
-| Supply current with EN low and the clock running | 17.9 uA | 14.8 uA |
+| First held result against the third, settled one | 0.077 % FS | 0.032 % FS |
+| Supply current with EN low and the clock running | 17.9 uA | 15.0 uA |
 
-From `signoff sim signoff/channel.toml wakeup` at tt and ss_cold, extracted integrator, on the tree of commit 44d3110. The wakeup bench has no row, so CI does not run it, and it was not rerun after the preamp, S2D, integrator and ADC-model changes that followed; the other two corners were not run.
+From `signoff sim signoff/channel.toml wakeup` at tt and ss_cold on the tree of commit 4de43ba (run H's), extracted integrator. The wakeup bench has no row, so CI does not run it, and the other two corners were not run. The count is set by the decoupling of A1's cascode gates, which the noise row needs (failure note "Channel: wrong results after EN rises with the clock running").
 
 ## Running it
 
@@ -101,14 +126,16 @@ make all
 signoff sim signoff/channel.toml frame --corner tt
 ```
 
-The tests (unit tests of the measurements, the sequencer test in Icarus, then the whole sign-off of both configurations) run with `make test`, and CI runs `bash .ci/run`, which installs what is missing first. The frame bench takes about 10 to 14 minutes at one corner on a loaded machine and the linearity bench about 20, because the sequencer clocks through its wake-up count in every channel bench and each clock edge costs the whole netlist a few seconds. `make oppoint` writes the operating-point margins at ss_cold and ff_cold to doc/operating_points.md (run on the committed tree), and `make crossed` runs each block's shortest bench at the crossed corners (doc/crossed_corners.md). Neither runs in CI.
+The tests (unit tests of the measurements and of the model's fit, the sequencer benches in Icarus, then the whole sign-off of both configurations) run with `make test`, and CI runs `bash .ci/run`, which installs what is missing first. Run H took 98 minutes on 8 cores against the 30-minute aim. The channel transients dominate it: the frame bench takes about 10 to 14 minutes at one corner on a loaded machine, the linearity bench about 20 and the model bench about 12, because the sequencer clocks through its wake-up count in every channel bench and each clock edge costs the whole netlist a few seconds, and the planted fault on the S2D reruns the model bench at every corner. `make sweep` runs the model's 101-step linearity sweep, `make flow` the sequencer's OpenROAD flow, `make oppoint` writes the operating-point margins at ss_cold and ff_cold, `make crossed` runs each block's shortest bench at the crossed corners and `make schematic-pictures` draws the schematic pictures of the datasheet. Only the flow runs in CI, through its bench.
 
 ## Measurements
 
-The gain and nonlinearity come from the ADC's sampled values, by siskin/linearity.py: the gain is the endpoint slope and the nonlinearity the largest distance from the endpoint line, in percent of the endpoint span. The harness models the ADC's input as bottom-plate sampling on 2 pF MIM per side, with the bottom-plate switch opening about 1 ns before the top-plate switches, and reads the sampled charge after HOLD falls. The benches also print the output difference just before HOLD falls with a direct_ prefix, so the channel's own error can be told from the sampling network's. The noise is an estimate from .noise, because ngspice has no periodic noise analysis. siskin/noise.py weights the integrated part of the output, referred to the detector source, by the dual-slope window |W(f)|^2 = (2 sin(pi f T) sin(pi f (T + Tgap)) / (pi f))^2, and adds the summing-node noise once, as it is sampled at the hold, and the clear's kT/C. siskin/oppoint.py reads the saturation margins from ngspice's device snapshots.
+The gain and nonlinearity come from the ADC's sampled values, by siskin/linearity.py: the gain is the endpoint slope and the nonlinearity the largest distance from the endpoint line, in percent of the endpoint span. The harness models the ADC's input as bottom-plate sampling on 2 pF MIM per side, with the bottom-plate switch opening about 1 ns before the top-plate switches, and reads the sample after HOLD falls as a flip-around stage would, with a behavioural amplifier of the ADC that drives each top plate until its bottom plate is back at VDD/2. The benches also print the output difference just before HOLD falls with a direct_ prefix, so the channel's own error can be told from the sampling network's. The noise is an estimate from .noise, because ngspice has no periodic noise analysis. siskin/noise.py weights the integrated part of the output, referred to the detector source, by the dual-slope window |W(f)|^2 = (2 sin(pi f T) sin(pi f (T + Tgap)) / (pi f))^2, and adds the summing-node noise once, as it is sampled at the hold, and the clear's kT/C. siskin/oppoint.py reads the saturation margins from ngspice's device snapshots.
 
 ## Documents
 
+- doc/datasheet.md: the channel for a designer who places it, with pins, operating conditions, frame timing, every row's figures with source and run, the unmet rows and the main curves.
+- doc/model.md and doc/model_sweep.md: the real-number model, its fit and the 101-step sweep.
 - doc/design_review.rst: the faults found in the plan and in the first channel, their fixes and the runs that cover them, and the analysis of the gain row.
 - doc/crossed_corners.md: each block's shortest bench at the crossed corners.
 - doc/operating_points.md: the smallest vds - vdsat of every signal-path transistor at ss_cold and ff_cold, written by `make oppoint`.

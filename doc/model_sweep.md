@@ -6,8 +6,8 @@ The channel model was swept over 101 packets from 0 to 50 ke- at each corner on 
 |---|---|---|---|---|---|
 | tt | 16.13 | 0.025 | 0.807 | met | met |
 | ss_cold | 11.79 | 0.004 | 0.590 | missed | met |
-| ss_hot | 11.07 | 0.016 | 0.553 | missed | met |
-| ff_cold | 24.45 | 0.087 | 1.223 | missed | met |
+| ss_hot | 11.07 | 0.015 | 0.553 | missed | met |
+| ff_cold | 24.45 | 0.088 | 1.223 | missed | met |
 
 ![Transfer](model_transfer.png)
 

@@ -6,6 +6,6 @@ The model read the sample from the floating bottom plates after it tied the top 
 
 The rest came from the switch timing. The harness gave the top-plate switches one kit delay cell after the bottom-plate switches, on the belief that this was about 1 ns. A run of the ADC network alone with ideal outputs and controls showed 0.4 ns at tt, while the bottom-plate switches, driven through a NOR gate, took 0.8 ns to open. The two switches opened together, so the top switches' channel charge, which follows the signal, reached the bottom plates before they floated. A held 0.4, 0.8 and 1.2 V read 3.2, 3.7 and 3.3 mV high, which is not even monotonic (scratch deck of the harness alone, tt).
 
-The harness now gives the top-plate switches three delay cells and starts the read two cells after that. The read works as a flip-around stage: a behavioural transconductor that belongs to the ADC drives each top plate until its bottom plate is back at VDD/2, so the junctions sit at the same voltage at the sample and at the read, and the top plate carries the sample. In the same scratch deck a held 0.4, 0.8 and 1.2 V then read 0.02, 0.07 and 0.11 mV low. Both plates still return to VDD/2 during XFER.
+The harness now gives the top-plate switches three delay cells and starts the read two cells after that. The read works as a flip-around stage: a behavioural transconductor that belongs to the ADC drives each top plate until its bottom plate is back at VDD/2, so the junctions sit at the same voltage at the sample and at the read, and the top plate carries the sample. In the same scratch deck a held 0.4, 0.8 and 1.2 V then read 0.02, 0.07 and 0.11 mV low. Both plates still return to VDD/2 during XFER. In the clean-clone CI run of commit 4de43ba (run H) the linearity bench at ff_cold reads 0.012 % FS on the sampled value and 0.022 % on the output difference, with 24.49 uV/e- on both.
 
 A first version of that amplifier was a 1e4 gain clipped by a tanh and followed by a 16 us RC. It slewed at 47 mV/us and held nothing within the frame (frame bench, tt). The transconductor into 1.6 pF has no such limit.

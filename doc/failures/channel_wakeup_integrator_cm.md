@@ -1,6 +1,6 @@
 # Benches: the ADC model's read amplifier pulled the channel's outputs above VDD
 
-With the flip-around read in the harness, the first held results after EN rose were up to 0.1 % of full scale away from later ones (wakeup bench: 0.10 % at tt and 0.12 % at ss_cold, extracted integrator), and the linearity bench at ss_hot read 0.227 % FS of nonlinearity, against 0.039 % before the read changed. Its residuals fell frame by frame from -1.2 mV at the second step to zero at the last, which is a settling drift and not a bend of the transfer.
+With the flip-around read in the harness, the first held results after EN rose were up to 0.1 % of full scale away from later ones (wakeup bench: 0.10 % at tt and 0.12 % at ss_cold, extracted integrator), and the linearity bench at ss_hot read 0.227 % FS of nonlinearity (a clean-clone CI run of commit 877bdf2, stopped before its end), against 0.039 % before the read changed (CI run of 6cc12e3). Its residuals fell frame by frame from -1.2 mV at the second step to zero at the last, which is a settling drift and not a bend of the transfer.
 
 A scratch copy of the wakeup deck that saved the outputs, PRE and the bias lines for seven frames (tt, extracted integrator) showed the bias settled by the first frame, but the integrator's output common mode at 1.43 V through the wake-up clear and 0.84, 0.89 and 0.90 V at the end of PHIS in the first three frames. With EN low the outputs sat at 2.13 V, above VDD.
 
