@@ -6,7 +6,15 @@ None of the changes below was kept. The integrator is still the one of run H, an
 
 Two scratch decks were used, neither of them in the repository.
 
-- A copy of the frame bench that saves SUMP, SUMN, PRE and INV and takes the largest |SUMP - SUMN| from 3 ns after PHIS rises to 1 ns before it falls in the 50 ke- frame, divided by the mean PRE - INV in that window. It also prints the output common mode 12.5 ns before HOLD falls and at the fall (`signoff sim` on a scratch configuration with `--schematic`). On run H's tree it gives 1.11 % at tt and 1.19 % at ff_cold, and the common mode moves by -2.25 mV (tt) and +0.19 mV (ff_cold) in the last 12.5 ns of HOLD, with 2.570 mA of supply current at tt. The open item's 1.06 % at tt came from a different scratch deck.
+- A copy of the frame bench that saves SUMP, SUMN, PRE and INV and takes the largest |SUMP - SUMN| from 3 ns after PHIS rises to 1 ns before it falls in the 50 ke- frame, divided by the mean PRE - INV in that window. It also prints how far the output common mode moves from 13.75 ns to 1.25 ns before HOLD falls, where the bench reads its direct_ figures (`signoff sim` on a scratch configuration with `--schematic`). On run H's tree it gives the figures below, with 2.570 mA of supply current at tt. The open item's 1.06 % at tt came from a different scratch deck.
+
+  | Corner | Summing-node error | Common mode, last 12.5 ns of HOLD |
+  |---|---|---|
+  | tt | 1.11 % | -2.25 mV |
+  | ss_cold | 1.02 % | -0.39 mV |
+  | ss_hot | 1.11 % | +0.88 mV |
+  | ff_cold | 1.19 % | +0.19 mV |
+
 - A cell-level deck: the integrator fed by the bias cell, PRE and INV held at VREF through PHIR and stepped apart by the corner's full scale at PRE (0.16 V at tt, 0.141 V at ss, 0.183 V at ff_cold) behind 200 Ohm before PHIS, and the ADC's 2 pF per side switched onto the outputs for HOLD. It runs in 5 s and reads 1.16 % at tt, 1.05 % at ss_cold, 1.15 % at ss_hot and 1.25 % at ff_cold, a little above the frame bench, so we compare only its own rows with each other.
 
 The noise figures are from the noise bench at ss_hot on the schematic, where run H's integrator gives 120.05 e- (119.4 e- extracted). The phase margins are from integrator_loop at ss_cold, 48.8 deg on run H's schematic (53.0 deg at tt).
@@ -55,7 +63,7 @@ With an ideal, unloaded average of the outputs in place of RCP and RCN, the cell
 
 The drift comes from VBNS, the gate line of the two folding sinks, with about 3.3 pF of sink gate on a 10 uA replica. When the kick unbalances the input pair, FP jumps by 0.44 V and pulls VBNS up by 10 mV through the sink's gate-drain capacitance. VBNS then undershoots by 2.5 mV and is still 0.3 mV low when HOLD falls (cell-level deck, tt). At 5.4 mS per sink, 0.3 mV is 1.6 uA in each sink, which the common-mode loop can only take up by moving the common mode. With an ideal 100 pF from VBNS to VSS the overshoot is gone (0.9006 V before HOLD, 0.9016 V at its end), and the same capacitor on VBPS, VBNC or VBPC alone changes nothing. In the scratch frame copy at tt, an ideal 30 pF on VBNS takes the late movement from -2.25 to -0.49 mV.
 
-A capacitor there is no fix on its own. In the cell-level deck 30 pF leaves -1.7 mV at ss_cold, +1.8 mV at ss_hot and +1.5 mV at ff_cold, and it costs headroom through the kick, because the sinks no longer back off while the pair is unbalanced. MKN then keeps 53 mV at ss_cold (78 mV without) and 47 mV at ff_cold (64 mV), and MCNP 27 mV at ss_cold. A replica with more current lowers VBNS's impedance instead, but doubling it in the cell-level deck moved the static common mode by 40 mV, because the replica's copies no longer matched the sinks, and it was not pursued.
+A capacitor there is no fix on its own. In the cell-level deck 30 pF leaves -1.7 mV at ss_cold, +1.8 mV at ss_hot and +1.5 mV at ff_cold, and it costs headroom through the kick, because the sinks no longer back off while the pair is unbalanced. MKN then keeps 53 mV at ss_cold (78 mV without) and 47 mV at ff_cold (64 mV), and MCNP 27 mV at ss_cold. Lowering VBNS's impedance instead, with two or three parallel copies of its replica branch (MB4, MB5 and MB6, 9.8 or 19.6 uA more), keeps the operating point but makes the late movement worse in the cell-level deck (-7.3 and -8.9 mV at tt, -8.6 and -11.6 mV at ff_cold). So VBNS's recovery is one of several slow terms of opposite sign, and run H's small figures at three corners come partly from their cancelling. A first try at the doubled replica with two-finger devices in place of parallel copies moved the static common mode by 40 mV, because the two-finger MB4 gave 3 % less current than two single fingers.
 
 ## Headroom through the kick
 
