@@ -55,13 +55,13 @@ Errors in % from the cell-level deck, noise in e- rms at ss_hot and phase margin
 
 Two of them were also run in the scratch frame copy. The 5 um capacitor sense gives 0.96 % at ff_cold (common mode +2.9 mV late in HOLD). The input cascode with the 11 um capacitor sense and the larger tail gives 0.84 % at tt with 2.609 mA, over the supply row, and 0.90 % at ff_cold (common mode -2.3 and +2.3 mV late in HOLD). Run H gives 1.11 % and 1.19 %.
 
-The cascode under the input pair halves the growth through the window, but it adds about 4 e- of noise, with the capacitor sense and the larger tail it takes the loop margin to 37.8 deg (36.8 deg at tt), and at ss_hot the folding nodes sit high enough that the pair and its cascode cannot both keep 100 mV. Sensing the common mode by capacitors alone removes RCP and RCN, whose 1.1 MOhm load the outputs and whose thermal noise reaches them, so at the noise figure of run H (units near 9.5 um) it is about 0.1 points better than run H at both corners, with about the same loop margin. That is the best trade found. With the remaining 30 uA in the tail as well, we expect about 1.05 % at ff_cold in the frame bench, still short of 1 %. It would also change the cmfb_loop bench, whose loop breaking cancels RCP and CCP by replicas.
+The cascode under the input pair halves the growth through the window, but it adds about 4 e- of noise. Together with the capacitor sense and the larger tail it takes the loop margin to 37.8 deg (36.8 deg at tt), and at ss_hot the folding nodes sit high enough that the pair and its cascode cannot both keep 100 mV. Sensing the common mode by capacitors alone removes RCP and RCN, whose 1.1 MOhm load the outputs and whose thermal noise reaches them, so at the noise figure of run H (units near 9.5 um) it is about 0.1 points better than run H at both corners, with about the same loop margin. That is the best trade found. With the remaining 30 uA in the tail as well, we expect about 1.05 % at ff_cold in the frame bench, still short of 1 %. It would also change the cmfb_loop bench, whose loop breaking cancels RCP and CCP by replicas.
 
 ## Common mode late in HOLD
 
 With an ideal, unloaded average of the outputs in place of RCP and RCN, the cell-level deck still moves the common mode by -4.1 mV at tt in the last 12.5 ns of HOLD (-1.0 mV with RCP and RCN). So the averaging resistors' lag is not the main cause there. At tt the common mode dips 114 mV when the ADC's capacitors connect, then overshoots to 15 mV above its level before HOLD and is still drifting back when HOLD falls.
 
-The drift comes from VBNS, the gate line of the two folding sinks, with about 3.3 pF of sink gate on a 10 uA replica. When the kick unbalances the input pair, FP jumps by 0.44 V and pulls VBNS up by 10 mV through the sink's gate-drain capacitance. VBNS then undershoots by 2.5 mV and is still 0.3 mV low when HOLD falls (cell-level deck, tt). At 5.4 mS per sink, 0.3 mV is 1.6 uA in each sink, which the common-mode loop can only take up by moving the common mode. With an ideal 100 pF from VBNS to VSS the overshoot is gone (0.9006 V before HOLD, 0.9016 V at its end), and the same capacitor on VBPS, VBNC or VBPC alone changes nothing. In the scratch frame copy at tt, an ideal 30 pF on VBNS takes the late movement from -2.25 to -0.49 mV.
+At tt most of the drift comes from VBNS, the gate line of the two folding sinks, with about 3.3 pF of sink gate on a 10 uA replica. When the kick unbalances the input pair, FP jumps by 0.44 V and pulls VBNS up by 10 mV through the sink's gate-drain capacitance. VBNS then undershoots by 2.5 mV and is still 0.3 mV low when HOLD falls (cell-level deck, tt). At 5.4 mS per sink, 0.3 mV is 1.6 uA in each sink, which the common-mode loop can only take up by moving the common mode. With an ideal 100 pF from VBNS to VSS the overshoot is gone (0.9006 V before HOLD, 0.9016 V at its end), and the same capacitor on VBPS, VBNC or VBPC alone changes nothing. In the scratch frame copy at tt, an ideal 30 pF on VBNS takes the late movement from -2.25 to -0.49 mV.
 
 A capacitor there is no fix on its own. In the cell-level deck 30 pF leaves -1.7 mV at ss_cold, +1.8 mV at ss_hot and +1.5 mV at ff_cold, and it costs headroom through the kick, because the sinks no longer back off while the pair is unbalanced. MKN then keeps 53 mV at ss_cold (78 mV without) and 47 mV at ff_cold (64 mV), and MCNP 27 mV at ss_cold. Lowering VBNS's impedance instead, with two or three parallel copies of its replica branch (MB4, MB5 and MB6, 9.8 or 19.6 uA more), keeps the operating point but makes the late movement worse in the cell-level deck (-7.3 and -8.9 mV at tt, -8.6 and -11.6 mV at ff_cold). So VBNS's recovery is one of several slow terms of opposite sign, and run H's small figures at three corners come partly from their cancelling. A first try at the doubled replica with two-finger devices in place of parallel copies moved the static common mode by 40 mV, because the two-finger MB4 gave 3 % less current than two single fingers.
 
