@@ -133,8 +133,11 @@ the entry says that the integrator was extracted.
        through a poly resistor in series with a triode device (MB14, MB15), whose resistance
        rises at the slow corner where IBIAS times the resistor falls. Steady margins are now
        at least 103 mV at ss_cold and ff_cold outside HOLD. Open: just after HOLD rises, the
-       ADC's kick takes MIP out of saturation at ff_cold (-109 mV) and MKN to 83 and 91 mV,
-       and at the end of HOLD at ff_cold MCPP keeps 74 mV.
+       ADC's kick takes MIP out of saturation at ff_cold (-98 mV) and MKN to 93 and 98 mV,
+       and at the end of HOLD at ff_cold MCPP keeps 77 mV. The kick pulls the outputs 0.3 to
+       0.5 V, and the pair steers more than a sink's 315 uA into one folding node. Sinks
+       that carry the whole tail would cost about 0.4 mA (failure note "Integrator:
+       summing-node error and hold settling after run H").
      - doc/operating_points.md (``make oppoint``, schematic); inl at every corner
    * - R13
      - A1's folding sinks kept 37 to 53 mV (16 to 28 mV at the RST edge), its mirror loads 14
@@ -164,9 +167,11 @@ the entry says that the integrator was extracted.
      - Resistive averaging of the outputs, linear over any swing, compared with the VDD/2
        divider by a small pair that injects current at the top-source drains only. cmfb_loop
        runs 0, 0.4 and 0.65 V of differential output in the integrate and hold states. Open:
-       in the last 12.5 ns of HOLD the common mode still moves by 1.0 to 1.4 mV at tt,
-       ss_cold and ss_hot and 2.8 mV at ff_cold against 1 mV, because the averaging
-       resistors' own capacitance delays part of the ADC's kick.
+       in the last 12.5 ns of HOLD the common mode still moves by -2.25 mV at tt against
+       1 mV (-0.39, +0.88 and +0.19 mV at ss_cold, ss_hot and ff_cold). Most of it at tt is
+       the sinks' gate line VBNS, which the kick pulls up through the sinks' gate-drain
+       capacitance and which recovers slowly. Decoupling it helps at tt only and costs
+       headroom at the kick, and a stiffer replica made it worse (same failure note).
      - cmfb_pm at every corner, on the extracted integrator alone too
    * - R15
      - The summing nodes sat 15 to 22 mV apart in the signal window, 5 to 7 % of the 320 mV
@@ -174,10 +179,12 @@ the entry says that the integrator was extracted.
      - degrades gain and INL
      - Ra and Rb of about 79 kOhm in four segments, each Cint two 0.24 pF MIM units, no
        compensation capacitor across the outputs, a 520 uA tail and a 480/0.35 input pair.
-       The error is now 1.01 to 1.19 % against 1 % (1.06 % at tt, 1.01 at ss_cold, 1.09 at
-       ss_hot, 1.19 at ff_cold), open. More R with less Cint would cut it by about 0.05
-       points per 15 % of R but adds about 3 e- of noise at ss_hot, where 0.6 e- of margin
-       is left.
+       The error is now 1.02 to 1.19 % against 1 % (1.11 % at tt, 1.02 at ss_cold, 1.11 at
+       ss_hot, 1.19 at ff_cold), open. It falls with the OTA's bandwidth, and every route
+       tried that widens it (a cascode under the input pair, the common mode sensed by
+       capacitors alone, a smaller load) costs 1 to 4 e- of noise at ss_hot, where 0.6 e- of
+       margin is left, or loop margin. More tail current is noise-neutral but buys about
+       0.011 points per 10 uA, and the supply row leaves 28 uA (same failure note).
      - linearity and noise at every corner; supply_current
    * - R16
      - The bench's ADC switch, a transmission gate of unequal devices, put 0.3 to 0.6 % of full
