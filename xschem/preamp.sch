@@ -579,7 +579,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 2660 355 2660 385 {lab=VDD}
 N 2660 385 2660 415 {lab=VDD}
 C {devices/lab_pin.sym} 2660 355 0 1 {name=l30 lab=VDD}
-T {regular-Vt diode at 5 uA. A quarter of its step below VCL
+T {regular-Vt diode. A quarter of its step below VCL
 takes the place of part of RB2's drop, which grows with
 temperature, so the mirror gets more room cold than hot} 3180 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2980 200 0 0 {name=MB9 W=20 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -596,8 +596,8 @@ N 2930 260 3000 260 {lab=VCR}
 N 3000 230 3000 260 {lab=VCR}
 N 3000 260 3000 350 {lab=VCR}
 C {devices/lab_wire.sym} 3000 300 0 1 {name=l270 lab=VCR}
-T {5 uA into the
-regular-Vt diode} 3120 370 0 0 0.2 0.2 {}
+T {4.7 uA at tt into the regular-Vt
+diode and the divider} 3120 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2980 380 0 0 {name=MB10 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
