@@ -55,10 +55,13 @@ Margins in mV between vds and vdsat, with the new bias and, in parentheses, with
 | Input-referred noise | noise, ss_hot | 119.4 e- | 119.3 e- |
 | | noise, tt | 97.6 e- | 97.7 e- |
 | 200 ke- injection residual | inject, ss_hot | 0.0256 % FS | 0.0256 % FS |
+| | inject, ss_cold | 0.0093 % FS | 0.0097 % FS |
+| | inject, ff_cold | 0.0025 % FS | 0.0026 % FS |
+| Reset loop phase margin, cdet 1.5 pF | reset_loop, ff_cold | 52.6 deg | 52.6 deg |
 | Supply current, frame mean | frame, tt | 2.572 mA | 2.577 mA |
 | Charge gain, frame | frame, tt | 16.14 uV/e- | 16.14 uV/e- |
 
-The "before" figures at ss_hot and tt are those of the sign-off run in the README, and the two others come from the same bench on the resistor bias. In the regenerated operating-point table (doc/operating_points.md) the smallest margin of A1 over the nine snapshots is now 115 mV at ss_cold (MS2, unchanged) and 135 mV at ff_cold (MP3, as RST rises with 50 ke- held), and MP1 and MP2 keep at least 178 mV. The new devices keep 399 mV or more (MB10).
+The "before" figures of the injection at ss_cold and ff_cold are those given above for the 10 uA tails, the phase margins at ss_cold and ff_cold come from the same bench on the resistor bias, and the rest are those of the sign-off run in the README. In the regenerated operating-point table (doc/operating_points.md) the smallest margin of A1 over the nine snapshots is now 115 mV at ss_cold (MS2, unchanged) and 135 mV at ff_cold (MP3, as RST rises with 50 ke- held), and MP1 and MP2 keep at least 178 mV. The new devices keep 399 mV or more (MB10).
 
 We also tried a bias that follows the mirror itself, with VCP halfway between the replica and a stack of an MP1 replica and an MP3 replica, and RB2 shorted. It kept MP1 and MP3 at 120 mV each at ss_hot, but MP1 only 113 mV at ff_cold, and it needed 600 kOhm of divider for 1 uA, so it was not kept.
 
