@@ -558,16 +558,16 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2000 380 0 0 {name=l31 lab=IBIAS}
 N 2040 380 2040 410 {lab=VSS}
 C {devices/lab_pin.sym} 2040 410 0 1 {name=l32 lab=VSS}
-T {divider, 38 k over 116 k: VCP sits
+T {divider, 37 k over 114 k: VCP sits
 a quarter of the way from VCL to VCR} 2460 315 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2320 340 0 0 {name=RB4 W=0.35 L=41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2320 340 0 0 {name=RB4 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2300 340 0 0 {name=l264 lab=VSS}
 N 2320 370 2320 385 {lab=VCP}
 N 2320 385 2320 400 {lab=VCP}
 N 2320 385 2620 385 {lab=VCP}
 C {devices/lab_wire.sym} 2560 385 0 0 {name=l265 lab=VCP}
 T {divider} 2460 425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2320 430 0 0 {name=RB5 W=0.35 L=126 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2320 430 0 0 {name=RB5 W=0.35 L=124 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2300 430 0 0 {name=l266 lab=VSS}
 N 2320 460 2320 490 {lab=VCR}
 C {devices/lab_pin.sym} 2320 490 0 1 {name=l267 lab=VCR}

@@ -36,14 +36,14 @@ So the fix had to come from A1's side. MP1 and MP3 share the room between VDD an
 
 ## Cascode bias from a threshold step
 
-VCP is now the tap of a divider between two diode nodes. VCL is the old replica (MB6 under RB2, 10 uA from MB5), and VCR is a regular-Vt pfet_01v8 diode MB9 (20/0.35) on MB10 (1/2, which sinks 3.0 to 5.0 uA at ss_cold to ff_cold, 4.7 uA at tt). RB4 (41 um, about 38 kOhm) and RB5 (126 um, about 116 kOhm) put VCP a quarter of the way from VCL to VCR, so the mirror gets about three quarters of RB2's drop plus a quarter of the step between the two kinds of pfet. That step moves little with temperature (MB9's VSG less MB6's is 0.43 V at ss_cold and 0.40 V at ss_hot), while RB2's drop grows (0.31 V at ss_cold, 0.42 V at ss_hot), so the cold corners gain against ss_hot. The step is largest at ff_cold (0.58 V), where the edge costs MP1 the most. These levels are from a scratch operating point with PRE at VREF (schematic). RB2 went from 39 to 37.7 um to keep ss_hot in the middle of its window. VDD - VCP is now 0.957 V at ss_cold, 0.837 V at ss_hot and 0.890 V at ff_cold.
+VCP is now the tap of a divider between two diode nodes. VCL is the old replica (MB6 under RB2, 10 uA from MB5), and VCR is a regular-Vt pfet_01v8 diode MB9 (20/0.35) on MB10 (1/2, which sinks 3.0 to 5.0 uA at ss_cold to ff_cold, 4.7 uA at tt). RB4 (40 um, about 37 kOhm) and RB5 (124 um, about 114 kOhm) put VCP a quarter of the way from VCL to VCR, so the mirror gets about three quarters of RB2's drop plus a quarter of the step between the two kinds of pfet. That step moves little with temperature (MB9's VSG less MB6's is 0.43 V at ss_cold and 0.40 V at ss_hot), while RB2's drop grows (0.31 V at ss_cold, 0.42 V at ss_hot), so the cold corners gain against ss_hot. The step is largest at ff_cold (0.58 V), where the edge costs MP1 the most. These levels are from a scratch operating point with PRE at VREF (schematic). RB2 went from 39 to 37.7 um to keep ss_hot in the middle of its window. VDD - VCP is now 0.957 V at ss_cold, 0.837 V at ss_hot and 0.890 V at ff_cold.
 
 | Device | ss_cold idle | ss_cold reset | ss_hot idle | ss_hot reset | ff_cold idle | ff_cold reset | tt idle | tt reset |
 |---|---|---|---|---|---|---|---|---|
-| MP1 | 178 (133) | 141 (94) | 148 (168) | 118 (138) | 205 (132) | 153 (78) | 173 (150) | 133 (109) |
-| MP2 | 179 (133) | 138 (91) | 163 (183) | 128 (149) | 238 (162) | 180 (103) | 199 (175) | 153 (128) |
-| MP3 | 418 (466) | 386 (433) | 144 (122) | 122 (100) | 186 (264) | 135 (211) | 156 (181) | 115 (139) |
-| MP4 | 428 (472) | 402 (446) | 307 (286) | 281 (260) | 657 (731) | 617 (691) | 477 (500) | 443 (466) |
+| MP1 | 179 (133) | 141 (94) | 148 (168) | 118 (138) | 205 (132) | 153 (78) | 173 (150) | 133 (109) |
+| MP2 | 179 (133) | 138 (91) | 163 (183) | 128 (149) | 239 (162) | 180 (103) | 199 (175) | 153 (128) |
+| MP3 | 418 (466) | 385 (433) | 144 (122) | 122 (100) | 186 (264) | 135 (211) | 156 (181) | 115 (139) |
+| MP4 | 428 (472) | 401 (446) | 307 (286) | 281 (260) | 657 (731) | 617 (691) | 477 (500) | 443 (466) |
 
 Margins in mV between vds and vdsat, with the new bias and, in parentheses, with the resistor bias, both with 10 uA tails, from the scratch transient above (schematic). MC2, MS1, MS2 and MNF do not change. The divider and the regular-Vt branch add 4.9 uA to the frame's mean current. After the change (schematic cells, extracted integrator):
 
@@ -61,7 +61,7 @@ Margins in mV between vds and vdsat, with the new bias and, in parentheses, with
 | Supply current, frame mean | frame, tt | 2.572 mA | 2.577 mA |
 | Charge gain, frame | frame, tt | 16.14 uV/e- | 16.14 uV/e- |
 
-The "before" figures of the injection at ss_cold and ff_cold are those given above for the 10 uA tails, the phase margins at ss_cold and ff_cold come from the same bench on the resistor bias, and the rest are those of the sign-off run in the README. In the regenerated operating-point table (doc/operating_points.md) the smallest margin of A1 over the nine snapshots is now 115 mV at ss_cold (MS2, unchanged) and 135 mV at ff_cold (MP3, as RST rises with 50 ke- held), and MP1 and MP2 keep at least 178 mV. The new devices keep 399 mV or more (MB10).
+The checks in this table and the operating-point table were run with RB4 and RB5 at 41 and 126 um. They went to 40 and 124 um afterwards, because with the bias off (EN low) the wakeup bench's first operating point at ss_hot did not converge with 41 and 126 um (source stepping failed, as gmin stepping also does on the resistor bias), and converges with 40 and 124 um at all four corners. The margins in the table above are with 40 and 124 um and moved by 1 mV at most. The "before" figures of the injection at ss_cold and ff_cold are those given above for the 10 uA tails, the phase margins at ss_cold and ff_cold come from the same bench on the resistor bias, and the rest are those of the sign-off run in the README. In the regenerated operating-point table (doc/operating_points.md) the smallest margin of A1 over the nine snapshots is now 115 mV at ss_cold (MS2, unchanged) and 135 mV at ff_cold (MP3, as RST rises with 50 ke- held), and MP1 and MP2 keep at least 178 mV. The new devices keep 399 mV or more (MB10).
 
 We also tried a bias that follows the mirror itself, with VCP halfway between the replica and a stack of an MP1 replica and an MP3 replica, and RB2 shorted. It kept MP1 and MP3 at 120 mV each at ss_hot, but MP1 only 113 mV at ff_cold, and it needed 600 kOhm of divider for 1 uA, so it was not kept.
 
