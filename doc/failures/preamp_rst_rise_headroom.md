@@ -58,6 +58,8 @@ Margins in mV between vds and vdsat, with the new bias and, in parentheses, with
 | | inject, ss_cold | 0.0093 % FS | 0.0097 % FS |
 | | inject, ff_cold | 0.0025 % FS | 0.0026 % FS |
 | Reset loop phase margin, cdet 1.5 pF | reset_loop, ff_cold | 52.6 deg | 52.6 deg |
+| 20 mV pedestal, output shift | pedestal, ss_cold | 0.044 % FS | 0.035 % FS |
+| Integral nonlinearity | linearity, ss_cold | 0.083 % FS | 0.073 % FS |
 | Supply current, frame mean | frame, tt | 2.572 mA | 2.577 mA |
 | Charge gain, frame | frame, tt | 16.14 uV/e- | 16.14 uV/e- |
 | First held result after EN, against a settled one | wakeup, tt | 0.077 % FS | 0.079 % FS |
@@ -65,7 +67,7 @@ Margins in mV between vds and vdsat, with the new bias and, in parentheses, with
 | | wakeup, ss_hot | | 0.046 % FS |
 | | wakeup, ff_cold | | 0.073 % FS |
 
-The checks in this table and the operating-point table were run with RB4 and RB5 at 41 and 126 um. They went to 40 and 124 um afterwards, because with the bias off (EN low) the wakeup bench's first operating point at ss_hot did not converge with 41 and 126 um (source stepping failed, as gmin stepping also does on the resistor bias), and converges with 40 and 124 um at all four corners. The margins in the table above, the noise at ss_hot (119.3 e-) and the wakeup bench at ss_cold and ss_hot are with 40 and 124 um, and the margins moved by 1 mV at most. The "before" figures of the injection at ss_cold and ff_cold are those given above for the 10 uA tails, the phase margins at ss_cold and ff_cold come from the same bench on the resistor bias, and the rest are those of the sign-off run in the README. In the regenerated operating-point table (doc/operating_points.md) the smallest margin of A1 over the nine snapshots is now 115 mV at ss_cold (MS2, unchanged) and 135 mV at ff_cold (MP3, as RST rises with 50 ke- held), and MP1 and MP2 keep at least 178 mV. The new devices keep 399 mV or more (MB10).
+The checks in this table and the operating-point table were run with RB4 and RB5 at 41 and 126 um. They went to 40 and 124 um afterwards, because with the bias off (EN low) the wakeup bench's first operating point at ss_hot did not converge with 41 and 126 um (source stepping failed, as gmin stepping also does on the resistor bias), and converges with 40 and 124 um at all four corners. The margins in the table above, the noise at ss_hot (119.3 e-) and the wakeup bench at ss_cold and ss_hot are with 40 and 124 um, and the margins moved by 1 mV at most. The "before" figures of the injection at ss_cold and ff_cold are those given above for the 10 uA tails, the phase margins at ss_cold and ff_cold and the pedestal come from the same bench on the resistor bias, and the rest are those of the sign-off run in the README. In the regenerated operating-point table (doc/operating_points.md) the smallest margin of A1 over the nine snapshots is now 115 mV at ss_cold (MS2, unchanged) and 135 mV at ff_cold (MP3, as RST rises with 50 ke- held), and MP1 and MP2 keep at least 178 mV. The new devices keep 399 mV or more (MB10).
 
 We also tried a bias that follows the mirror itself, with VCP halfway between the replica and a stack of an MP1 replica and an MP3 replica, and RB2 shorted. It kept MP1 and MP3 at 120 mV each at ss_hot, but MP1 only 113 mV at ff_cold, and it needed 600 kOhm of divider for 1 uA, so it was not kept.
 
