@@ -6,11 +6,11 @@ siskin-cds frame: 0 and 50 ke- through the whole channel
 .param tpacket={tfirst + tframe + 8.2*tclk}
 .param treturn={tfirst + 2*tframe + 1.5*tclk}
 vdet src 0 pwl(0 0 {tpacket} 0 {tpacket + 2n} {-packet*electron/cref} {treturn} {-packet*electron/cref} {treturn + 2n} 0)
+ven en_src 0 pwl(0 0 1.5n 0 2.5n {vdd})
 vrst vrst_src 0 0.45
 
 xch in vref vrst en clk outp outn hold xfer vdd 0 channel
 .include benches/harness.inc
-.include benches/awake.inc
 
 .save v(adcp) v(adcn) i(vdd) v(xch.xana.pre) v(outp) v(outn) v(hold) v(xch.rst)
 .tran 1n {tfirst + 2*tframe + 3.6*tclk} 0 1n

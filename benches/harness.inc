@@ -1,11 +1,12 @@
 * Channel bench harness: supply, references, clock, detector and the ADC's sampling network
-* A deck defines vdet (the detector source, node src), vrst (node vrst_src), ven (node en_src)
-* and tfirst, the start of frame 1, places the channel between in, outp, outn, hold and xfer,
-* and includes this. Frame 1 holds frame 0's result. Most decks take ven and tfirst from
-* awake.inc, which starts the channel at the end of its wake-up count.
+* A deck defines vdet (the detector source, node src), vrst (node vrst_src) and ven (node
+* en_src), places the channel between in, outp, outn, hold and xfer, and includes this.
+* Where EN rises at once, the sequencer holds the preamp in reset and the integrator cleared for its wake-up count of 128 cycles from the clock's start, frame 0
+* begins on the 130th clock edge, and frame 1 holds frame 0's result. The decks count their
+* frames from tfirst, the start of frame 1.
 
 .param vdd=1.8 cdet=1p
-.param tclk=25n tframe=400n twarm=100n
+.param tclk=25n tframe=400n twarm=100n wake=128 tfirst={twarm + (1 + wake)*tclk + tframe}
 .param electron=1.602176634e-19 cref=1p
 .options klu
 

@@ -7,13 +7,13 @@ siskin-cds inject: 200 ke- arriving 25 ns into reset
 .param tinject={tfirst + tframe + 1.5*tclk}
 .param vpacket={-50000*electron/cref}
 .param vinject={-200000*electron/cref}
+ven en_src 0 pwl(0 0 1.5n 0 2.5n {vdd})
 vdet src 0 pwl(0 0 {tpacket} 0 {tpacket + 2n} {vpacket} {tinject} {vpacket} {tinject + 2n} {vpacket + vinject})
 vdetb srcb 0 pwl(0 0 {tpacket} 0 {tpacket + 2n} {vpacket})
 vrst vrst_src 0 0.45
 
 xch in vref vrst en clk outp outn hold xfer vdd 0 channel
 .include benches/harness.inc
-.include benches/awake.inc
 
 * Second channel's analog path, run by the first channel's sequencer to save its simulation time.
 * Its outputs carry wire loads only.

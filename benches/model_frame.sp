@@ -10,11 +10,11 @@ vdet src 0 pwl(0 0
 + {tfirst + 2*tframe + 8.2*tclk} 0 {tfirst + 2*tframe + 8.2*tclk + 2n} {vpacket3}
 + {tfirst + 3*tframe + 1.5*tclk} {vpacket3} {tfirst + 3*tframe + 1.5*tclk + 2n} 0
 + )
+ven en_src 0 pwl(0 0 1.5n 0 2.5n {vdd})
 vrst vrst_src 0 0.45
 
 xch in vref vrst en clk outp outn hold xfer vdd 0 channel
 .include benches/harness.inc
-.include benches/awake.inc
 
 .save v(adcp) v(adcn) v(outp) v(outn)
 .tran 1n {tfirst + 3*tframe + 3.6*tclk} 0 1n

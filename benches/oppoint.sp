@@ -4,7 +4,6 @@ siskin-cds operating points through a 50 ke- frame
 * 50 ke-, and in frame 2, which holds that result for the ADC.
 
 .param packet=50000
-.param wake=128 tfirst={twarm + (1 + wake)*tclk + tframe}
 .param tpacket={tfirst + 8.2*tclk}
 .param treturn={tfirst + tframe + 1.5*tclk}
 ven en_src 0 pwl(0 0 1.5n 0 2.5n {vdd})

@@ -3,7 +3,6 @@ siskin-cds wake-up: EN rises with the clock running, 50 ke- in every frame
 * It then rises 5 ns before a clock edge, so that frame 0 after the wake-up count starts at t0.
 * The first held result (frame 0's, held in frame 1) is compared with frame 2's, held in frame 3.
 
-.param wake=128
 .param ton={twarm + 20*tclk - 5n}
 .param t0={twarm + (21 + wake)*tclk}
 .param vpacket={-50000*electron/cref}

@@ -268,10 +268,7 @@ the entry says that the integrator was extracted.
        holds HOLD low until the second frame, and A1's bias filter bypass is an nfet that
        conducts well at 1.62 V. The integrator no longer draws current from its own
        resistor dividers when IBIAS is off.
-     - wakeup at every corner, as the channel configuration's own row wakeup_first_result
-       (wake_error_pct at most 0.1 % FS; idd_off_ua printed); the sequencer test. The other
-       channel benches start at the end of the wake-up count (failure note "Benches: the
-       wake-up's residue in the first two frames").
+     - wakeup at every corner (wake_error_pct, idd_off_ua); the sequencer test
 
 The gain row
 ------------

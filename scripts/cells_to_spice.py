@@ -74,11 +74,7 @@ def main(argv):
             if len(bits) != 1 or not isinstance(bits[0], int):
                 sys.exit(f"cell {name} ({kind}) pin {pin} is tied to a constant; map constants to tie cells first")
             nodes.append(names[bits[0]])
-        # Registers are named after their output, so that a bench can set their state by name
-        if "__df" in kind:
-            lines.append(f"xreg_{names[cell['connections']['Q'][0]]} {' '.join(nodes)} {kind}")
-        else:
-            lines.append(f"x{index} {' '.join(nodes)} {kind}")
+        lines.append(f"x{index} {' '.join(nodes)} {kind}")
     lines.append(f".ends {top}")
     target.write_text("\n".join(lines) + "\n")
 
