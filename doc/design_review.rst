@@ -153,14 +153,14 @@ the entry says that the integrator was extracted.
        whose sink and source turn on at different times and for a few nanoseconds drive IN
        alone at up to twice a tail current. A2's tails went from 20 to 10 uA, which also
        raised the reset loop's worst margin from 49.2 to 52.6 deg and took about 6.6 uA off
-       the frame's mean current. The mirror cascode's bias VCP is now a quarter of the way
-       from the lvt replica to a regular-Vt diode, so the mirror gets more room at the cold
-       corners, where the threshold step is larger, than at ss_hot. MP1, MP2 and MP3 keep at
-       least 118 mV through the RST edges at ss_cold, ss_hot and ff_cold (115 mV at tt).
-       Open: A2's own diodes read -36 to -40 mV 2 ns after the rise, while all of A2 is
-       still off and carries no current; its output starts 10 to 18 ns after the rise, and
-       the restore ends well within the reset (injection row). At the crossings fs_hot and
-       ff_hot_lv the mirror and its cascode do not both fit. Both stand in the open items.
+       the frame's mean current. Open: MP1 and MP2 keep 95 and 92 mV at ss_cold and MP1
+       78 mV at ff_cold; ss_hot is met (MP3 101 mV). A cascode bias a quarter of the way
+       from the lvt replica to a regular-Vt diode met 100 mV at every locked corner but made
+       the inject bench's operating point at ss_cold stall in ngspice's transient fallback,
+       and was not kept. A2's own diodes read -36 to -40 mV 2 ns after the rise, while all of
+       A2 is still off and carries no current; its output starts 10 to 18 ns after the rise,
+       and the restore ends well within the reset (injection row). At the crossings fs_hot
+       and ff_hot_lv the mirror and its cascode do not both fit. All stand in the open items.
      - scratch transients of the oppoint deck through the reset (schematic); injection and
        preamp_pm at every corner
    * - R14

@@ -525,9 +525,9 @@ C {sky130_fd_pr/res_high_po.sym} 1600 510 0 0 {name=RB3B W=1.41 L=58 model=res_h
 C {devices/lab_pin.sym} 1580 510 0 0 {name=l41 lab=VSS}
 N 1600 540 1600 560 {lab=VSS}
 C {devices/lab_pin.sym} 1600 560 0 1 {name=l42 lab=VSS}
-T {35 k, with the divider 0.33 to 0.41 V
+T {36 k, keeps 0.29 to 0.43 V
 across the mirror} 2150 85 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2040 100 0 0 {name=RB2 W=0.35 L=37.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2040 100 0 0 {name=RB2 W=0.35 L=39 model=res_high_po spiceprefix=X mult=1}
 N 2040 70 2040 40 {lab=VDD}
 C {devices/lab_pin.sym} 2040 40 0 1 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 2020 100 0 0 {name=l26 lab=VSS}
@@ -541,14 +541,22 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 2040 200 2160 200 {lab=VDD}
 C {devices/lab_pin.sym} 2160 200 0 1 {name=l28 lab=VDD}
-N 2000 200 1970 200 {lab=VCL}
-N 1970 200 1970 260 {lab=VCL}
-N 1970 260 2040 260 {lab=VCL}
-N 2040 230 2040 260 {lab=VCL}
-N 2040 260 2040 310 {lab=VCL}
-N 2040 310 2040 350 {lab=VCL}
-N 2040 310 2320 310 {lab=VCL}
-C {devices/lab_wire.sym} 2100 310 0 0 {name=l29 lab=VCL}
+N 2000 200 1970 200 {lab=VCP}
+N 1970 200 1970 260 {lab=VCP}
+N 1970 260 2040 260 {lab=VCP}
+N 2040 230 2040 260 {lab=VCP}
+N 2040 260 2040 310 {lab=VCP}
+N 2040 310 2040 350 {lab=VCP}
+N 2040 310 2140 310 {lab=VCP}
+C {devices/lab_wire.sym} 2100 310 0 0 {name=l29 lab=VCP}
+T {0.8 pF on VCP} 2300 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 310 0 0 {name=MD4 W=10 L=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 2180 280 2180 310 {lab=VDD}
+N 2180 310 2180 340 {lab=VDD}
+C {devices/lab_pin.sym} 2180 280 0 1 {name=l30 lab=VDD}
 T {10 uA into the pmos
 cascode replica} 2160 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 380 0 0 {name=MB5 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -558,53 +566,6 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2000 380 0 0 {name=l31 lab=IBIAS}
 N 2040 380 2040 410 {lab=VSS}
 C {devices/lab_pin.sym} 2040 410 0 1 {name=l32 lab=VSS}
-T {divider, 37 k over 114 k: VCP sits
-a quarter of the way from VCL to VCR} 2460 315 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2320 340 0 0 {name=RB4 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2300 340 0 0 {name=l264 lab=VSS}
-N 2320 370 2320 385 {lab=VCP}
-N 2320 385 2320 400 {lab=VCP}
-N 2320 385 2620 385 {lab=VCP}
-C {devices/lab_wire.sym} 2560 385 0 0 {name=l265 lab=VCP}
-T {divider} 2460 425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2320 430 0 0 {name=RB5 W=0.35 L=124 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2300 430 0 0 {name=l266 lab=VSS}
-N 2320 460 2320 490 {lab=VCR}
-C {devices/lab_pin.sym} 2320 490 0 1 {name=l267 lab=VCR}
-T {0.8 pF on VCP} 2780 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 385 0 0 {name=MD4 W=10 L=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-N 2660 355 2660 385 {lab=VDD}
-N 2660 385 2660 415 {lab=VDD}
-C {devices/lab_pin.sym} 2660 355 0 1 {name=l30 lab=VDD}
-T {regular-Vt diode. A quarter of its step below VCL
-takes the place of part of RB2's drop, which grows with
-temperature, so the mirror gets more room cold than hot} 3180 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2980 200 0 0 {name=MB9 W=20 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-N 3000 140 3000 170 {lab=VDD}
-C {devices/lab_pin.sym} 3000 140 0 1 {name=l268 lab=VDD}
-N 3000 200 3120 200 {lab=VDD}
-C {devices/lab_pin.sym} 3120 200 0 1 {name=l269 lab=VDD}
-N 2960 200 2930 200 {lab=VCR}
-N 2930 200 2930 260 {lab=VCR}
-N 2930 260 3000 260 {lab=VCR}
-N 3000 230 3000 260 {lab=VCR}
-N 3000 260 3000 350 {lab=VCR}
-C {devices/lab_wire.sym} 3000 300 0 1 {name=l270 lab=VCR}
-T {4.7 uA at tt into the regular-Vt
-diode and the divider} 3120 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2980 380 0 0 {name=MB10 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2960 380 0 0 {name=l271 lab=IBIAS}
-N 3000 380 3000 410 {lab=VSS}
-C {devices/lab_pin.sym} 3000 410 0 1 {name=l272 lab=VSS}
 T {switch drivers} 2150 -600 0 0 0.4 0.4 {}
 N 2150 -340 2230 -340 {lab=RST}
 N 2230 -420 2230 -340 {lab=RST}

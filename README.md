@@ -17,7 +17,7 @@ The channel runs at 2.5 MHz from a 40 MHz clock in a 16-cycle frame: reset with 
 
 ## Results
 
-Every figure below comes from one run, H: `bash .ci/run` in a clean clone of commit 4de43ba on 2026-12-21, which ran the unit tests, the Icarus sequencer benches and `signoff run` on both configurations in 98 minutes (5896 s) on 8 cores, with a few scratch simulations sharing the machine, and ended in SIGNOFF OPEN for the channel, with only the gain row open, and SIGNOFF PASS for the integrator. The integrator is simulated as its extracted layout and every other cell as its schematic, with the sequencer as sky130_fd_sc_hd transistor netlists in every channel bench. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). The noise is an estimate from .noise weighted by the dual-slope windows, not a transient measurement. The tree committed with this table differs from 4de43ba only in the documents, signoff/pending and the operating-point script's list of switches. The datasheet carries the same table. In the Source column, "S+X" stands for schematic cells with the extracted integrator, "X" for the extracted integrator alone, "M" for the real-number model against S+X, "RTL" for the sequencer's SystemVerilog in Icarus and "flow" for the sequencer's OpenROAD run.
+Every figure below comes from one run, H: `bash .ci/run` in a clean clone of commit 4de43ba on 2026-12-21, which ran the unit tests, the Icarus sequencer benches and `signoff run` on both configurations in 98 minutes (5896 s) on 8 cores, with a few scratch simulations sharing the machine, and ended in SIGNOFF OPEN for the channel, with only the gain row open, and SIGNOFF PASS for the integrator. The integrator is simulated as its extracted layout and every other cell as its schematic, with the sequencer as sky130_fd_sc_hd transistor netlists in every channel bench. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). The noise is an estimate from .noise weighted by the dual-slope windows, not a transient measurement. The tree committed with this table differs from 4de43ba only in the documents, signoff/pending, the operating-point script's list of switches, and the preamp schematic's drawing, whose netlist is unchanged, with the planted Miller fault's patch redrawn to match. The datasheet carries the same table. In the Source column, "S+X" stands for schematic cells with the extracted integrator, "X" for the extracted integrator alone, "M" for the real-number model against S+X, "RTL" for the sequencer's SystemVerilog in Icarus and "flow" for the sequencer's OpenROAD run.
 
 | Row | Limit | Typical (tt) | Worst | Worst at | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -48,7 +48,9 @@ Every figure below comes from one run, H: `bash .ci/run` in a clean clone of com
 | Flow: timing derate, early and late | at least 5 % |  | 5 |  | 0 | flow | met |
 | Planted faults | caught |  |  |  |  | S+X, X, RTL | all four caught |
 
-The gain row misses at the three passive corners, because the gain follows (T / (R Cint)) * 2 / Cf with no trim and the kit moves the poly resistors and the MIM capacitors together; the design review, section "The gain row", gives the three attempts and the analysis. It is the one row of the specification that is open. The design-review targets that are still short (the integrator's headroom during the ADC's kick and its hold settling, the summing-node error, A1's headroom at the RST rise at the cold corners, the reset amplifier's start, the follower's well junction and the integrator's common mode at fs_cold) stand in signoff/pending with their figures. The stretch rows (noise 70 e-, nonlinearity 0.1 %) gate nothing; the nonlinearity meets its stretch goal at every corner and the noise does not.
+The circuit committed with this table is run H's. A clean-clone CI run of a later tree (commit 05079ea), with a new cascode bias for A1's mirror and benches that started at the end of the wake-up count, was stopped when the inject bench at ss_cold stalled in ngspice's operating point. Both changes were taken back (failure notes "Benches: starting the channel awake" and "Preamp: mirror and cascodes squeezed when RST rises with charge held"), so its figures are not used.
+
+The gain row misses at the three passive corners, because the gain follows (T / (R Cint)) * 2 / Cf with no trim and the kit moves the poly resistors and the MIM capacitors together; the design review, section "The gain row", gives the three attempts and the analysis. It is the one row of the specification that is open. The design-review targets that are still short (the integrator's headroom during the ADC's kick and its hold settling, the summing-node error, A1's headroom at the RST rise at the cold corners and at the hot crossed corners, the reset amplifier's start, the follower's well junction and the integrator's common mode at fs_cold) stand in signoff/pending with their figures. The stretch rows (noise 70 e-, nonlinearity 0.1 %) gate nothing; the nonlinearity meets its stretch goal at every corner and the noise does not.
 
 The flow times the sequencer at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, the nearest that the kit has to the channel's corners.
 
@@ -126,7 +128,7 @@ make all
 signoff sim signoff/channel.toml frame --corner tt
 ```
 
-The tests (unit tests of the measurements and of the model's fit, the sequencer benches in Icarus, then the whole sign-off of both configurations) run with `make test`, and CI runs `bash .ci/run`, which installs what is missing first. Run H took 98 minutes on 8 cores against the 30-minute aim. The channel transients dominate it: the frame bench takes about 10 to 14 minutes at one corner on a loaded machine, the linearity bench about 20 and the model bench about 12, because the sequencer clocks through its wake-up count in every channel bench and each clock edge costs the whole netlist a few seconds, and the planted fault on the S2D reruns the model bench at every corner. `make sweep` runs the model's 101-step linearity sweep, `make flow` the sequencer's OpenROAD flow, `make oppoint` writes the operating-point margins at ss_cold and ff_cold, `make crossed` runs each block's shortest bench at the crossed corners and `make schematic-pictures` draws the schematic pictures of the datasheet. Only the flow runs in CI, through its bench.
+The tests (unit tests of the measurements and of the model's fit, the sequencer benches in Icarus, then the whole sign-off of both configurations) run with `make test`, and CI runs `bash .ci/run`, which installs what is missing first. Run H took 98 minutes on 8 cores against the 30-minute aim. The channel transients dominate it: the frame bench takes about 10 to 14 minutes at one corner on a loaded machine, the linearity bench about 20 to 33 and the model bench about 12, and the planted fault on the S2D reruns the model bench at every corner. Starting the benches at the end of the wake-up count saved less than expected, because the count is cheap to simulate, and the enabled channel's operating point does not converge at ss_cold, so it was not kept (failure note "Benches: starting the channel awake"). `make sweep` runs the model's 101-step linearity sweep, `make flow` the sequencer's OpenROAD flow, `make oppoint` writes the operating-point margins at ss_cold and ff_cold, `make crossed` runs each block's shortest bench at the crossed corners and `make schematic-pictures` draws the schematic pictures of the datasheet. Only the flow runs in CI, through its bench.
 
 ## Measurements
 

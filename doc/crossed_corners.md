@@ -34,6 +34,6 @@ Every margin that was measured holds its row. Three cases failed a bench's own o
 - At ff_hot_lv and fs_hot the S2D's output sat 21 and 53 mV below VREF with PRE at VREF, against the 20 mV that s2d_loop allows. The lvt pair's threshold drops to about 0.39 V there, and the degenerated mirror then held the pair's drain so high that one input device sat 81 mV into triode, which turned the drain difference into an input offset. The mirror devices are now lvt, with shorter degeneration and a wider output device, and the offset is -0.7 mV at fs_hot and +0.7 mV at ff_hot_lv (s2d_loop rerun on the mended S2D, schematic, marked * in the table).
 - At ff_hot_lv and fs_hot the cmfb_loop bench's hold copies reached only 0.27 to 0.30 V of differential output, under the 0.3 V that the bench requires, because their output was set by a fixed summing-node difference through the OTA's own DC gain, which is lowest there. The hold copies now servo that difference in differential mode until the output is 0.4 and 0.65 V, and they reach 0.3999 and 0.6498 V at both crossings. The margins are 83.9 deg at ff_hot_lv and 84.6 deg at fs_hot, and 84.1 deg at tt (cmfb_loop, schematic at the crossings and extracted integrator at tt, run after the change). These two figures are marked * in the table.
 
-A1's mirror headroom at the RST rise with 50 ke- held was also traced at every crossing, after its cascode bias became a tap between an lvt replica and a regular-Vt diode (scratch transient of the oppoint deck with the sequencer replaced by an RST source, schematic). At fs_hot and ff_hot_lv MP1's VSG is smaller than the vdsat of MP1 and MP3 together (0.46 V against 0.50 V at fs_hot), so MP3 sits 159 and 114 mV into triode through the edge, as it did by 146 and 102 mV with the resistor bias before. At fs_cold MP3 keeps 83 mV, where MP1 kept 62 mV before. Every other crossing keeps at least 111 mV. No cascode bias fits both devices at the hot crossings, and this is listed in the open items.
+A1's mirror headroom at the RST rise with 50 ke- held was also traced at every crossing (scratch transient of the oppoint deck with the sequencer replaced by an RST source, schematic). At fs_hot and ff_hot_lv MP1's VSG is smaller than the vdsat of MP1 and MP3 together (0.46 V against 0.50 V at fs_hot), so MP3 sits 146 and 102 mV into triode through the edge, and at fs_cold MP1 keeps 62 mV. A cascode bias from a threshold step, tried and not kept, did no better at the hot crossings (159 and 114 mV into triode). No cascode bias fits both devices there, and this is listed in the open items.
 
 The sf_cold integrator margin (46.2 deg) and the ss_cold_hv one (47.7 deg) are the closest to a row. These cases are listed in the open items and were not turned into rows of the configuration.

@@ -134,7 +134,8 @@ These are targets of the design review, not rows of the specification. They are 
 | Integrator headroom during the ADC's kick | 100 mV vds - vdsat | MIP -98 mV at ff_cold just after HOLD rises, MKN 93 to 98 mV, MCPP 77 mV at the end of HOLD | oppoint deck, schematic |
 | Output common mode in the last 12.5 ns of HOLD | 1 mV | -2.25 mV at tt; -0.39, +0.88 and +0.19 mV at ss_cold, ss_hot and ff_cold | scratch frame transient, schematic |
 | Summing-node error at full scale | 1 % | 1.11 % tt, 1.02 % ss_cold, 1.11 % ss_hot, 1.19 % ff_cold | scratch frame transient, schematic |
-| A1's mirror headroom at the RST rise, crossed corners | 100 mV | MP3 159 and 114 mV into triode at fs_hot and ff_hot_lv, 83 mV at fs_cold; at least 118 mV at ss_cold, ss_hot and ff_cold | oppoint transients, schematic |
+| A1 headroom while A2 pulls PRE back | 100 mV | MP1 and MP2 95 and 92 mV at ss_cold, MP1 78 mV at ff_cold | oppoint transients, schematic |
+| A1's mirror headroom at the RST rise, hot crossed corners | 100 mV | MP3 146 and 102 mV into triode at fs_hot and ff_hot_lv | oppoint transients, schematic |
 | Integrator common mode at fs_cold | within 100 mV of VDD/2 | 120 mV low (0.788 V) | loop benches at the crossed corner, schematic |
 | A2's diodes 2 ns after RST rises | 100 mV | -36 to -40 mV while A2 is still off; its output conducts from 10 to 18 ns and the restore ends well within the reset | oppoint deck, schematic |
 | Follower's p-well junction on PRE | the kit's diode | modelled by its capacitance (63 fF to VDD), because the kit diode's series node stalls the channel transients | preamp schematic |

@@ -10,8 +10,8 @@ Switches, dummies, MOS capacitors and logic drivers are left out. The target is 
 | Cell | ss_cold, smallest (mV) | device and snapshot | ff_cold, smallest (mV) | device and snapshot |
 |---|---|---|---|---|
 | bias | 513 | XMN2, rst_fall | 586 | XMN1, rst_rise |
-| integrator | 92 | XMKN, hold_start | -98 | XMIP, hold_start |
-| preamp | 115 | XMS2, hold_start | 135 | XMP3, hold_start |
+| integrator | 93 | XMKN, hold_start | -98 | XMIP, hold_start |
+| preamp | 115 | XMS2, hold_start | 129 | XMP1, rst_fall |
 | reset_amp | -37 | XMNA, rst_rise | -40 | XMNA, rst_rise |
 | s2d | 128 | XMP1, rst_fall | 175 | XM5, phis_start |
 
@@ -40,13 +40,13 @@ Switches, dummies, MOS capacitors and logic drivers are left out. The target is 
 | integrator | XMB7 | 472 | rst_rise | 701 | hold_start |
 | integrator | XMB8 | 672 | hold_start | 654 | rst_fall |
 | integrator | XMB9 | 442 | rst_rise | 803 | rst_rise |
-| integrator | XMCNN | 238 | hold_start | 122 | hold_end |
+| integrator | XMCNN | 237 | hold_start | 122 | hold_end |
 | integrator | XMCNP | 511 | rst_fall | 460 | hold_start |
-| integrator | XMCPN | 602 | rst_rise | 727 | rst_rise |
-| integrator | XMCPP | 298 | hold_end | 78 | hold_end |
+| integrator | XMCPN | 602 | rst_rise | 727 | transfer |
+| integrator | XMCPP | 299 | hold_end | 77 | hold_end |
 | integrator | XMIN | 732 | rst_fall | 507 | hold_start |
-| integrator | XMIP | 718 | hold_start | -98 | hold_start |
-| integrator | XMKN | 92 | hold_start | 98 | hold_start |
+| integrator | XMIP | 719 | hold_start | -98 | hold_start |
+| integrator | XMKN | 93 | hold_start | 98 | hold_start |
 | integrator | XMKP | 106 | rst_fall | 113 | rst_fall |
 | integrator | XMQN | 1228 | hold_end | 1249 | hold_end |
 | integrator | XMQP | 1231 | rst_rise | 1254 | rst_rise |
@@ -59,24 +59,22 @@ Switches, dummies, MOS capacitors and logic drivers are left out. The target is 
 | preamp | XM2 | 671 | rst_fall | 459 | rst_rise |
 | preamp | XMB0 | 669 | hold_end | 647 | hold_start |
 | preamp | XMB1 | 571 | transfer | 1009 | transfer |
-| preamp | XMB10 | 399 | transfer | 744 | rst_rise |
 | preamp | XMB2 | 692 | hold_end | 523 | rst_fall |
 | preamp | XMB3 | 389 | phir_end | 623 | rst_rise |
 | preamp | XMB4 | 604 | hold_start | 577 | phis_end |
-| preamp | XMB5 | 519 | transfer | 934 | transfer |
-| preamp | XMB6 | 563 | hold_end | 385 | hold_end |
+| preamp | XMB5 | 543 | transfer | 975 | hold_start |
+| preamp | XMB6 | 557 | hold_end | 377 | hold_end |
 | preamp | XMB7 | 590 | phir_end | 866 | clear |
 | preamp | XMB8 | 582 | hold_start | 551 | phis_end |
-| preamp | XMB9 | 999 | hold_end | 978 | hold_end |
-| preamp | XMC1 | 378 | clear | 769 | rst_fall |
+| preamp | XMC1 | 374 | clear | 764 | rst_fall |
 | preamp | XMC2 | 368 | transfer | 281 | hold_start |
 | preamp | XMF | 978 | transfer | 1289 | transfer |
 | preamp | XMN2 | 920 | hold_end | 849 | rst_fall |
 | preamp | XMNF | 273 | hold_end | 246 | rst_fall |
-| preamp | XMP1 | 178 | rst_fall | 202 | rst_fall |
-| preamp | XMP2 | 178 | rst_fall | 235 | rst_fall |
-| preamp | XMP3 | 410 | hold_start | 135 | hold_start |
-| preamp | XMP4 | 417 | hold_start | 654 | rst_fall |
+| preamp | XMP1 | 132 | rst_fall | 129 | rst_fall |
+| preamp | XMP2 | 132 | rst_fall | 159 | rst_fall |
+| preamp | XMP3 | 458 | hold_start | 211 | hold_start |
+| preamp | XMP4 | 462 | hold_start | 727 | rst_fall |
 | preamp | XMP5 | 237 | transfer | 531 | transfer |
 | preamp | XMS1 | 130 | rst_fall | 167 | rst_fall |
 | preamp | XMS2 | 115 | hold_start | 156 | hold_start |
@@ -99,7 +97,7 @@ Switches, dummies, MOS capacitors and logic drivers are left out. The target is 
 | s2d | XM3 | 525 | hold_end | 500 | rst_rise |
 | s2d | XM4 | 577 | rst_rise | 536 | hold_start |
 | s2d | XM5 | 235 | hold_start | 175 | phis_start |
-| s2d | XMB0 | 668 | rst_rise | 643 | hold_start |
+| s2d | XMB0 | 668 | hold_start | 643 | hold_start |
 | s2d | XMB1 | 652 | hold_start | 1109 | rst_fall |
 | s2d | XMP0 | 687 | rst_fall | 517 | hold_start |
 | s2d | XMP1 | 128 | rst_fall | 480 | rst_rise |
