@@ -48,7 +48,7 @@ Every figure below comes from one run, H: `bash .ci/run` in a clean clone of com
 | Flow: timing derate, early and late | at least 5 % |  | 5 |  | 0 | flow | met |
 | Planted faults | caught |  |  |  |  | S+X, X, RTL | all four caught |
 
-The circuit committed with this table is run H's. A clean-clone CI run of a later tree (commit 05079ea), with a new cascode bias for A1's mirror and benches that started at the end of the wake-up count, was stopped when the inject bench at ss_cold stalled in ngspice's operating point. Both changes were taken back (failure notes "Benches: starting the channel awake" and "Preamp: mirror and cascodes squeezed when RST rises with charge held"), so its figures are not used.
+The circuit committed with this table is run H's. A clean-clone CI run of a later tree (commit 05079ea), with a new cascode bias for A1's mirror and benches that started at the end of the wake-up count, was stopped when the inject bench at ss_cold stalled in ngspice's operating point. Both changes were taken back (failure notes "Benches: starting the channel awake" and "Preamp: mirror and cascodes squeezed when RST rises with charge held"), so its figures are not used. The planted Miller fault, whose patch was redrawn with the preamp's schematic, was rerun in a clean clone of commit 639a6f2 (`signoff run signoff/channel.toml --only faults`, read before the group ended) and is caught at 41.81 deg at ss_hot and 0.5 pF, as in run H.
 
 The gain row misses at the three passive corners, because the gain follows (T / (R Cint)) * 2 / Cf with no trim and the kit moves the poly resistors and the MIM capacitors together; the design review, section "The gain row", gives the three attempts and the analysis. It is the one row of the specification that is open. The design-review targets that are still short (the integrator's headroom during the ADC's kick and its hold settling, the summing-node error, A1's headroom at the RST rise at the cold corners and at the hot crossed corners, the reset amplifier's start, the follower's well junction and the integrator's common mode at fs_cold) stand in signoff/pending with their figures. The stretch rows (noise 70 e-, nonlinearity 0.1 %) gate nothing; the nonlinearity meets its stretch goal at every corner and the noise does not.
 
