@@ -10,9 +10,13 @@
 .param electron=1.602176634e-19 cref=1p
 .options klu
 
-vdd vdd 0 {vdd}
-vdda vdda 0 {vdd}
-vmid vmid 0 {vdd/2}
+* The supplies ramp up in 1 ns with EN low, and each deck starts its transient from all nodes at
+* 0 V (uic), so no operating point of the disabled channel is solved: at ss_cold that solution
+* failed Newton, gmin and source stepping, and then ngspice's transient fallback, in the inject
+* deck. EN rises 1.5 ns later and the wake-up count settles the analog path as on a power-up.
+vdd vdd 0 pwl(0 0 1n {vdd})
+vdda vdda 0 pwl(0 0 1n {vdd})
+vmid vmid 0 pwl(0 0 1n {vdd/2})
 
 * References from a decoupled source
 vref vref_src 0 0.45
