@@ -10,13 +10,18 @@
 .param electron=1.602176634e-19 cref=1p
 .options klu
 
-* The supplies ramp up in 1 ns with EN low, and each deck starts its transient from all nodes at
-* 0 V (uic), so no operating point of the disabled channel is solved: at ss_cold that solution
-* failed Newton, gmin and source stepping, and then ngspice's transient fallback, in the inject
-* deck. EN rises 1.5 ns later and the wake-up count settles the analog path as on a power-up.
-vdd vdd 0 pwl(0 0 1n {vdd})
-vdda vdda 0 pwl(0 0 1n {vdd})
-vmid vmid 0 pwl(0 0 1n {vdd/2})
+vdd vdd 0 {vdd}
+vdda vdda 0 {vdd}
+vmid vmid 0 {vdd/2}
+
+* The operating point, with EN low, comes from ngspice's transient operating point alone: 10 us
+* in 100 ns steps with the sources at their start values. Newton, gmin stepping and source
+* stepping were slow there and at ss_cold failed in the inject deck, and a transient from all
+* nodes at 0 V (uic) left cell nodes of the sequencer outside the rails, where at ss_hot they
+* held the transient to tiny steps.
+.control
+optran 0 0 0 100n 10u 0
+.endc
 
 * References from a decoupled source
 vref vref_src 0 0.45

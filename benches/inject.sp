@@ -24,7 +24,7 @@ coutpb outpb 0 10f
 coutnb outnb 0 10f
 
 .save v(xch.xana.pre) v(xanab.pre)
-.tran 1n {tfirst + tframe + 3.6*tclk} 0 1n uic
+.tran 1n {tfirst + tframe + 3.6*tclk} 0 1n
 
 .meas tran pre_before find v(xanab.pre) at={tpacket - 0.1*tclk}
 .meas tran pre_after find v(xanab.pre) at={tfirst + 11.9*tclk}

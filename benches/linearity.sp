@@ -31,7 +31,7 @@ xch in vref vrst en clk outp outn hold xfer vdd 0 channel
 .include benches/harness.inc
 
 .save v(adcp) v(adcn) v(outp) v(outn)
-.tran 1n {tfirst + 11*tframe + 3.6*tclk} 0 1n uic
+.tran 1n {tfirst + 11*tframe + 3.6*tclk} 0 1n
 
 .meas tran held_0 find par('v(adcp)-v(adcn)') at={tfirst + 1*tframe + 3.4*tclk}
 .meas tran direct_0 find par('v(outp)-v(outn)') at={tfirst + 1*tframe + 2.45*tclk}

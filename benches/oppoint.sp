@@ -37,7 +37,7 @@ stop when time = $&at_phis_start
 stop when time = $&at_phis_end
 stop when time = $&at_hold_start
 stop when time = $&at_hold_end
-tran 1n $&tstop 0 1n uic
+tran 1n $&tstop 0 1n
 echo snapshot rst_rise
 show m : vds vdsat
 resume

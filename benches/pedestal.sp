@@ -16,7 +16,7 @@ xch in vref vrst en clk outp outn hold xfer vdd 0 channel
 .include benches/harness.inc
 
 .save v(adcp) v(adcn) v(outp) v(outn)
-.tran 1n {tfirst + 2*tframe + 3.6*tclk} 0 1n uic
+.tran 1n {tfirst + 2*tframe + 3.6*tclk} 0 1n
 
 .meas tran held_level find par('v(adcp)-v(adcn)') at={tfirst + tframe + 3.4*tclk}
 .meas tran direct_level find par('v(outp)-v(outn)') at={tfirst + tframe + 2.45*tclk}

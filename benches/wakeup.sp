@@ -14,7 +14,7 @@ xch in vref vrst en clk outp outn hold xfer vdd 0 channel
 .include benches/harness.inc
 
 .save v(adcp) v(adcn) v(hold) i(vdd)
-.tran 1n {t0 + 3*tframe + 3.6*tclk} 0 1n uic
+.tran 1n {t0 + 3*tframe + 3.6*tclk} 0 1n
 
 .meas tran idd_off avg i(vdd) from=200n to={ton}
 .meas tran idd_off_ua param='-idd_off*1e6'
