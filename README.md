@@ -17,7 +17,7 @@ The channel runs at 2.5 MHz from a 40 MHz clock in a 16-cycle frame: reset with 
 
 ## Results
 
-Every figure below comes from one run, H: `bash .ci/run` in a clean clone of commit 4de43ba on 2026-12-21, which ran the unit tests, the Icarus sequencer benches and `signoff run` on both configurations in 98 minutes (5896 s) on 8 cores, with a few scratch simulations sharing the machine, and ended in SIGNOFF OPEN for the channel, with only the gain row open, and SIGNOFF PASS for the integrator. The integrator is simulated as its extracted layout and every other cell as its schematic, with the sequencer as sky130_fd_sc_hd transistor netlists in every channel bench. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). The noise is an estimate from .noise weighted by the dual-slope windows, not a transient measurement. The tree committed with this table differs from 4de43ba only in the documents, signoff/pending, the operating-point script's list of switches, and the preamp schematic's drawing, whose netlist is unchanged, with the planted Miller fault's patch redrawn to match. The datasheet carries the same table. In the Source column, "S+X" stands for schematic cells with the extracted integrator, "X" for the extracted integrator alone, "M" for the real-number model against S+X, "RTL" for the sequencer's SystemVerilog in Icarus and "flow" for the sequencer's OpenROAD run.
+Every figure below comes from one run, J: `bash .ci/run` in a clean clone of commit 90eef41 on 2026-12-21, which ran the unit tests, the Icarus sequencer benches and `signoff run` on both configurations in 102 minutes (6125 s) on 8 cores, with four scratch wakeup simulations sharing the machine, two at a time, for about 45 minutes of it, and ended in SIGNOFF OPEN for the channel, with only the gain row open, and SIGNOFF PASS for the integrator. The integrator is simulated as its extracted layout and every other cell as its schematic, with the sequencer as sky130_fd_sc_hd transistor netlists in every channel bench. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). The noise is an estimate from .noise weighted by the dual-slope windows, not a transient measurement. Each channel transient starts from ngspice's transient operating point of the channel with EN low, which signoff notes as a fallback that may leave a node floating: with the bias off, some nodes have no DC path, and the wake-up count drives each of them before the first frame that a bench reads. The tree committed with this table differs from 90eef41 only in the documents. The datasheet carries the same table. In the Source column, "S+X" stands for schematic cells with the extracted integrator, "X" for the extracted integrator alone, "M" for the real-number model against S+X, "RTL" for the sequencer's SystemVerilog in Icarus and "flow" for the sequencer's OpenROAD run.
 
 | Row | Limit | Typical (tt) | Worst | Worst at | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -25,13 +25,13 @@ Every figure below comes from one run, H: `bash .ci/run` in a clean clone of com
 | Held full scale for 50 ke- | 0.45 to 1.45 V | 0.807 | 0.551 | ss_hot | 0.101 | S+X, frame | met |
 | Supply current, frame mean | at most 2.6 mA | 2.572 | 2.572 | tt | 0.028 | S+X, frame | met |
 | Charge gain, 11 steps | 13.6 to 18.4 uV/e- | 16.13 | 24.49 | ff_cold | -6.09 | S+X, linearity | missed at ss_cold (11.74), ss_hot (11.01) and ff_cold |
-| Integral nonlinearity | at most 0.25 % FS | 0.019 | 0.083 | ss_cold | 0.167 | S+X, linearity | met |
-| Integral nonlinearity, stretch | at most 0.1 % FS | 0.019 | 0.083 | ss_cold | 0.017 | S+X, linearity | met, gates nothing |
+| Integral nonlinearity | at most 0.25 % FS | 0.012 | 0.097 | ss_cold | 0.153 | S+X, linearity | met |
+| Integral nonlinearity, stretch | at most 0.1 % FS | 0.012 | 0.097 | ss_cold | 0.003 | S+X, linearity | met, gates nothing |
 | Input-referred noise (estimate) | at most 120 e- rms | 97.6 | 119.4 | ss_hot | 0.6 | S+X, noise | met |
 | Input-referred noise, stretch | at most 70 e- rms | 97.6 | 119.4 | ss_hot | -49.4 | S+X, noise | missed, gates nothing |
 | 200 ke- injection, residual at end of reset | at most 0.1 % FS | 0.0079 | 0.0256 | ss_hot | 0.074 | S+X, inject | met |
-| 20 mV pedestal, output shift | at most 0.1 % FS | 0.032 | 0.084 | ss_cold | 0.016 | S+X, pedestal | met |
-| 20 mV pedestal over 8 mismatch samples | at most 0.1 % FS |  | 0.029 | tt, sample 1 | 0.071 | S+X, pedestal | met |
+| 20 mV pedestal, output shift | at most 0.1 % FS | 0.033 | 0.069 | ss_cold | 0.031 | S+X, pedestal | met |
+| 20 mV pedestal over 8 mismatch samples | at most 0.1 % FS |  | 0.039 | tt, sample 3 | 0.061 | S+X, pedestal | met |
 | Preamp phase margin (RST low and high, 0.5 to 1.5 pF) | at least 55 deg | 61.3 | 57.8 | ss_hot, 0.5 pF | 2.8 | S+X, preamp_loop | met |
 | Reset loop phase margin (0.5 to 1.5 pF) | at least 45 deg | 56.7 | 52.6 | ff_cold, 1.5 pF | 7.6 | S+X, reset_loop | met |
 | CMFB phase margin (integrate, clear, hold) | at least 55 deg | 84.1 | 83.7 | ff_cold | 28.7 | S+X, cmfb_loop | met |
@@ -39,7 +39,7 @@ Every figure below comes from one run, H: `bash .ci/run` in a clean clone of com
 | S2D phase margin | at least 45 deg | 67.5 | 62.7 | ff_cold | 17.7 | S+X, s2d_loop | met |
 | Integrator phase margin | at least 45 deg | 57.6 | 53.0 | ss_cold | 8.0 | S+X, integrator_loop | met |
 | Bias current 1 us after a 10 us supply ramp | at least 1 uA | 10.06 | 7.00 | ss_cold | 6.0 | S+X, startup | met |
-| Model charge gain against the transistors | at most 2 % | 0.054 | 0.061 | ss_hot | 1.94 | M, model | met |
+| Model charge gain against the transistors | at most 2 % | 0.044 | 0.062 | ss_hot | 1.94 | M, model | met |
 | Sequencer bench, failed checks | at most 0 | 0 | 0 |  | 0 | RTL, sequencer | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 | 0 |  | 0 | RTL, sequencer | met |
 | Flow: routing and DRC violations | at most 0 | 0 | 0 |  | 0 | flow | met |
@@ -48,7 +48,7 @@ Every figure below comes from one run, H: `bash .ci/run` in a clean clone of com
 | Flow: timing derate, early and late | at least 5 % |  | 5 |  | 0 | flow | met |
 | Planted faults | caught |  |  |  |  | S+X, X, RTL | all four caught |
 
-The circuit committed with this table is run H's. A clean-clone CI run of a later tree (commit 05079ea), with a new cascode bias for A1's mirror and benches that started at the end of the wake-up count, was stopped when the inject bench at ss_cold stalled in ngspice's operating point. Both changes were taken back (failure notes "Benches: starting the channel awake" and "Preamp: mirror and cascodes squeezed when RST rises with charge held"), so its figures are not used. The planted Miller fault, whose patch was redrawn with the preamp's schematic, was rerun in a clean clone of commit 639a6f2 (`signoff run signoff/channel.toml --only faults`, read before the group ended) and is caught at 41.81 deg at ss_hot and 0.5 pF, as in run H.
+The circuit is run H's. The landing of commit c8873fe, whose circuit and benches were run H's with the preamp's schematic redrawn, failed CI: the inject bench's operating point at ss_cold no longer converged, because the channel with EN low is a hard operating point and the new order of the preamp's devices was enough to tip the solver. The channel benches now take their operating point from ngspice's transient operating point alone. A power-up from 0 V was tried first and stalled the transients at ss_hot (failure note "Benches: the disabled channel's operating point"). The start moves the pedestal and the nonlinearity at ss_cold by up to 0.03 % FS, through the wake-up's residue in the first frames that the benches read, as the note shows; both rows keep their margin.
 
 The gain row misses at the three passive corners, because the gain follows (T / (R Cint)) * 2 / Cf with no trim and the kit moves the poly resistors and the MIM capacitors together; the design review, section "The gain row", gives the three attempts and the analysis. It is the one row of the specification that is open. The design-review targets that are still short (the integrator's headroom during the ADC's kick and its hold settling, the summing-node error, A1's headroom at the RST rise at the cold corners and at the hot crossed corners, the reset amplifier's start, the follower's well junction and the integrator's common mode at fs_cold) stand in signoff/pending with their figures. The stretch rows (noise 70 e-, nonlinearity 0.1 %) gate nothing; the nonlinearity meets its stretch goal at every corner and the noise does not.
 
@@ -107,15 +107,15 @@ The extracted wiring puts about 22 fF of MIM fringe across each Cint. The Cint u
 
 ## Enable and wake-up
 
-While EN is low the bias is off and the sequencer holds RST and CLR high. When EN rises with the clock running, the sequencer keeps the preamp in reset, with its bias filter bypassed, and the integrator cleared for a wake-up count of 128 cycles (3.2 us), and HOLD first rises in the second frame after that, so the ADC never samples a frame that started before the channel settled. The first valid sample is taken 3.69 us after EN rises. The wakeup bench measures the first held result against a settled frame and the current with EN low and the clock running:
+While EN is low the bias is off and the sequencer holds RST and CLR high. When EN rises with the clock running, the sequencer keeps the preamp in reset, with its bias filter bypassed, and the integrator cleared for a wake-up count of 128 cycles (3.2 us), and HOLD first rises in the second frame after that, so the ADC never samples a frame that started during the count. The first valid sample is taken 3.69 us after EN rises. The wakeup bench measures the first held result against a settled frame and the current with EN low and the clock running:
 
-| Figure | tt | ss_cold |
-|---|---|---|
-| EN rise to the first valid sample | 3.69 us | 3.69 us |
-| First held result against the third, settled one | 0.077 % FS | 0.032 % FS |
-| Supply current with EN low and the clock running | 17.9 uA | 15.0 uA |
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| EN rise to the first valid sample | 3.69 us | 3.69 us | 3.69 us | 3.69 us |
+| First held result against the third, settled one | 0.077 % FS | 0.037 % FS | 0.019 % FS | 0.058 % FS |
+| Supply current with EN low and the clock running | 17.9 uA | 15.0 uA | 15.0 uA | 21.6 uA |
 
-From `signoff sim signoff/channel.toml wakeup` at tt and ss_cold on the tree of commit 4de43ba (run H's), extracted integrator. The wakeup bench has no row, so CI does not run it, and the other two corners were not run. The count is set by the decoupling of A1's cascode gates, which the noise row needs (failure note "Channel: wrong results after EN rises with the clock running").
+From `signoff sim signoff/channel.toml wakeup` at each corner on the tree of commit 90eef41 (run W), schematic cells with the extracted integrator. The wakeup bench has no row, so CI does not run it. The count is set by the decoupling of A1's cascode gates, which the noise row needs (failure note "Channel: wrong results after EN rises with the clock running"). The first held result carries up to 0.077 % FS of wake-up residue, about three steps of a 12-bit ADC, so a system that needs every sample to that accuracy discards the first one after EN rises.
 
 ## Running it
 
@@ -128,7 +128,7 @@ make all
 signoff sim signoff/channel.toml frame --corner tt
 ```
 
-The tests (unit tests of the measurements and of the model's fit, the sequencer benches in Icarus, then the whole sign-off of both configurations) run with `make test`, and CI runs `bash .ci/run`, which installs what is missing first. Run H took 98 minutes on 8 cores against the 30-minute aim. The channel transients dominate it: the frame bench takes about 10 to 14 minutes at one corner on a loaded machine, the linearity bench about 20 to 33 and the model bench about 12, and the planted fault on the S2D reruns the model bench at every corner. Starting the benches at the end of the wake-up count saved less than expected, because the count is cheap to simulate, and the enabled channel's operating point does not converge at ss_cold, so it was not kept (failure note "Benches: starting the channel awake"). `make sweep` runs the model's 101-step linearity sweep, `make flow` the sequencer's OpenROAD flow, `make oppoint` writes the operating-point margins at ss_cold and ff_cold, `make crossed` runs each block's shortest bench at the crossed corners and `make schematic-pictures` draws the schematic pictures of the datasheet. Only the flow runs in CI, through its bench.
+The tests (unit tests of the measurements and of the model's fit, the sequencer benches in Icarus, then the whole sign-off of both configurations) run with `make test`, and CI runs `bash .ci/run`, which installs what is missing first. Run J took 102 minutes on 8 cores against the 30-minute aim. The channel transients dominate it: on the loaded machine the frame bench takes about 16 to 22 minutes at one corner, the linearity bench about 31 to 41, the pedestal bench 12 to 18 at each corner and each of its 8 mismatch samples, and the planted fault on the S2D reruns the model bench at every corner. Two thirds of a frame bench's time points fall in the 128-cycle wake-up count, where the sequencer's cells switch on both clock edges; the count is set by the decoupling of A1's cascode gates, which the noise row needs. A tolerance of 1e-3 in place of 1e-4 halved the frame bench's time but gave a wrong frame with a 5 ns step ceiling, so it was not kept (failure note "Benches: time step held at the print step"), and starting the benches at the end of the wake-up count was not kept because the enabled channel's operating point does not converge at ss_cold (failure note "Benches: starting the channel awake"). `make sweep` runs the model's 101-step linearity sweep, `make flow` the sequencer's OpenROAD flow, `make oppoint` writes the operating-point margins at ss_cold and ff_cold, `make crossed` runs each block's shortest bench at the crossed corners and `make schematic-pictures` draws the schematic pictures of the datasheet. Only the flow runs in CI, through its bench.
 
 ## Measurements
 

@@ -25,6 +25,6 @@ The frame bench at tt ran in 629 s against 828 s. But in the clean-clone CI run 
 
 The harness now sets ngspice's transient operating point as the only method (`optran 0 0 0 100n 10u 0` in a control section): no Newton, gmin or source stepping, but 10 us of transient in 100 ns steps with the sources at their start values, whose end state is the operating point. The failing inject deck at ss_cold reaches it in about 10 s, and the frame deck at ss_hot runs its first 100 ns in 9 s with it. Its end state differs from the source-stepped one only on nodes that no DC path fixes, such as inner nodes of the sequencer's cells, a node of A1 with its bias off and the ADC's floating plates (0.58 against 1.58 V on A1's node X, at ss_hot); the wake-up count drives each of them before the first frame.
 
-## The pedestal bench's first frames
+## The first frames at ss_cold
 
-The pedestal at ss_cold moved from 0.084 to 0.055 % FS with the start. It compares the held results of the first two frames that the benches read, and from the operating point at ss_cold those frames still carry some of the wake-up. Read three frames later, the pedestal deck gives 0.052 % FS from the operating point and 0.051 % FS from the power-up, and one frame later 0.056 % FS from the power-up (scratch copies of the pedestal deck with the frames moved, ss_cold). So a wake-up from a long time with EN low at ss_cold drifts by about 0.03 % FS between its first two read frames, within the pedestal row, and the figure depends on the state that the wake-up starts from by that much.
+Two figures at ss_cold depend on the state that the wake-up starts from. The pedestal is 0.084 % FS from the source-stepped operating point (run H), 0.055 % FS from the power-up and 0.069 % FS from the transient operating point (run J), and the linearity bench's nonlinearity 0.083 % FS from the source-stepped operating point and from the power-up, and 0.097 % FS from the transient operating point (run J). Both read the first frames after the wake-up count, and at ss_cold those frames still carry some of the wake-up. Read three frames later, the pedestal deck gives 0.052 % FS from the source-stepped operating point and 0.051 % FS from the power-up, and one frame later 0.056 % FS from the power-up (scratch copies of the pedestal deck with the frames moved, ss_cold). So after a wake-up at ss_cold the first read frames drift by up to about 0.03 % FS, which both rows absorb, and the figures at ss_cold carry that much uncertainty. Elsewhere the start moved the pedestal at tt by 0.001 % FS and the nonlinearity by 0.007 % FS at tt, 0.003 % FS at ff_cold and less at ss_hot (run H against run J).
