@@ -130,14 +130,13 @@ the entry says that the integrator was extracted.
        scale.
      - degrades gain, INL and mismatch tolerance
      - Folding devices widened for a lower vdsat, and each cascode bias taken from IBIAS
-       through a poly resistor in series with a triode device (MB14, MB15), whose resistance
-       rises at the slow corner where IBIAS times the resistor falls. Steady margins are now
-       at least 103 mV at ss_cold and ff_cold outside HOLD. Open: just after HOLD rises, the
-       ADC's kick takes MIP out of saturation at ff_cold (-98 mV) and MKN to 93 and 98 mV,
-       and at the end of HOLD at ff_cold MCPP keeps 77 mV. The kick pulls the outputs 0.3 to
-       0.5 V, and the pair steers more than a sink's 315 uA into one folding node. Sinks
-       that carry the whole tail would cost about 0.4 mA (failure note "Integrator:
-       summing-node error and hold settling after run H").
+       through a poly resistor, so that the margins track vdsat. Open: fast transistors at
+       1.62 V leave about 0.25 V to each two-device output stack at full scale, so the
+       sources keep 15 to 36 mV and the sinks 30 to 59 mV at ss_cold and ff_cold outside
+       HOLD. Just after HOLD rises, the ADC's kick takes MIP to -36 mV and MKN to 9 mV at
+       ff_cold. The kick pulls the outputs 0.3 to 0.5 V, and the pair steers more than a
+       sink's 315 uA into one folding node. Sinks that carry the whole tail would cost about
+       0.4 mA (failure note "Integrator: summing-node error and hold settling after run H").
      - doc/operating_points.md (``make oppoint``, schematic); inl at every corner
    * - R13
      - A1's folding sinks kept 37 to 53 mV (16 to 28 mV at the RST edge), its mirror loads 14
@@ -269,6 +268,13 @@ the entry says that the integrator was extracted.
        conducts well at 1.62 V. The integrator no longer draws current from its own
        resistor dividers when IBIAS is off.
      - wakeup at every corner (wake_error_pct, idd_off_ua); the sequencer test
+   * - X1
+     - Fast transistors and passives at 1.62 V: 3.05 % FS nonlinearity at 85 C, as the output
+       stacks ran out of headroom.
+     - blocks INL
+     - Cascode biases from poly alone, a stacked sink reference, wider top devices, shorter
+       sinks.
+     - inl_fast_low_supply
 
 The gain row
 ------------

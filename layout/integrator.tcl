@@ -61,14 +61,14 @@ set devices {
     XMIP   pl   10    0.35  24 2 {FP SUMP TAIL TAIL}
     XMIN   pl   10    0.35  24 2 {FN SUMN TAIL TAIL}
     DIN    pl   10    0.35  1  4 {TAIL TAIL TAIL TAIL}
-    XMSP   p    10    0.5   30 1 {PXP VBPS VDD VDD}
-    XMSN   p    10    0.5   30 1 {PXN VBPS VDD VDD}
-    XMCPP  p    10    0.5   20 1 {OUTP VBPC PXP VDD}
-    XMCPN  p    10    0.5   20 1 {OUTN VBPC PXN VDD}
+    XMSP   p    10    0.5   45 1 {PXP VBPS VDD VDD}
+    XMSN   p    10    0.5   45 1 {PXN VBPS VDD VDD}
+    XMCPP  p    10    0.5   30 1 {OUTP VBPC PXP VDD}
+    XMCPN  p    10    0.5   30 1 {OUTN VBPC PXN VDD}
     XMCNP  n    10    0.5   8  1 {OUTP VBNC FP VSS}
     XMCNN  n    10    0.5   8  1 {OUTN VBNC FN VSS}
-    XMKP   n    10    1     32 1 {FP VBNS VSS VSS}
-    XMKN   n    10    1     32 1 {FN VBNS VSS VSS}
+    XMKP   n    10    0.5   34 1 {FP VBNS VSS VSS}
+    XMKN   n    10    0.5   34 1 {FN VBNS VSS VSS}
 
     RCP    res  0.35  80.16 15 {VCMS OUTP}
     RCN    res  0.35  80.16 15 {VCMS OUTN}
@@ -82,20 +82,19 @@ set devices {
     XMB1   n    10    1     1  1 {IBIAS IBIAS VSS VSS}
     XMB2   n    10    1     2  1 {VBP IBIAS VSS VSS}
     XMB3   p    8     2     1  1 {VBP VBP VDD VDD}
-    XMB4   p    3.75  2     1  1 {VBNS VBP VDD VDD}
+    XMB4A  p    8     2     1  1 {STACK VBP VDD VDD}
+    XMB4B  p    8     2     1  1 {VBNS VBP STACK VDD}
     XMB5   n    8     0.5   2  1 {VBNS VBNC FR VSS}
-    XMB6   n    10    1     1  1 {FR VBNS VSS VSS}
+    XMB6   n    10    0.5   1  1 {FR VBNS VSS VSS}
     XMB7   p    4     2     1  1 {VBNC VBP VDD VDD}
     XMB8   n    10    0.5   1  1 {VBNC VBNC NCB VSS}
-    RNC    res  0.35  8     1  {NCR NCB}
-    XMB14  n    0.42  1.4   1  1 {NCR VDD VSS VSS}
+    RNC    res  0.35  9     1  {VSS NCB}
     XMB9   n    10    1     1  1 {VBPS IBIAS VSS VSS}
-    XMB10  p    10    0.5   4  1 {VBPS VBPC PR VDD}
-    XMB11  p    10    0.5   4  1 {PR VBPS VDD VDD}
+    XMB10  p    10    0.5   6  1 {VBPS VBPC PR VDD}
+    XMB11  p    10    0.5   6  1 {PR VBPS VDD VDD}
     XMB12  n    10    1     1  1 {VBPC IBIAS VSS VSS}
-    XMB13  p    10    0.5   4  1 {VBPC VBPC PCB VDD}
-    RPC    res  0.35  10    1  {PCB PCR}
-    XMB15  p    1     0.6   1  1 {PCR VSS VDD VDD}
+    XMB13  p    10    0.5   6  1 {VBPC VBPC PCB VDD}
+    RPC    res  0.35  10    1  {PCB VDD}
     RD1    res  0.35  51.3  3  {VCM VDD}
     RD2    res  0.35  51.3  3  {VCM VSS}
 }
@@ -105,8 +104,8 @@ set devices {
 # A dash abuts two devices so that their guard rings and wells merge. A flipped row has its
 # gate contacts at the bottom.
 set rows {
-    bias_n   0 {XMB6 XMB5 XMB8 RNC XMB14 XMB1 XMB2 XMB9 XMB12}
-    bias_p   0 {RD2 XMB3 XMB4 XMB7 XMB11 XMB10 XMB13 XMB15 RPC RD1}
+    bias_n   0 {XMB6 XMB5 XMB8 RNC XMB1 XMB2 XMB9 XMB12}
+    bias_p   0 {RD2 XMB3 XMB4A XMB4B XMB7 XMB11 XMB10 XMB13 RPC RD1}
     drivers  0 {MD1P MD1N MD2P MD2N MD5P MD5N MD6N MD6P MD4N MD4P MD3N MD3P}
     guard    0 {}
     sinks    0 {XMKP XMCNP XMCON.1 XMCON.2 XMCNN XMKN}

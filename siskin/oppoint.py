@@ -25,13 +25,13 @@ CELLS = {"xpre": "preamp", "xrst": "reset_amp", "xs2d": "s2d", "xint": "integrat
 # The reset amplifier is powered only while RST is high
 ACTIVE = {"reset_amp": {"rst_rise", "clear"}}
 
-# Not on the signal path, by instance name within each cell; MB14 and MB15 of the integrator
-# are its triode bias resistors
+# Not on the signal path, by instance name within each cell; MB4A of the integrator is the
+# upper half of a stacked reference and works in triode
 EXCLUDED = {
     "preamp": r"xmd\d*|xmsc|xmsr|xmdr|xmtr|xmbyn?|xmi[pn]\d|xmcd",
     "reset_amp": r"xmd\d*|xms\w*|xmi[pn]\d*|xmen\w*|xmoff\w*|xmk[abc]",
     "s2d": r"xmd\d*",
-    "integrator": r"xmb1[45]|xmd\d+[pn]|xms[ab][pn]|xmp[ab]\d|xmc[pn]|xmco[pn]|xmdum\w*",
+    "integrator": r"xmb4a|xmd\d+[pn]|xms[ab][pn]|xmp[ab]\d|xmc[pn]|xmco[pn]|xmdum\w*",
     "bias": r"xmoff\w*|xminv\w*|xmsu\d",
 }
 

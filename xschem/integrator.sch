@@ -52,18 +52,18 @@ C {devices/lab_pin.sym} 340 -800 0 1 {name=l7 lab=SUMN}
 N 300 -770 300 -620 {lab=FN}
 N 300 -620 520 -620 {lab=FN}
 T {input pair} 100 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -540 -920 0 0 {name=MSP W=300 L=0.5 nf=30 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -540 -920 0 0 {name=MSP W=450 L=0.5 nf=45 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N -520 -950 -520 -1000 {lab=VDD}
 C {devices/lab_pin.sym} -560 -920 0 0 {name=l8 lab=VBPS}
 C {devices/lab_pin.sym} -520 -920 0 1 {name=l9 lab=VDD}
-T {top source, 75 uA;
-wide for a low vdsat} -760 -980 0 0 0.2 0.2 {}
+T {top source, 75 uA; wide for a
+low vdsat, as are the cascodes} -760 -980 0 0 0.2 0.2 {}
 N -520 -890 -520 -860 {lab=PXP}
 N -520 -860 -520 -830 {lab=PXP}
-C {sky130_fd_pr/pfet_01v8.sym} -540 -800 0 0 {name=MCPP W=200 L=0.5 nf=20 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -540 -800 0 0 {name=MCPP W=300 L=0.5 nf=30 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -81,19 +81,20 @@ C {devices/lab_pin.sym} -520 -680 0 1 {name=l13 lab=VSS}
 T {n cascode, 55 uA} -480 -710 0 0 0.2 0.2 {}
 N -520 -650 -520 -620 {lab=FP}
 N -520 -620 -520 -590 {lab=FP}
-C {sky130_fd_pr/nfet_01v8.sym} -540 -560 0 0 {name=MKP W=320 L=1 nf=32 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -540 -560 0 0 {name=MKP W=340 L=0.5 nf=34 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -560 -560 0 0 {name=l14 lab=VBNS}
 C {devices/lab_pin.sym} -520 -560 0 1 {name=l15 lab=VSS}
-T {folding sink, 315 uA; L = 1 for output
-resistance, 10 um fingers as its replica MB6} -480 -590 0 0 0.2 0.2 {}
+T {folding sink, 315 uA; short and wide for a
+low vdsat and a light FP; 34 fingers of its
+replica MB6} -480 -590 0 0 0.2 0.2 {}
 N -520 -530 -520 -480 {lab=VSS}
 N -520 -480 0 -480 {lab=VSS}
 N 0 -480 520 -480 {lab=VSS}
 C {devices/lab_pin.sym} 0 -480 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 540 -920 0 1 {name=MSN W=300 L=0.5 nf=30 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 540 -920 0 1 {name=MSN W=450 L=0.5 nf=45 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -103,7 +104,7 @@ C {devices/lab_pin.sym} 520 -920 0 0 {name=l18 lab=VDD}
 T {top source} 600 -980 0 0 0.2 0.2 {}
 N 520 -890 520 -860 {lab=PXN}
 N 520 -860 520 -830 {lab=PXN}
-C {sky130_fd_pr/pfet_01v8.sym} 540 -800 0 1 {name=MCPN W=200 L=0.5 nf=20 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 540 -800 0 1 {name=MCPN W=300 L=0.5 nf=30 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -121,7 +122,7 @@ C {devices/lab_pin.sym} 520 -680 0 0 {name=l22 lab=VSS}
 T {n cascode} 380 -710 0 0 0.2 0.2 {}
 N 520 -650 520 -620 {lab=FN}
 N 520 -620 520 -590 {lab=FN}
-C {sky130_fd_pr/nfet_01v8.sym} 540 -560 0 1 {name=MKN W=320 L=1 nf=32 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 540 -560 0 1 {name=MKN W=340 L=0.5 nf=34 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -421,15 +422,23 @@ N -560 -30 -560 -10 {lab=VBP}
 N -560 -10 -560 70 {lab=VBP}
 C {devices/lab_pin.sym} -600 -60 0 0 {name=l99 lab=VBP}
 T {tail diode, one finger of MTAIL} -660 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -420 -60 0 0 {name=MB4 W=3.75 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -420 -60 0 0 {name=MB4B W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -440 -60 0 0 {name=l100 lab=VBP}
-C {devices/lab_pin.sym} -400 -90 0 1 {name=l101 lab=VDD}
+C {devices/lab_pin.sym} -400 -90 0 1 {name=l101 lab=STACK}
+C {sky130_fd_pr/pfet_01v8.sym} -420 -120 0 0 {name=MB4A W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -440 -120 0 0 {name=l208 lab=VBP}
+C {devices/lab_pin.sym} -400 -150 0 1 {name=l209 lab=VDD}
+C {devices/lab_pin.sym} -400 -120 0 1 {name=l210 lab=VDD}
 C {devices/lab_pin.sym} -400 -60 0 1 {name=l102 lab=VDD}
-T {9.4 uA sink reference from the tail
-mirror, so the sinks track the tail} -500 -160 0 0 0.2 0.2 {}
+T {9.3 uA sink reference, two tail fingers in
+series, so the sinks track the tail in every
+corner} -540 -230 0 0 0.2 0.2 {}
 N -400 -30 -400 -10 {lab=VBNS}
 N -400 -10 -400 10 {lab=VBNS}
 C {sky130_fd_pr/nfet_01v8.sym} -420 40 0 0 {name=MB5 W=16 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
@@ -440,7 +449,7 @@ C {devices/lab_pin.sym} -440 40 0 0 {name=l103 lab=VBNC}
 C {devices/lab_pin.sym} -400 40 0 1 {name=l104 lab=VSS}
 T {cascode replica} -380 60 0 0 0.2 0.2 {}
 N -400 70 -400 110 {lab=FR}
-C {sky130_fd_pr/nfet_01v8.sym} -420 140 0 0 {name=MB6 W=10 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -420 140 0 0 {name=MB6 W=10 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -472,31 +481,22 @@ C {devices/lab_pin.sym} -280 -10 0 0 {name=l180 lab=VBNC}
 C {devices/lab_pin.sym} -240 40 0 1 {name=l110 lab=VSS}
 T {at the n cascode's current density} -220 30 0 0 0.2 0.2 {}
 N -240 70 -240 80 {lab=NCB}
-C {sky130_fd_pr/res_high_po.sym} -240 110 0 0 {name=RNC W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -240 110 0 0 {name=RNC W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -260 110 0 0 {name=l111 lab=VSS}
-N -240 140 -240 170 {lab=NCR}
-C {sky130_fd_pr/nfet_01v8.sym} -260 200 0 0 {name=MB14 W=0.42 L=1.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -280 200 0 0 {name=l202 lab=VDD}
-C {devices/lab_pin.sym} -240 200 0 1 {name=l203 lab=VSS}
-C {devices/lab_pin.sym} -240 230 0 1 {name=l112 lab=VSS}
-T {triode at VDD, most resistive at the slow
-corner and low supply, where IBIAS times
-RNC is lowest} -220 200 0 0 0.2 0.2 {}
-T {with MB14, sets the folding
-nodes 0.17 to 0.38 V above VSS} -220 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 20 -60 0 0 {name=MB11 W=40 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+N -240 140 -240 170 {lab=VSS}
+T {sets the folding nodes 35 to 50 mV
+past the sinks' vdsat, which leaves the
+output its swing at 1.62 V} -220 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 20 -60 0 0 {name=MB11 W=60 L=0.5 nf=6 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 40 -90 0 1 {name=l113 lab=VDD}
 C {devices/lab_pin.sym} 40 -60 0 1 {name=l114 lab=VDD}
 T {top source replica,
-four fingers of MSP} 60 -110 0 0 0.2 0.2 {}
+six fingers of MSP} 60 -110 0 0 0.2 0.2 {}
 N 40 -30 40 10 {lab=PR}
-C {sky130_fd_pr/pfet_01v8.sym} 20 40 0 0 {name=MB10 W=40 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 20 40 0 0 {name=MB10 W=60 L=0.5 nf=6 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -518,21 +518,12 @@ C {devices/lab_pin.sym} 40 140 0 1 {name=l118 lab=VSS}
 C {devices/lab_pin.sym} 40 170 0 1 {name=l119 lab=VSS}
 T {10 uA} 60 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 220 -60 0 0 {name=RPC W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
-N 220 -130 220 -90 {lab=PCR}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -160 0 0 {name=MB15 W=1 L=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 180 -160 0 0 {name=l204 lab=VSS}
-C {devices/lab_pin.sym} 220 -160 0 1 {name=l205 lab=VDD}
-C {devices/lab_pin.sym} 220 -190 0 1 {name=l120 lab=VDD}
-T {triode at VSS,
-as MB14 for the p side} 260 -180 0 0 0.2 0.2 {}
+N 220 -130 220 -90 {lab=VDD}
 C {devices/lab_pin.sym} 200 -60 0 0 {name=l121 lab=VSS}
-T {with MB15, sets the top
-source drains below VDD} 260 -80 0 0 0.2 0.2 {}
+T {sets the top source drains 15 to 45 mV
+past their vdsat, as RNC for the n side} 240 -210 0 0 0.2 0.2 {}
 N 220 -30 220 10 {lab=PCB}
-C {sky130_fd_pr/pfet_01v8.sym} 200 40 0 0 {name=MB13 W=40 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 200 40 0 0 {name=MB13 W=60 L=0.5 nf=6 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -694,8 +685,8 @@ C {devices/lab_pin.sym} -400 110 0 0 {name=l192 lab=FR}
 C {devices/lab_pin.sym} -240 80 0 1 {name=l193 lab=NCB}
 C {devices/lab_pin.sym} 40 10 0 1 {name=l194 lab=PR}
 C {devices/lab_pin.sym} 220 10 0 1 {name=l195 lab=PCB}
-C {devices/lab_pin.sym} -240 170 0 1 {name=l206 lab=NCR}
-C {devices/lab_pin.sym} 220 -130 0 0 {name=l207 lab=PCR}
+C {devices/lab_pin.sym} -240 170 0 1 {name=l206 lab=VSS}
+C {devices/lab_pin.sym} 220 -130 0 0 {name=l207 lab=VDD}
 C {devices/lab_pin.sym} -1500 -850 0 0 {name=l196 lab=NA1}
 C {devices/lab_pin.sym} -1500 -770 0 0 {name=l197 lab=NA2}
 C {devices/lab_pin.sym} -1500 -690 0 0 {name=l198 lab=NA3}

@@ -1,6 +1,6 @@
 # Operating points
 
-Written by `make oppoint` (siskin/oppoint.py) on 2026-12-21 from the oppoint bench on the
+Written by `make oppoint` (siskin/oppoint.py) on 2026-12-22 from the oppoint bench on the
 schematic netlists at ss_cold, ff_cold. Each figure is the smallest vds - vdsat of a signal-path transistor over
 nine snapshots of a 50 ke- frame: just after RST rises, in the clear, just after RST falls, at the end
 of the reset-level window, after the transfer, just after the signal window opens, at its end, and at
@@ -10,10 +10,10 @@ Switches, dummies, MOS capacitors and logic drivers are left out. The target is 
 | Cell | ss_cold, smallest (mV) | device and snapshot | ff_cold, smallest (mV) | device and snapshot |
 |---|---|---|---|---|
 | bias | 513 | XMN2, rst_fall | 586 | XMN1, rst_rise |
-| integrator | 93 | XMKN, hold_start | -98 | XMIP, hold_start |
-| preamp | 115 | XMS2, hold_start | 129 | XMP1, rst_fall |
+| integrator | 15 | XMSN, rst_fall | -36 | XMIP, hold_start |
+| preamp | 114 | XMS2, hold_start | 129 | XMP1, rst_fall |
 | reset_amp | -37 | XMNA, rst_rise | -40 | XMNA, rst_rise |
-| s2d | 128 | XMP1, rst_fall | 175 | XM5, phis_start |
+| s2d | 128 | XMP1, rst_fall | 176 | XM5, phis_start |
 
 ## Every device
 
@@ -23,39 +23,39 @@ Switches, dummies, MOS capacitors and logic drivers are left out. The target is 
 | bias | XMN2 | 513 | rst_fall | 928 | rst_fall |
 | bias | XMO1 | 534 | transfer | 808 | rst_rise |
 | bias | XMO2 | 519 | hold_start | 805 | rst_rise |
-| bias | XMO3 | 581 | rst_fall | 869 | clear |
+| bias | XMO3 | 581 | rst_fall | 869 | rst_fall |
 | bias | XMO4 | 688 | rst_rise | 981 | rst_rise |
 | bias | XMP1 | 677 | rst_fall | 964 | rst_fall |
 | bias | XMP2 | 756 | clear | 607 | rst_rise |
 | integrator | XMB1 | 622 | hold_start | 600 | hold_start |
-| integrator | XMB10 | 867 | hold_start | 845 | hold_end |
-| integrator | XMB11 | 124 | rst_fall | 118 | rst_fall |
-| integrator | XMB12 | 219 | hold_start | 575 | hold_end |
-| integrator | XMB13 | 1088 | rst_fall | 1070 | rst_fall |
-| integrator | XMB2 | 136 | rst_fall | 444 | hold_start |
-| integrator | XMB3 | 1177 | rst_rise | 1168 | rst_rise |
-| integrator | XMB4 | 677 | rst_rise | 984 | hold_start |
-| integrator | XMB5 | 457 | rst_rise | 378 | hold_start |
-| integrator | XMB6 | 114 | hold_start | 118 | rst_fall |
-| integrator | XMB7 | 472 | rst_rise | 701 | hold_start |
-| integrator | XMB8 | 672 | hold_start | 654 | rst_fall |
-| integrator | XMB9 | 442 | rst_rise | 803 | rst_rise |
-| integrator | XMCNN | 237 | hold_start | 122 | hold_end |
-| integrator | XMCNP | 511 | rst_fall | 460 | hold_start |
-| integrator | XMCPN | 602 | rst_rise | 727 | transfer |
-| integrator | XMCPP | 299 | hold_end | 77 | hold_end |
-| integrator | XMIN | 732 | rst_fall | 507 | hold_start |
-| integrator | XMIP | 719 | hold_start | -98 | hold_start |
-| integrator | XMKN | 93 | hold_start | 98 | hold_start |
-| integrator | XMKP | 106 | rst_fall | 113 | rst_fall |
-| integrator | XMQN | 1228 | hold_end | 1249 | hold_end |
-| integrator | XMQP | 1231 | rst_rise | 1254 | rst_rise |
-| integrator | XMQR | 1394 | rst_rise | 1432 | rst_rise |
-| integrator | XMQT | 102 | hold_start | 405 | hold_start |
-| integrator | XMSN | 109 | rst_fall | 107 | rst_fall |
-| integrator | XMSP | 109 | rst_fall | 107 | phis_end |
-| integrator | XMTAIL | 379 | hold_end | 855 | hold_end |
-| preamp | XM1 | 662 | hold_start | 431 | hold_start |
+| integrator | XMB10 | 963 | hold_start | 925 | hold_end |
+| integrator | XMB11 | 24 | rst_fall | 36 | rst_fall |
+| integrator | XMB12 | 368 | hold_end | 706 | hold_end |
+| integrator | XMB13 | 1052 | rst_fall | 1038 | rst_fall |
+| integrator | XMB2 | 137 | rst_rise | 443 | hold_start |
+| integrator | XMB3 | 1178 | rst_rise | 1168 | hold_end |
+| integrator | XMB4B | 686 | rst_rise | 994 | hold_start |
+| integrator | XMB5 | 553 | rst_rise | 490 | hold_start |
+| integrator | XMB6 | 40 | hold_start | 54 | rst_fall |
+| integrator | XMB7 | 587 | rst_rise | 832 | hold_start |
+| integrator | XMB8 | 652 | hold_start | 637 | rst_fall |
+| integrator | XMB9 | 458 | clear | 820 | clear |
+| integrator | XMCNN | 359 | hold_start | 229 | phis_end |
+| integrator | XMCNP | 639 | rst_fall | 589 | hold_start |
+| integrator | XMCPN | 684 | rst_rise | 811 | transfer |
+| integrator | XMCPP | 380 | hold_end | 154 | hold_end |
+| integrator | XMIN | 819 | rst_fall | 522 | hold_start |
+| integrator | XMIP | 797 | hold_start | -36 | hold_start |
+| integrator | XMKN | 22 | hold_start | 9 | hold_start |
+| integrator | XMKP | 34 | rst_fall | 51 | rst_fall |
+| integrator | XMQN | 1314 | hold_end | 1316 | hold_end |
+| integrator | XMQP | 1316 | hold_end | 1322 | hold_end |
+| integrator | XMQR | 1387 | hold_end | 1423 | hold_end |
+| integrator | XMQT | 106 | hold_start | 404 | hold_start |
+| integrator | XMSN | 15 | rst_fall | 30 | rst_fall |
+| integrator | XMSP | 15 | rst_fall | 28 | hold_start |
+| integrator | XMTAIL | 387 | hold_end | 855 | hold_end |
+| preamp | XM1 | 663 | hold_start | 431 | hold_start |
 | preamp | XM2 | 671 | rst_fall | 459 | rst_rise |
 | preamp | XMB0 | 669 | hold_end | 647 | hold_start |
 | preamp | XMB1 | 571 | transfer | 1009 | transfer |
@@ -67,23 +67,23 @@ Switches, dummies, MOS capacitors and logic drivers are left out. The target is 
 | preamp | XMB7 | 590 | phir_end | 866 | clear |
 | preamp | XMB8 | 582 | hold_start | 551 | phis_end |
 | preamp | XMC1 | 374 | clear | 764 | rst_fall |
-| preamp | XMC2 | 368 | transfer | 281 | hold_start |
+| preamp | XMC2 | 368 | phis_end | 281 | hold_start |
 | preamp | XMF | 978 | transfer | 1289 | transfer |
 | preamp | XMN2 | 920 | hold_end | 849 | rst_fall |
 | preamp | XMNF | 273 | hold_end | 246 | rst_fall |
 | preamp | XMP1 | 132 | rst_fall | 129 | rst_fall |
 | preamp | XMP2 | 132 | rst_fall | 159 | rst_fall |
 | preamp | XMP3 | 458 | hold_start | 211 | hold_start |
-| preamp | XMP4 | 462 | hold_start | 727 | rst_fall |
+| preamp | XMP4 | 461 | hold_start | 727 | rst_fall |
 | preamp | XMP5 | 237 | transfer | 531 | transfer |
 | preamp | XMS1 | 130 | rst_fall | 167 | rst_fall |
-| preamp | XMS2 | 115 | hold_start | 156 | hold_start |
+| preamp | XMS2 | 114 | hold_start | 156 | hold_start |
 | preamp | XMT | 315 | rst_fall | 723 | clear |
 | reset_amp | XMA | 428 | clear | 328 | clear |
 | reset_amp | XMB | 426 | clear | 332 | clear |
 | reset_amp | XMB0 | 669 | clear | 647 | clear |
 | reset_amp | XMB1 | 453 | clear | 830 | clear |
-| reset_amp | XMB2 | 292 | rst_rise | 490 | rst_rise |
+| reset_amp | XMB2 | 294 | rst_rise | 490 | rst_rise |
 | reset_amp | XMNA | -37 | rst_rise | -40 | rst_rise |
 | reset_amp | XMNB | -37 | rst_rise | -39 | rst_rise |
 | reset_amp | XMNC | 264 | clear | 585 | clear |
@@ -96,7 +96,7 @@ Switches, dummies, MOS capacitors and logic drivers are left out. The target is 
 | s2d | XM2 | 493 | phis_start | 404 | phis_start |
 | s2d | XM3 | 525 | hold_end | 500 | rst_rise |
 | s2d | XM4 | 577 | rst_rise | 536 | hold_start |
-| s2d | XM5 | 235 | hold_start | 175 | phis_start |
+| s2d | XM5 | 235 | hold_start | 176 | phis_start |
 | s2d | XMB0 | 668 | hold_start | 643 | hold_start |
 | s2d | XMB1 | 652 | hold_start | 1109 | rst_fall |
 | s2d | XMP0 | 687 | rst_fall | 517 | hold_start |
