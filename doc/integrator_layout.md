@@ -44,32 +44,23 @@ A few things in the script are there because the generators or the extraction be
 
 ## Results
 
-From `signoff run signoff/integrator.toml` with Ra and Rb at 0.35 um and Cint as 10.62 um units. The cmfb_loop figures are on the extracted integrator with the schematic of the bias cell, and the channel figures are from `signoff sim signoff/channel.toml BENCH --corner CORNER`, with `--schematic` for the schematic column.
+From run K, the clean-clone CI of the tree that carries this layout: `signoff run signoff/integrator.toml` for the layout checks and the CMFB row on the integrator alone, and `signoff run signoff/channel.toml` for the channel rows, with schematic cells around the extracted integrator.
 
-| Check or row | Extracted integrator | Schematic | Bench and corner |
-|---|---|---|---|
-| DRC, KLayout deck and Magic full rules | 0 errors | | |
-| LVS | match | | |
-| Area | 60025 um2 | | |
-| Planted missing via | LVS fails | | |
-| CMFB phase margin | 84.11 deg | | cmfb_loop (integrator alone), tt |
-| CMFB phase margin | 86.18 deg | | cmfb_loop (integrator alone), ss_cold |
-| CMFB phase margin | 85.40 deg | | cmfb_loop (integrator alone), ss_hot |
-| CMFB phase margin | 83.58 deg | | cmfb_loop (integrator alone), ff_cold |
-| CMFB phase margin | 85.04 deg | | cmfb_loop (channel), ss_cold |
-| CMFB phase margin | 83.71 deg | | cmfb_loop (channel), ff_cold |
-| Integrator differential phase margin | 52.97 deg | | integrator_loop, ss_cold |
-| Integrator differential phase margin | 56.27 deg | | integrator_loop, ff_cold |
-| Charge gain | 16.12 uV/e- | 16.75 uV/e- | frame, tt |
-| Charge gain | 24.32 uV/e- | 25.59 uV/e- | frame, ff_cold |
-| Held full scale for 50 ke- | 0.806 V | 0.838 V | frame, tt |
-| Held full scale for 50 ke- | 1.216 V | 1.279 V | frame, ff_cold |
-| Supply current | 2.574 mA | 2.572 mA | frame, tt |
-| Output common mode 10 ns after CLR falls | 0.920 V | 0.900 V | frame, tt |
-| Input-referred noise (estimate) | 119.44 e- rms | 120.05 e- rms | noise, ss_hot |
+| Check or row | Figure | Bench and corner |
+|---|---|---|
+| DRC, KLayout deck and Magic full rules | 0 errors | |
+| LVS | match | |
+| Area | 67954 um2 (153.7 x 442.2 um) | |
+| Planted missing via | LVS fails | |
+| CMFB phase margin, integrator alone | 75.0 to 76.4 deg, worst at ff_cold | cmfb_loop, four corners |
+| CMFB phase margin, channel | 72.9 to 76.4 deg, worst at ss_cold | cmfb_loop, four corners |
+| Integrator differential phase margin | 59.0 to 62.1 deg, worst at ss_cold | integrator_loop, four corners |
+| Charge gain | 16.07 uV/e- | linearity, tt |
+| Held full scale for 50 ke- | 0.549 V at ss_hot to 1.220 V at ff_cold | frame, four corners |
+| Supply current | 2.569 mA | frame, tt |
+| Input-referred noise (estimate) | 118.0 e- rms | noise, ss_hot |
+| Integral nonlinearity, fast transistors and passives at 1.62 V | 0.226 % FS at 85 C, 0.078 % FS at -40 C | linearity, ff_cold's process and passives at 1.62 V |
 
-The extracted frame figures at tt are with the ADC model that empties its capacitors during XFER. The schematic column and ff_cold were run with the model before that change, which moves the sampled gain by about 0.5 % (16.03 uV/e- extracted at tt). The other rows of the earlier table (the loops at tt and ss_hot, noise at tt, full scale at ss_hot) were not rerun on this device list.
+The cmfb_loop bench of the integrator alone takes its 10 uA of IBIAS from a bench source, because the bias cell has no layout. The channel's cmfb_loop feeds it from the bias cell.
 
-The cmfb_loop bench feeds the integrator from the bias cell, which has no layout, so signoff holds the CMFB row to that partly extracted netlist only as cmfb_pm/schematic and does not count it as met.
-
-The extracted wiring adds 102 fF to SUMP and 106 fF to SUMN. Of that, 22.1 fF (SUMP) and 21.8 fF (SUMN) lie between the summing node and its output. It is the fringe that Magic extracts between the plates of the two MIM units, on top of the device itself, and it adds about 4.7 % to the 0.464 pF of the two units. Cint is sized with the fringe counted, so the extracted integrator gives 16.12 uV/e- at tt. The outputs carry 160 fF (OUTP) and 171 fF (OUTN) of wiring, and VCMS 63 fF. The N side carries 4 to 7 % more than the P side, which we have not traced yet. One candidate is the track order, since where SUMP and SUMN (or OUTP and OUTN) cross in one channel, the N net takes the farther track.
+The extracted wiring adds 101 fF to SUMP and 107 fF to SUMN. Of that, 22.0 fF (SUMP) and 21.9 fF (SUMN) lie between the summing node and its output. It is the fringe that Magic extracts between the plates of the two MIM units, on top of the device itself, and it adds about 4.7 % to the 0.464 pF of the two units. Cint is sized with the fringe counted. The outputs carry 187 fF each (OUTP and OUTN), VCMS 63 fF and the folding nodes FP and FN 200 and 202 fF (extracted netlist of the integrator's sign-off on this tree). The N side's summing node carries 6 % more than the P side's, which we have not traced yet. One candidate is the track order, since where SUMP and SUMN cross in one channel, the N net takes the farther track.

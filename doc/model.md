@@ -68,9 +68,9 @@ From `signoff sim signoff/channel.toml model --corner tt,ss_cold,ss_hot,ff_cold 
 
 The model is low by 0.03 to 0.08 % at every corner. The run times are wall-clock with two corners at a time on a shared machine. The channel frame takes all but about a minute of each, most of it in the sequencer's wake-up count.
 
-In the clean-clone CI run J of commit 90eef41, with the flip-around ADC read, the reset amplifier's 10 uA tails and the channel transients started from ngspice's transient operating point, the model bench gave gain_error_pct 0.044 % at tt, 0.028 % at ss_cold, 0.062 % at ss_hot and 0.042 % at ff_cold, and held_gain_error_pct 0.001 to 0.016 % (run H of commit 4de43ba, from the source-stepped operating point, gave 0.054, 0.027, 0.061 and 0.042 %).
+In the clean-clone CI run K of commit 014a1ad the model bench gave gain_error_pct 0.070 % at tt, 0.031 % at ss_cold, 0.069 % at ss_hot and 0.036 % at ff_cold, and held_gain_error_pct 0.007 to 0.036 %.
 
-`make sweep` runs the 101-step linearity sweep on the model at each corner and records it in doc/model_sweep.md. It makes the block runs and fit again through the bench model_fit, about a minute for the four corners, so it needs no earlier run of the model bench. Note that the model's INL at ff_cold, 0.087 % FS, is larger than the 0.018 % FS that the linearity bench reads on the transistor channel's output difference. It comes from the integrator's block run, whose levels bend by 0.09 % of their span at ff_cold up to 1.28 V held, and the cause has not been looked into yet.
+`make sweep` runs the 101-step linearity sweep on the model at each corner and records it in doc/model_sweep.md. It makes the block runs and fit again through the bench model_fit, about a minute for the four corners, so it needs no earlier run of the model bench. Note that the model's INL at ff_cold, 0.048 % FS, is larger than the 0.021 % FS that the linearity bench reads on the transistor channel's output difference in run K. It comes from the integrator's block run, whose levels reach 1.28 V held at ff_cold, beyond the channel's full scale, and bend by 0.04 % of their span (model_fit, 2026-12-22).
 
 ## Planted fault
 

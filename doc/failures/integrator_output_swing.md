@@ -24,8 +24,8 @@ Each attempt was run with the linearity bench at ff_cold, 1.62 V, -40 and 85 C, 
 | 2 | as 1, with the sinks and their replica MB6 at L = 0.5, RNC 9 um and RPC 9.5 um | 0.238 | 0.083 | K2 |
 | 3 | as 2, with the top sources at 45 fingers, the p cascodes at 30 and their replicas MB10, MB11 and MB13 at six, RPC 10 um | 0.226 | 0.078 | K3 |
 
-Attempt 3 is kept. The stacked reference holds its ratio to MB3 within 0.466 to 0.475 over six corners, against 0.490 to 0.512 before, and the common mode now sits within 20 mV of VDD/2 at each of them (scratch bench). The shorter sinks lower their vdsat by about 20 mV and take capacitance off the folding nodes, so the integrator loop's worst margin rose from 53.0 deg (run J) to 59.0 deg at ss_cold, and the noise estimate at ss_hot fell from 119.4 to 118.0 e- (signoff sim of those benches at the four corners, attempt 3's tree). The wider top devices lower their vdsat by about 10 mV. The cell grew from 60,025 to 67,954 um2.
+Attempt 3 is kept. The stacked reference holds its ratio to MB3 within 0.466 to 0.475 over six corners, against 0.490 to 0.512 before, and the common mode now sits within 20 mV of VDD/2 at each of them (scratch bench). The shorter sinks lower their vdsat by about 20 mV and take capacitance off the folding nodes, so the integrator loop's worst margin rose from 53.0 deg (run J) to 59.0 deg at ss_cold, and the noise estimate at ss_hot fell from 119.4 to 118.0 e- (run K, the clean-clone CI of commit 014a1ad, which also gave the new row 0.226 and 0.078 % FS). The wider top devices lower their vdsat by about 10 mV. The cell grew from 60,025 to 67,954 um2.
 
 ## What it costs
 
-The cascode biases now track vdsat over temperature, so the sources keep 15 to 45 mV and the sinks 35 to 51 mV past vdsat with no signal over the six corners, against the 100 mV that the design rules ask. With fast transistors at 1.62 V there is no room for more, and a bias that gave the slow corner more than the fast corner at the same supply would have to sense the process. The common-mode loop's gain at DC fell from 45 to 50 dB to 35 to 39.5 dB (cmfb_loop, schematic integrator). This stands as an open item in signoff/pending.
+The cascode biases now track vdsat over temperature, so the sources keep 15 to 45 mV and the sinks 35 to 51 mV past vdsat with no signal over the six corners (scratch bench, schematic), against the 100 mV of the operating-point target. With fast transistors at 1.62 V there is no room for more, and a bias that gave the slow corner more than the fast corner at the same supply would have to sense the process. The common-mode loop's gain at DC fell from 45 to 50 dB to 35 to 39.5 dB (cmfb_loop, schematic integrator), and its worst phase margin from 83.7 to 72.9 deg. The output shift for a 20 mV pedestal rose from 0.033 to 0.051 % FS at tt, and its worst from 0.069 % FS at ss_cold to 0.054 % FS at ff_cold, with 0.050 % FS over the mismatch samples against 0.039 (run J against run K, limit 0.1). The nonlinearity at the locked corners fell from 0.097 to 0.044 % FS at its worst. The margins stand as an open item in signoff/pending.
