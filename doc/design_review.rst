@@ -275,6 +275,12 @@ the entry says that the integrator was extracted.
      - Cascode biases from poly alone, a stacked sink reference, wider top devices, shorter
        sinks.
      - inl_fast_low_supply
+   * - X2
+     - Fast transistors at 85 C: 127.7 e- noise estimate, as A1's input device lost its
+       headroom and bias-line noise reached the output.
+     - blocks noise
+     - Folding nodes a regular-Vt step above the sinks, not at twice their drop.
+     - noise_fast_hot
 
 The gain row
 ------------

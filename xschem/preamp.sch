@@ -441,9 +441,9 @@ N 1120 330 1120 260 {lab=VCN}
 N 1120 260 1180 260 {lab=VCN}
 N 1180 200 1280 200 {lab=VCN}
 C {devices/lab_wire.sym} 1240 200 0 0 {name=l13 lab=VCN}
-T {cascode replica, same
-current density as MC1} 1360 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 330 0 0 {name=MB4 W=10 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {cascode replica, regular Vt and
+narrow, VGS 0.17 to 0.26 V above MC1} 1360 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 330 0 0 {name=MB4 W=2.4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -459,8 +459,8 @@ N 1320 200 1320 230 {lab=VSS}
 C {devices/lab_pin.sym} 1320 230 0 1 {name=l15 lab=VSS}
 N 1180 360 1180 390 {lab=VFR}
 C {devices/lab_wire.sym} 1180 375 0 0 {name=l16 lab=VFR}
-T {cascode replica base, 4 units,
-F near 0.52 V} 1280 410 0 0 0.2 0.2 {}
+T {cascode replica base, 2 units,
+the drop of RS1} 1280 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1180 420 0 0 {name=RB1A W=1.41 L=58 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1160 420 0 0 {name=l17 lab=VSS}
 N 1180 450 1180 480 {lab=VR1}
@@ -468,18 +468,8 @@ C {devices/lab_wire.sym} 1180 465 0 0 {name=l18 lab=VR1}
 T {replica unit} 1280 505 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1180 510 0 0 {name=RB1B W=1.41 L=58 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1160 510 0 0 {name=l19 lab=VSS}
-N 1180 540 1180 570 {lab=VR2}
-C {devices/lab_wire.sym} 1180 555 0 0 {name=l20 lab=VR2}
-T {replica unit} 1280 595 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1180 600 0 0 {name=RB1C W=1.41 L=58 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1160 600 0 0 {name=l21 lab=VSS}
-N 1180 630 1180 660 {lab=VR3}
-C {devices/lab_wire.sym} 1180 645 0 0 {name=l22 lab=VR3}
-T {replica unit} 1280 685 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1180 690 0 0 {name=RB1D W=1.41 L=58 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1160 690 0 0 {name=l23 lab=VSS}
-N 1180 720 1180 740 {lab=VSS}
-C {devices/lab_pin.sym} 1180 740 0 1 {name=l24 lab=VSS}
+N 1180 540 1180 560 {lab=VSS}
+C {devices/lab_pin.sym} 1180 560 0 1 {name=l24 lab=VSS}
 T {10 uA into the sink replica} 1720 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 100 0 0 {name=MB7 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
