@@ -17,30 +17,31 @@ The channel runs at 2.5 MHz from a 40 MHz clock in a 16-cycle frame: reset with 
 
 ## Results
 
-Every figure below comes from one run, K: `bash .ci/run` in a clean clone of commit 014a1ad on 2026-12-22, which ran the unit tests, the Icarus sequencer benches and `signoff run` on both configurations in 77 minutes (4614 s) on 8 cores, with the model sweep and the four wakeup simulations, two at a time, sharing the machine for about 30 minutes of it, and ended in SIGNOFF OPEN for the channel, with only the gain row open, and SIGNOFF PASS for the integrator. The integrator is simulated as its extracted layout and every other cell as its schematic, with the sequencer as sky130_fd_sc_hd transistor netlists in every channel bench. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). The noise is an estimate from .noise weighted by the dual-slope windows, not a transient measurement. Each channel transient starts from ngspice's transient operating point of the channel with EN low, which signoff notes as a fallback that may leave a node floating: with the bias off, some nodes have no DC path, and the wake-up count drives each of them before the first frame that a bench reads. The tree committed with this table differs from 014a1ad only in the documents. The datasheet carries the same table. In the Source column, "S+X" stands for schematic cells with the extracted integrator, "X" for the extracted integrator alone, "M" for the real-number model against S+X, "RTL" for the sequencer's SystemVerilog in Icarus and "flow" for the sequencer's OpenROAD run.
+Every figure below comes from one run, L: `bash .ci/run` in a clean clone of commit 40e6b63 on 2026-12-22, which ran the unit tests, the Icarus sequencer benches and `signoff run` on both configurations in 80 minutes (4802 s) on 8 cores, with the four wakeup simulations and `make oppoint` sharing the machine for about 50 minutes of it, and ended in SIGNOFF OPEN for the channel, with only the gain row open, and SIGNOFF PASS for the integrator. The integrator is simulated as its extracted layout and every other cell as its schematic, with the sequencer as sky130_fd_sc_hd transistor netlists in every channel bench. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). The noise is an estimate from .noise weighted by the dual-slope windows, not a transient measurement. Each channel transient starts from ngspice's transient operating point of the channel with EN low, which signoff notes as a fallback that may leave a node floating: with the bias off, some nodes have no DC path, and the wake-up count drives each of them before the first frame that a bench reads. The tree committed with this table differs from 40e6b63 only in the documents and in the wording of signoff/pending. The datasheet carries the same table. In the Source column, "S+X" stands for schematic cells with the extracted integrator, "X" for the extracted integrator alone, "M" for the real-number model against S+X, "RTL" for the sequencer's SystemVerilog in Icarus and "flow" for the sequencer's OpenROAD run.
 
 | Row | Limit | Typical (tt) | Worst | Worst at | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|
 | Charge gain, frame at typical | 13.6 to 18.4 uV/e- | 16.08 | 16.08 | tt | 2.32 | S+X, frame | met |
 | Held full scale for 50 ke- | 0.45 to 1.45 V | 0.804 | 0.549 | ss_hot | 0.099 | S+X, frame | met |
-| Supply current, frame mean | at most 2.6 mA | 2.569 | 2.569 | tt | 0.031 | S+X, frame | met |
+| Supply current, frame mean | at most 2.6 mA | 2.566 | 2.566 | tt | 0.034 | S+X, frame | met |
 | Charge gain, 11 steps | 13.6 to 18.4 uV/e- | 16.07 | 24.40 | ff_cold | -6.00 | S+X, linearity | missed at ss_cold (11.68), ss_hot (10.98) and ff_cold |
-| Integral nonlinearity | at most 0.25 % FS | 0.008 | 0.044 | ss_cold | 0.206 | S+X, linearity | met |
-| Integral nonlinearity, stretch | at most 0.1 % FS | 0.008 | 0.044 | ss_cold | 0.056 | S+X, linearity | met, gates nothing |
-| Integral nonlinearity, fast transistors at 1.62 V | at most 0.25 % FS |  | 0.226 | ff_cold's process and passives, 1.62 V, 85 C (-40 C 0.078) | 0.024 | S+X, linearity | met |
-| Input-referred noise (estimate) | at most 120 e- rms | 96.9 | 118.0 | ss_hot | 2.0 | S+X, noise | met |
-| Input-referred noise, stretch | at most 70 e- rms | 96.9 | 118.0 | ss_hot | -48.0 | S+X, noise | missed, gates nothing |
-| 200 ke- injection, residual at end of reset | at most 0.1 % FS | 0.0079 | 0.0258 | ss_hot | 0.074 | S+X, inject | met |
-| 20 mV pedestal, output shift | at most 0.1 % FS | 0.051 | 0.054 | ff_cold | 0.046 | S+X, pedestal | met |
-| 20 mV pedestal over 8 mismatch samples | at most 0.1 % FS | | 0.050 | tt, sample 1 | 0.050 | S+X, pedestal | met |
-| Preamp phase margin (RST low and high, 0.5 to 1.5 pF) | at least 55 deg | 61.3 | 57.8 | ss_hot, 0.5 pF | 2.8 | S+X, preamp_loop | met |
-| Reset loop phase margin (0.5 to 1.5 pF) | at least 45 deg | 56.7 | 52.6 | ff_cold, 1.5 pF | 7.6 | S+X, reset_loop | met |
+| Integral nonlinearity | at most 0.25 % FS | 0.010 | 0.050 | ss_cold | 0.200 | S+X, linearity | met |
+| Integral nonlinearity, stretch | at most 0.1 % FS | 0.010 | 0.050 | ss_cold | 0.050 | S+X, linearity | met, gates nothing |
+| Integral nonlinearity, fast transistors at 1.62 V | at most 0.25 % FS |  | 0.204 | ff_cold's process and passives, 1.62 V, 85 C (-40 C 0.078) | 0.046 | S+X, linearity | met |
+| Input-referred noise (estimate) | at most 120 e- rms | 96.2 | 117.2 | ss_hot | 2.8 | S+X, noise | met |
+| Input-referred noise, fast transistors at 85 C | at most 120 e- rms |  | 114.6 | ff_cold's process and passives, 85 C, 1.62 V (1.98 V 111.0) | 5.4 | S+X, noise | met |
+| Input-referred noise, stretch | at most 70 e- rms | 96.2 | 117.2 | ss_hot | -47.2 | S+X, noise | missed, gates nothing |
+| 200 ke- injection, residual at end of reset | at most 0.1 % FS | 0.0075 | 0.0254 | ss_hot | 0.075 | S+X, inject | met |
+| 20 mV pedestal, output shift | at most 0.1 % FS | 0.051 | 0.056 | ff_cold | 0.044 | S+X, pedestal | met |
+| 20 mV pedestal over 8 mismatch samples | at most 0.1 % FS | | 0.058 | tt, sample 7 | 0.042 | S+X, pedestal | met |
+| Preamp phase margin (RST low and high, 0.5 to 1.5 pF) | at least 55 deg | 60.9 | 57.2 | ss_hot, 0.5 pF | 2.2 | S+X, preamp_loop | met |
+| Reset loop phase margin (0.5 to 1.5 pF) | at least 45 deg | 56.8 | 52.7 | ff_cold, 1.5 pF | 7.7 | S+X, reset_loop | met |
 | CMFB phase margin (integrate, clear, hold) | at least 55 deg | 76.4 | 72.9 | ss_cold | 17.9 | S+X, cmfb_loop | met |
 | CMFB phase margin, integrator alone | at least 55 deg | 76.4 | 75.0 | ff_cold | 20.0 | X, cmfb_loop | met |
 | S2D phase margin | at least 45 deg | 67.5 | 62.7 | ff_cold | 17.7 | S+X, s2d_loop | met |
 | Integrator phase margin | at least 45 deg | 62.1 | 59.0 | ss_cold | 14.0 | S+X, integrator_loop | met |
 | Bias current 1 us after a 10 us supply ramp | at least 1 uA | 10.06 | 7.00 | ss_cold | 6.0 | S+X, startup | met |
-| Model charge gain against the transistors | at most 2 % | 0.070 | 0.070 | tt | 1.93 | M, model | met |
+| Model charge gain against the transistors | at most 2 % | 0.097 | 0.097 | tt | 1.90 | M, model | met |
 | Sequencer bench, failed checks | at most 0 | 0 | 0 |  | 0 | RTL, sequencer | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 | 0 |  | 0 | RTL, sequencer | met |
 | Flow: routing and DRC violations | at most 0 | 0 | 0 |  | 0 | flow | met |
@@ -49,9 +50,9 @@ Every figure below comes from one run, K: `bash .ci/run` in a clean clone of com
 | Flow: timing derate, early and late | at least 5 % |  | 5 |  | 0 | flow | met |
 | Planted faults | caught |  |  |  |  | S+X, X, RTL | all four caught |
 
-The row "Integral nonlinearity, fast transistors at 1.62 V" is our own. It holds the specification's limit at ff_cold's process and passives with a 1.62 V supply, at -40 and 85 C, where the untrimmed gain asks the integrator for about 0.6 V of swing per side on the least supply, a case that the locked corners do not reach (failure note "Integrator: output swing at fast transistors and 1.62 V"). The channel benches take their operating point from ngspice's transient operating point of the channel with EN low (failure note "Benches: the disabled channel's operating point"), and the start moves the pedestal and the nonlinearity at ss_cold by up to 0.03 % FS, through the wake-up's residue in the first frames that the benches read.
+The row "Integral nonlinearity, fast transistors at 1.62 V" is our own. It holds the specification's limit at ff_cold's process and passives with a 1.62 V supply, at -40 and 85 C, where the untrimmed gain asks the integrator for about 0.6 V of swing per side on the least supply, a case that the locked corners do not reach (failure note "Integrator: output swing at fast transistors and 1.62 V"). The row "Input-referred noise, fast transistors at 85 C" is our own too. It holds the noise limit at ff_cold's process and passives at 85 C, where the bias current, and with it A1's need for headroom, is highest (failure note "Preamp: noise at fast transistors and 85 C"). The channel benches take their operating point from ngspice's transient operating point of the channel with EN low (failure note "Benches: the disabled channel's operating point"), and the start moves the pedestal and the nonlinearity at ss_cold by up to 0.03 % FS, through the wake-up's residue in the first frames that the benches read.
 
-The gain row misses at the three passive corners, because the gain follows (T / (R Cint)) * 2 / Cf with no trim and the kit moves the poly resistors and the MIM capacitors together; the design review, section "The gain row", gives the three attempts and the analysis. It is the one row of the specification that is open. The design-review targets that are still short (the integrator's source and sink margins, its headroom during the ADC's kick and its hold settling, the summing-node error, A1's headroom at the RST rise at the cold corners and at the hot crossed corners, the reset amplifier's start and the follower's well junction) stand in signoff/pending with their figures. The stretch rows (noise 70 e-, nonlinearity 0.1 %) gate nothing; the nonlinearity meets its stretch goal at every corner and the noise does not.
+The gain row misses at the three passive corners, because the gain follows (T / (R Cint)) * 2 / Cf with no trim and the kit moves the poly resistors and the MIM capacitors together; the design review, section "The gain row", gives the three attempts and the analysis. It is the one row of the specification that is open. The design-review targets that are still short (the integrator's source and sink margins, its headroom during the ADC's kick and its hold settling, the summing-node error, A1's headroom at the RST rise at the cold corners and at the hot crossed corners, A1's mirror cascode at fast transistors and 85 C, the reset amplifier's start and the follower's well junction) stand in signoff/pending with their figures. The stretch rows (noise 70 e-, nonlinearity 0.1 %) gate nothing; the nonlinearity meets its stretch goal at every corner and the noise does not.
 
 The flow times the sequencer at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, the nearest that the kit has to the channel's corners.
 
@@ -113,10 +114,10 @@ While EN is low the bias is off and the sequencer holds RST and CLR high. When E
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | EN rise to the first valid sample | 3.69 us | 3.69 us | 3.69 us | 3.69 us |
-| First held result against the third, settled one | 0.075 % FS | 0.041 % FS | 0.023 % FS | 0.052 % FS |
+| First held result against the third, settled one | 0.085 % FS | 0.040 % FS | 0.073 % FS | 0.061 % FS |
 | Supply current with EN low and the clock running | 17.9 uA | 15.0 uA | 15.0 uA | 21.6 uA |
 
-From `signoff sim signoff/channel.toml wakeup` at each corner on the tree of commit 014a1ad (run KW), schematic cells with the extracted integrator. The wakeup bench has no row, so CI does not run it. The count is set by the decoupling of A1's cascode gates, which the noise row needs (failure note "Channel: wrong results after EN rises with the clock running"). The first held result carries up to 0.075 % FS of wake-up residue, about three steps of a 12-bit ADC, so a system that needs every sample to that accuracy discards the first one after EN rises.
+From `signoff sim signoff/channel.toml wakeup` at each corner on the tree of commit 40e6b63 (run LW), schematic cells with the extracted integrator. The wakeup bench has no row, so CI does not run it. The count is set by the decoupling of A1's cascode gates, which the noise row needs (failure note "Channel: wrong results after EN rises with the clock running"). The first held result carries up to 0.085 % FS of wake-up residue, about three steps of a 12-bit ADC, so a system that needs every sample to that accuracy discards the first one after EN rises.
 
 ## Running it
 
@@ -129,7 +130,7 @@ make all
 signoff sim signoff/channel.toml frame --corner tt
 ```
 
-The tests (unit tests of the measurements and of the model's fit, the sequencer benches in Icarus, then the whole sign-off of both configurations) run with `make test`, and CI runs `bash .ci/run`, which installs what is missing first. Run K took 77 minutes on 8 cores against the 30-minute aim. The channel transients dominate it: the frame bench takes about 8 to 12 minutes at one corner, the linearity bench 15 to 25, the pedestal bench 9 to 12 at each corner and each of its 8 mismatch samples, and the planted fault on the S2D reruns the model bench at every corner. Two thirds of a frame bench's time points fall in the 128-cycle wake-up count, where the sequencer's cells switch on both clock edges; the count is set by the decoupling of A1's cascode gates, which the noise row needs. A tolerance of 1e-3 in place of 1e-4 halved the frame bench's time but gave a wrong frame with a 5 ns step ceiling, so it was not kept (failure note "Benches: time step held at the print step"), and starting the benches at the end of the wake-up count was not kept because the enabled channel's operating point does not converge at ss_cold (failure note "Benches: starting the channel awake"). `make sweep` runs the model's 101-step linearity sweep, `make flow` the sequencer's OpenROAD flow, `make oppoint` writes the operating-point margins at ss_cold and ff_cold, `make crossed` runs each block's shortest bench at the crossed corners and `make schematic-pictures` draws the schematic pictures of the datasheet. Only the flow runs in CI, through its bench.
+The tests (unit tests of the measurements and of the model's fit, the sequencer benches in Icarus, then the whole sign-off of both configurations) run with `make test`, and CI runs `bash .ci/run`, which installs what is missing first. Run L took 80 minutes on 8 cores against the 30-minute aim. The channel transients dominate it: the frame bench takes about 8 to 12 minutes at one corner, the linearity bench 15 to 25, the pedestal bench 9 to 12 at each corner and each of its 8 mismatch samples, and the planted fault on the S2D reruns the model bench at every corner. Two thirds of a frame bench's time points fall in the 128-cycle wake-up count, where the sequencer's cells switch on both clock edges; the count is set by the decoupling of A1's cascode gates, which the noise row needs. A tolerance of 1e-3 in place of 1e-4 halved the frame bench's time but gave a wrong frame with a 5 ns step ceiling, so it was not kept (failure note "Benches: time step held at the print step"), and starting the benches at the end of the wake-up count was not kept because the enabled channel's operating point does not converge at ss_cold (failure note "Benches: starting the channel awake"). `make sweep` runs the model's 101-step linearity sweep, `make flow` the sequencer's OpenROAD flow, `make oppoint` writes the operating-point margins at ss_cold and ff_cold, `make crossed` runs each block's shortest bench at the crossed corners and `make schematic-pictures` draws the schematic pictures of the datasheet. Only the flow runs in CI, through its bench.
 
 ## Measurements
 

@@ -71,52 +71,53 @@ The result of a frame is on OUTP and OUTN from the end of PHIS until CLR, and th
 
 ![Frame waveforms](frame_waveforms.png)
 
-The figure shows a frame that receives 50 ke- in cycle 8, followed by the next frame's hold. PRE steps by about 160 mV when the packet arrives and INV mirrors it about VREF. The outputs stay flat through PHIR, because both inputs sit at the reset level, and ramp apart through PHIS. When HOLD rises, the ADC's 2 pF capacitors pull both outputs for about 15 ns, and they settle again well before HOLD falls. It was drawn by scripts/plot_frame.py from a scratch copy of the frame bench at tt (1.8 V, 27 C) with more nodes saved, because the bench saves only what it measures. The run was made on commit bf757bb, an earlier tree with the ADC model's earlier read and the reset amplifier's earlier 20 uA tails, with the schematic cells and the extracted integrator. `signoff sim signoff/channel.toml frame --corner tt` on that tree gave 16.03 uV/e-, 0.801 V and 2.579 mA, against 16.08 uV/e-, 0.804 V and 2.569 mA in run K.
+The figure shows a frame that receives 50 ke- in cycle 8, followed by the next frame's hold. PRE steps by about 160 mV when the packet arrives and INV mirrors it about VREF. The outputs stay flat through PHIR, because both inputs sit at the reset level, and ramp apart through PHIS. When HOLD rises, the ADC's 2 pF capacitors pull both outputs for about 15 ns, and they settle again well before HOLD falls. It was drawn by scripts/plot_frame.py from a scratch copy of the frame bench at tt (1.8 V, 27 C) with more nodes saved, because the bench saves only what it measures. The run was made on commit bf757bb, an earlier tree with the ADC model's earlier read and the reset amplifier's earlier 20 uA tails, with the schematic cells and the extracted integrator. `signoff sim signoff/channel.toml frame --corner tt` on that tree gave 16.03 uV/e-, 0.801 V and 2.579 mA, against 16.08 uV/e-, 0.804 V and 2.566 mA in run L.
 
 ## Enable and wake-up
 
-While EN is low the bias is off, the sequencer holds RST and CLR high and the channel draws 17.9 uA at tt with the clock running (15.0 to 21.6 uA at the other corners). When EN rises with the clock running, the sequencer keeps A1 in reset, with its bias filter bypassed, and the integrator cleared for a wake-up count of 128 cycles (3.2 us). HOLD first rises in the second frame after that, so the ADC never samples a frame that began during the count. That first held result still carries up to 0.075 % FS of wake-up residue (tt), about three steps of a 12-bit ADC; a system that needs every sample to that accuracy discards it. The first valid sample is taken 3.69 us after EN rises. The figures are in the results table under run KW.
+While EN is low the bias is off, the sequencer holds RST and CLR high and the channel draws 17.9 uA at tt with the clock running (15.0 to 21.6 uA at the other corners). When EN rises with the clock running, the sequencer keeps A1 in reset, with its bias filter bypassed, and the integrator cleared for a wake-up count of 128 cycles (3.2 us). HOLD first rises in the second frame after that, so the ADC never samples a frame that began during the count. That first held result still carries up to 0.085 % FS of wake-up residue (tt), about three steps of a 12-bit ADC; a system that needs every sample to that accuracy discards it. The first valid sample is taken 3.69 us after EN rises. The figures are in the results table under run LW.
 
 ## Results
 
-Every figure in this table comes from run K, `bash .ci/run` in a clean clone of commit 014a1ad on 2026-12-22, unless the Run column names another. Each channel transient in it starts from ngspice's transient operating point of the channel with EN low (failure note "Benches: the disabled channel's operating point"). In run K every cell but the integrator was simulated as its schematic and the integrator as its extracted layout, with the sequencer as the kit's standard-cell transistor netlists. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). Margins are to the nearer limit, and a negative margin is a miss. The row "Integral nonlinearity, fast transistors at 1.62 V" is our own. It holds the specification's limit at ff_cold's process and passives with a 1.62 V supply at -40 and 85 C, where the untrimmed gain makes the output swing widest on the least supply.
+Every figure in this table comes from run L, `bash .ci/run` in a clean clone of commit 40e6b63 on 2026-12-22, unless the Run column names another. Each channel transient in it starts from ngspice's transient operating point of the channel with EN low (failure note "Benches: the disabled channel's operating point"). In run L every cell but the integrator was simulated as its schematic and the integrator as its extracted layout, with the sequencer as the kit's standard-cell transistor netlists. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). Margins are to the nearer limit, and a negative margin is a miss. The row "Integral nonlinearity, fast transistors at 1.62 V" is our own. It holds the specification's limit at ff_cold's process and passives with a 1.62 V supply at -40 and 85 C, where the untrimmed gain makes the output swing widest on the least supply. The row "Input-referred noise, fast transistors at 85 C" is our own too. It holds the noise limit at ff_cold's process and passives at 85 C, where the bias current, and with it A1's need for headroom, is highest (failure note "Preamp: noise at fast transistors and 85 C").
 
 In the Source column, "S+X" stands for schematic cells with the extracted integrator, "X" for the extracted integrator alone, "M" for the real-number model against S+X, "RTL" for the sequencer's SystemVerilog in Icarus and "flow" for the sequencer's OpenROAD run.
 
 | Row | Limit | Typical (tt) | Worst | Worst at | Margin | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| Charge gain, frame at typical | 13.6 to 18.4 uV/e- | 16.08 | 16.08 | tt | 2.32 | S+X, frame | K | met |
-| Held full scale for 50 ke- | 0.45 to 1.45 V | 0.804 | 0.549 | ss_hot | 0.099 | S+X, frame | K | met |
-| Supply current, frame mean | at most 2.6 mA | 2.569 | 2.569 | tt | 0.031 | S+X, frame | K | met |
-| Charge gain, 11 steps | 13.6 to 18.4 uV/e- | 16.07 | 24.40 | ff_cold | -6.00 | S+X, linearity | K | missed at ss_cold (11.68), ss_hot (10.98) and ff_cold |
-| Integral nonlinearity | at most 0.25 % FS | 0.008 | 0.044 | ss_cold | 0.206 | S+X, linearity | K | met |
-| Integral nonlinearity, stretch | at most 0.1 % FS | 0.008 | 0.044 | ss_cold | 0.056 | S+X, linearity | K | met, gates nothing |
-| Integral nonlinearity, fast transistors at 1.62 V | at most 0.25 % FS |  | 0.226 | ff_cold's process and passives, 1.62 V, 85 C (-40 C 0.078) | 0.024 | S+X, linearity | K | met |
-| Input-referred noise (estimate) | at most 120 e- rms | 96.9 | 118.0 | ss_hot | 2.0 | S+X, noise | K | met |
-| Input-referred noise, stretch | at most 70 e- rms | 96.9 | 118.0 | ss_hot | -48.0 | S+X, noise | K | missed, gates nothing |
-| 200 ke- injection, residual at end of reset | at most 0.1 % FS | 0.0079 | 0.0258 | ss_hot | 0.074 | S+X, inject | K | met |
-| 20 mV pedestal, output shift | at most 0.1 % FS | 0.051 | 0.054 | ff_cold | 0.046 | S+X, pedestal | K | met |
-| 20 mV pedestal over 8 mismatch samples | at most 0.1 % FS | | 0.050 | tt, sample 1 | 0.050 | S+X, pedestal | K | met |
-| Preamp phase margin (RST low and high, 0.5 to 1.5 pF) | at least 55 deg | 61.3 | 57.8 | ss_hot, 0.5 pF | 2.8 | S+X, preamp_loop | K | met |
-| Reset loop phase margin (0.5 to 1.5 pF) | at least 45 deg | 56.7 | 52.6 | ff_cold, 1.5 pF | 7.6 | S+X, reset_loop | K | met |
-| CMFB phase margin (integrate, clear, hold) | at least 55 deg | 76.4 | 72.9 | ss_cold | 17.9 | S+X, cmfb_loop | K | met |
-| CMFB phase margin, integrator alone | at least 55 deg | 76.4 | 75.0 | ff_cold | 20.0 | X, cmfb_loop | K | met |
-| S2D phase margin | at least 45 deg | 67.5 | 62.7 | ff_cold | 17.7 | S+X, s2d_loop | K | met |
-| Integrator phase margin | at least 45 deg | 62.1 | 59.0 | ss_cold | 14.0 | S+X, integrator_loop | K | met |
-| Bias current 1 us after a 10 us supply ramp | at least 1 uA | 10.06 | 7.00 | ss_cold | 6.0 | S+X, startup | K | met |
-| Model charge gain against the transistors | at most 2 % | 0.070 | 0.070 | tt | 1.93 | M, model | K | met |
-| Sequencer bench, failed checks | at most 0 | 0 | 0 | | 0 | RTL, sequencer | K | met |
-| Sequencer outputs unknown after reset | at most 0 | 0 | 0 | | 0 | RTL, sequencer | K | met |
-| Flow: routing and DRC violations | at most 0 | 0 | 0 | | 0 | flow | K | met |
-| Flow: setup slack, 5 % derate | at least 0 ns | | 5.007 | slow | 5.007 | flow | K | met |
-| Flow: hold slack, 5 % derate | at least 0 ns | | 0.198 | fast | 0.198 | flow | K | met |
-| Flow: timing derate, early and late | at least 5 % | | 5 | | 0 | flow | K | met |
-| Planted faults | caught | | | | | S+X, X, RTL | K | all four caught |
-| EN rise to the first valid sample | | 3.69 us | 3.69 us | every corner | | S+X, wakeup | KW | no row |
-| First held result against a settled one | | 0.075 % FS | 0.075 % FS | tt (ss_cold 0.041, ss_hot 0.023, ff_cold 0.052) | | S+X, wakeup | KW | no row |
-| Supply current with EN low, clock running | | 17.9 uA | 21.6 uA | ff_cold (ss_cold and ss_hot 15.0) | | S+X, wakeup | KW | no row |
+| Charge gain, frame at typical | 13.6 to 18.4 uV/e- | 16.08 | 16.08 | tt | 2.32 | S+X, frame | L | met |
+| Held full scale for 50 ke- | 0.45 to 1.45 V | 0.804 | 0.549 | ss_hot | 0.099 | S+X, frame | L | met |
+| Supply current, frame mean | at most 2.6 mA | 2.566 | 2.566 | tt | 0.034 | S+X, frame | L | met |
+| Charge gain, 11 steps | 13.6 to 18.4 uV/e- | 16.07 | 24.40 | ff_cold | -6.00 | S+X, linearity | L | missed at ss_cold (11.68), ss_hot (10.98) and ff_cold |
+| Integral nonlinearity | at most 0.25 % FS | 0.010 | 0.050 | ss_cold | 0.200 | S+X, linearity | L | met |
+| Integral nonlinearity, stretch | at most 0.1 % FS | 0.010 | 0.050 | ss_cold | 0.050 | S+X, linearity | L | met, gates nothing |
+| Integral nonlinearity, fast transistors at 1.62 V | at most 0.25 % FS |  | 0.204 | ff_cold's process and passives, 1.62 V, 85 C (-40 C 0.078) | 0.046 | S+X, linearity | L | met |
+| Input-referred noise (estimate) | at most 120 e- rms | 96.2 | 117.2 | ss_hot | 2.8 | S+X, noise | L | met |
+| Input-referred noise, fast transistors at 85 C | at most 120 e- rms |  | 114.6 | ff_cold's process and passives, 85 C, 1.62 V (1.98 V 111.0) | 5.4 | S+X, noise | L | met |
+| Input-referred noise, stretch | at most 70 e- rms | 96.2 | 117.2 | ss_hot | -47.2 | S+X, noise | L | missed, gates nothing |
+| 200 ke- injection, residual at end of reset | at most 0.1 % FS | 0.0075 | 0.0254 | ss_hot | 0.075 | S+X, inject | L | met |
+| 20 mV pedestal, output shift | at most 0.1 % FS | 0.051 | 0.056 | ff_cold | 0.044 | S+X, pedestal | L | met |
+| 20 mV pedestal over 8 mismatch samples | at most 0.1 % FS | | 0.058 | tt, sample 7 | 0.042 | S+X, pedestal | L | met |
+| Preamp phase margin (RST low and high, 0.5 to 1.5 pF) | at least 55 deg | 60.9 | 57.2 | ss_hot, 0.5 pF | 2.2 | S+X, preamp_loop | L | met |
+| Reset loop phase margin (0.5 to 1.5 pF) | at least 45 deg | 56.8 | 52.7 | ff_cold, 1.5 pF | 7.7 | S+X, reset_loop | L | met |
+| CMFB phase margin (integrate, clear, hold) | at least 55 deg | 76.4 | 72.9 | ss_cold | 17.9 | S+X, cmfb_loop | L | met |
+| CMFB phase margin, integrator alone | at least 55 deg | 76.4 | 75.0 | ff_cold | 20.0 | X, cmfb_loop | L | met |
+| S2D phase margin | at least 45 deg | 67.5 | 62.7 | ff_cold | 17.7 | S+X, s2d_loop | L | met |
+| Integrator phase margin | at least 45 deg | 62.1 | 59.0 | ss_cold | 14.0 | S+X, integrator_loop | L | met |
+| Bias current 1 us after a 10 us supply ramp | at least 1 uA | 10.06 | 7.00 | ss_cold | 6.0 | S+X, startup | L | met |
+| Model charge gain against the transistors | at most 2 % | 0.097 | 0.097 | tt | 1.90 | M, model | L | met |
+| Sequencer bench, failed checks | at most 0 | 0 | 0 | | 0 | RTL, sequencer | L | met |
+| Sequencer outputs unknown after reset | at most 0 | 0 | 0 | | 0 | RTL, sequencer | L | met |
+| Flow: routing and DRC violations | at most 0 | 0 | 0 | | 0 | flow | L | met |
+| Flow: setup slack, 5 % derate | at least 0 ns | | 5.007 | slow | 5.007 | flow | L | met |
+| Flow: hold slack, 5 % derate | at least 0 ns | | 0.198 | fast | 0.198 | flow | L | met |
+| Flow: timing derate, early and late | at least 5 % | | 5 | | 0 | flow | L | met |
+| Planted faults | caught | | | | | S+X, X, RTL | L | all four caught |
+| EN rise to the first valid sample | | 3.69 us | 3.69 us | every corner | | S+X, wakeup | LW | no row |
+| First held result against a settled one | | 0.085 % FS | 0.085 % FS | tt (ss_cold 0.040, ss_hot 0.073, ff_cold 0.061) | | S+X, wakeup | LW | no row |
+| Supply current with EN low, clock running | | 17.9 uA | 21.6 uA | ff_cold (ss_cold and ss_hot 15.0) | | S+X, wakeup | LW | no row |
 
-Run KW is `signoff sim signoff/channel.toml wakeup` at each corner on the tree of commit 014a1ad. The wakeup bench has no row, so CI does not run it. The planted faults are A1's extra Miller capacitor switched by the inverted reset (caught by preamp_pm, 41.8 deg at ss_hot and 0.5 pF in run K), the S2D's Miller capacitor thirty times too large (caught by model_gain, 2.5 to 7.3 % at the four corners in run K), a via left out between a Cint unit and its summing node (caught by the integrator's LVS) and PHIS opened a cycle late (caught by the sequencer bench, 28 failed checks in run K).
+Run LW is `signoff sim signoff/channel.toml wakeup` at each corner on the tree of commit 40e6b63. The wakeup bench has no row, so CI does not run it. The planted faults are A1's extra Miller capacitor switched by the inverted reset (caught by preamp_pm, 40.6 deg at ss_hot and 0.5 pF in run L), the S2D's Miller capacitor thirty times too large (caught by model_gain, 2.5 to 7.3 % at the four corners in run L), a via left out between a Cint unit and its summing node (caught by the integrator's LVS) and PHIS opened a cycle late (caught by the sequencer bench, 28 failed checks in run L).
 
 The noise is an estimate. ngspice has no periodic noise analysis, so the noise bench runs .noise with the channel frozen in its integrating state, and siskin/noise.py weights the integrated part by the dual-slope window |W(f)|^2 = (2 sin(pi f T) sin(pi f (T + Tgap)) / (pi f))^2 and adds the summing-node noise at the hold and the clear's kT/C once.
 
@@ -124,7 +125,7 @@ The noise is an estimate. ngspice has no periodic noise analysis, so the noise b
 
 One binding row is not met. It stands in the project's open items with its best figure and its three recorded attempts.
 
-**Charge gain at the passive corners.** The gain is (T / (R Cint)) * 2 / Cf with no trim, and the kit moves the poly resistors and the MIM capacitors together, so the corner factor spans about 0.68 to 1.53 against the 0.85 to 1.15 that the row allows. Run K gives 16.07 uV/e- at tt, 11.68 at ss_cold, 10.98 at ss_hot and 24.40 at ff_cold, and 24.22 and 22.54 uV/e- at ff_cold's process and passives with 1.62 V at -40 and 85 C. Three attempts were recorded (the first cut, Cf as four MIM units in series, and Ra and Rb as 0.35 um wide segments), and the last one is kept. Closing the row needs windows timed from an on-chip RC of the same devices, or a trim, both outside the specified blocks. The analysis is in the design review, section "The gain row".
+**Charge gain at the passive corners.** The gain is (T / (R Cint)) * 2 / Cf with no trim, and the kit moves the poly resistors and the MIM capacitors together, so the corner factor spans about 0.68 to 1.53 against the 0.85 to 1.15 that the row allows. Run L gives 16.07 uV/e- at tt, 11.68 at ss_cold, 10.98 at ss_hot and 24.40 at ff_cold, and 24.22 and 22.60 uV/e- at ff_cold's process and passives with 1.62 V at -40 and 85 C. Three attempts were recorded (the first cut, Cf as four MIM units in series, and Ra and Rb as 0.35 um wide segments), and the last one is kept. Closing the row needs windows timed from an on-chip RC of the same devices, or a trim, both outside the specified blocks. The analysis is in the design review, section "The gain row".
 
 ### Design targets still short
 
@@ -137,7 +138,8 @@ These are targets of the design review, not rows of the specification. They are 
 | Output common mode in the last 12.5 ns of HOLD | 1 mV | -2.25 mV at tt; -0.39, +0.88 and +0.19 mV at ss_cold, ss_hot and ff_cold | scratch frame transient, schematic |
 | Summing-node error at full scale | 1 % | 1.11 % tt, 1.02 % ss_cold, 1.11 % ss_hot, 1.19 % ff_cold | scratch frame transient, schematic |
 | A1 headroom while A2 pulls PRE back | 100 mV | MP1 and MP2 95 and 92 mV at ss_cold, MP1 78 mV at ff_cold | oppoint transients, schematic |
-| A1's mirror headroom at the RST rise, hot crossed corners | 100 mV | MP3 146 and 102 mV into triode at fs_hot and ff_hot_lv | oppoint transients, schematic |
+| A1's mirror headroom at the RST rise, hot crossed corners | 100 mV | MP3 144 and 98 mV into triode at fs_hot and ff_hot_lv | oppoint deck, schematic |
+| A1's mirror cascode at fast transistors and 85 C | 100 mV | MP3 93 and 99 mV into triode in the integrating state at 1.62 and 1.98 V, as MP1's VSG leaves about 46 mV for both devices | oppoint deck, schematic |
 | A2's diodes 2 ns after RST rises | 100 mV | -36 to -40 mV while A2 is still off; its output conducts from 10 to 18 ns and the restore ends well within the reset | oppoint deck, schematic |
 | Follower's p-well junction on PRE | the kit's diode | modelled by its capacitance (63 fF to VDD), because the kit diode's series node stalls the channel transients | preamp schematic |
 
@@ -155,7 +157,7 @@ The curves are the 101-step linearity sweep of the real-number model at the four
 
 ![Noise weighting](noise_weighting.png)
 
-The upper plot shows the noise of the integrated part of the output, referred to the detector source. The light line is the density from .noise, and the dark line is the same density scaled by the path's transfer against an ideal integrator, which is what the weighting integrates. The orange line is the dual-slope weight |W(f)|^2 / T^2. The weight peaks at 2.3 MHz and falls to zero at DC, which is how the correlated double sampling removes low-frequency noise and pedestals. The lower plot is the running total of the weighted integral, which reaches 96.7 e- rms, and with the 13.1 e- of the sampled part the total is 97.6 e- rms. The figure was drawn by scripts/plot_noise.py, with siskin/noise.py's own weighting, from `signoff sim signoff/channel.toml noise --corner tt` on commit bf757bb (schematic cells, extracted integrator), whose noise bench gives the same 97.6 e- as run H, against 96.9 e- at tt in run K on the present integrator. It is a .noise estimate, not a transient measurement.
+The upper plot shows the noise of the integrated part of the output, referred to the detector source. The light line is the density from .noise, and the dark line is the same density scaled by the path's transfer against an ideal integrator, which is what the weighting integrates. The orange line is the dual-slope weight |W(f)|^2 / T^2. The weight peaks at 2.3 MHz and falls to zero at DC, which is how the correlated double sampling removes low-frequency noise and pedestals. The lower plot is the running total of the weighted integral, which reaches 96.7 e- rms, and with the 13.1 e- of the sampled part the total is 97.6 e- rms. The figure was drawn by scripts/plot_noise.py, with siskin/noise.py's own weighting, from `signoff sim signoff/channel.toml noise --corner tt` on commit bf757bb (schematic cells, extracted integrator), whose noise bench gives the same 97.6 e- as run H, against 96.2 e- at tt in run L on the present circuit. It is a .noise estimate, not a transient measurement.
 
 ### Layout
 
