@@ -24,6 +24,6 @@ MP3, the mirror cascode on A1's diode side, stays in triode at ff and 85 C, abou
 | 2 | mirror 20/1.1, cascodes 360/0.35, MN2 32/0.8, RB2 50 um, CC2 32 x 32 um, RZ 3 um | at least 100 mV | 56.2 deg, but injection 0.118 % FS at ss_hot (0.058 % FS and 52.2 deg with CC2 28 x 28 um and RZ 5 um) |
 | 3 | mirror 30/0.6, RB2 38 um | MP3 25 mV into triode | 55.6 deg |
 
-A longer or narrower mirror raises its VSG but lowers its pole, and A1's own loop with RST high, where Cr joins the feedback, pays for it. More reset compensation buys the phase back but slows the restore after an injection. MP3 sits on the diode side, where A1's gain does not depend on its output resistance, and moving it out of triode with an ideal bias changed the noise estimate by about 1 e-. None of the three was kept.
+A longer or narrower mirror raises its VSG but lowers its pole, and A1's own loop with RST high, where Cr joins the feedback, pays for it. More reset compensation buys the phase back but slows the restore after an injection. MP3 sits on the diode side, whose node is held by MP1's 1/gm, so we expect little effect on A1's gain (not simulated), and in a scratch copy of the noise bench an ideal 60 mV shift of its gate with the folding nodes already lowered changed the estimate by about 1 e-. None of the three was kept.
 
 Seen in scratch .noise and operating-point runs of the noise bench and in the oppoint, preamp_loop and inject benches, schematic cells with the extracted integrator.
