@@ -97,8 +97,8 @@ each of those was then checked on the built circuit by the test or run named bes
        loop sees the ADC's 2 pF only during HOLD, so a bench in one state can miss a lower
        margin in another.
      - voids the preamp and CMFB stability rows
-     - preamp_loop measures A1 with RST low and high, cmfb_loop in the integrating, clear and
-       hold states with each state's load, and each prints the lowest margin.
+     - preamp_loop measures A1 with RST low, and RST high with A2 held off, cmfb_loop in the
+       integrating, clear and hold states with each state's load, and each prints the lowest margin.
      - preamp_pm and cmfb_pm at every corner
 
 One point was raised and not taken. Printing the gain row as missed after three attempts was

@@ -28,13 +28,13 @@ Every figure below comes from one run, L: `bash .ci/run` in a clean clone of com
 | Integral nonlinearity | at most 0.25 % FS | 0.010 | 0.050 | ss_cold | 0.200 | S+X, linearity | met |
 | Integral nonlinearity, stretch | at most 0.1 % FS | 0.010 | 0.050 | ss_cold | 0.050 | S+X, linearity | met, gates nothing |
 | Integral nonlinearity, fast transistors at 1.62 V | at most 0.25 % FS |  | 0.204 | ff_cold's process and passives, 1.62 V, 85 C (-40 C 0.078) | 0.046 | S+X, linearity | met |
-| Input-referred noise (estimate) | at most 120 e- rms | 96.2 | 117.2 | ss_hot | 2.8 | S+X, noise | met |
-| Input-referred noise, fast transistors at 85 C | at most 120 e- rms |  | 114.6 | ff_cold's process and passives, 85 C, 1.62 V (1.98 V 111.0) | 5.4 | S+X, noise | met |
-| Input-referred noise, stretch | at most 70 e- rms | 96.2 | 117.2 | ss_hot | -47.2 | S+X, noise | missed, gates nothing |
+| Input-referred noise (estimate), 1 pF at IN | at most 120 e- rms | 96.2 | 117.2 | ss_hot | 2.8 | S+X, noise | met |
+| Input-referred noise, 1 pF at IN, fast transistors at 85 C | at most 120 e- rms |  | 114.6 | ff_cold's process and passives, 85 C, 1.62 V (1.98 V 111.0) | 5.4 | S+X, noise | met |
+| Input-referred noise, stretch, 1 pF at IN | at most 70 e- rms | 96.2 | 117.2 | ss_hot | -47.2 | S+X, noise | missed, gates nothing |
 | 200 ke- injection, residual at end of reset | at most 0.1 % FS | 0.0075 | 0.0254 | ss_hot | 0.075 | S+X, inject | met |
 | 20 mV pedestal, output shift | at most 0.1 % FS | 0.051 | 0.056 | ff_cold | 0.044 | S+X, pedestal | met |
 | 20 mV pedestal over 8 mismatch samples | at most 0.1 % FS | | 0.058 | tt, sample 7 | 0.042 | S+X, pedestal | met |
-| Preamp phase margin (RST low and high, 0.5 to 1.5 pF) | at least 55 deg | 60.9 | 57.2 | ss_hot, 0.5 pF | 2.2 | S+X, preamp_loop | met |
+| Preamp phase margin (RST low, and RST high with A2 held off, 0.5 to 1.5 pF) | at least 55 deg | 60.9 | 57.2 | ss_hot, 0.5 pF | 2.2 | S+X, preamp_loop | met |
 | Reset loop phase margin (0.5 to 1.5 pF) | at least 45 deg | 56.8 | 52.7 | ff_cold, 1.5 pF | 7.7 | S+X, reset_loop | met |
 | CMFB phase margin (integrate, clear, hold) | at least 55 deg | 76.4 | 72.9 | ss_cold | 17.9 | S+X, cmfb_loop | met |
 | CMFB phase margin, integrator alone | at least 55 deg | 76.4 | 75.0 | ff_cold | 20.0 | X, cmfb_loop | met |
@@ -50,7 +50,7 @@ Every figure below comes from one run, L: `bash .ci/run` in a clean clone of com
 | Flow: timing derate, early and late | at least 5 % |  | 5 |  | 0 | flow | met |
 | Planted faults | caught |  |  |  |  | S+X, X, RTL | all four caught |
 
-The row "Integral nonlinearity, fast transistors at 1.62 V" is our own. It holds the specification's limit at ff_cold's process and passives with a 1.62 V supply, at -40 and 85 C, where the untrimmed gain asks the integrator for about 0.6 V of swing per side on the least supply, a case that the locked corners do not reach (failure note "Integrator: output swing at fast transistors and 1.62 V"). The row "Input-referred noise, fast transistors at 85 C" is our own too. It holds the noise limit at ff_cold's process and passives at 85 C, where the bias current, and with it A1's need for headroom, is highest (failure note "Preamp: noise at fast transistors and 85 C"). The channel benches take their operating point from ngspice's transient operating point of the channel with EN low (failure note "Benches: the disabled channel's operating point"), and the start moves the pedestal and the nonlinearity at ss_cold by up to 0.03 % FS, through the wake-up's residue in the first frames that the benches read.
+The row "Integral nonlinearity, fast transistors at 1.62 V" is our own. It holds the specification's limit at ff_cold's process and passives with a 1.62 V supply, at -40 and 85 C, where the untrimmed gain asks the integrator for about 0.6 V of swing per side on the least supply, a case that the locked corners do not reach (failure note "Integrator: output swing at fast transistors and 1.62 V"). The row "Input-referred noise, 1 pF at IN, fast transistors at 85 C" is our own too. It holds the noise limit at ff_cold's process and passives at 85 C, where the bias current, and with it A1's need for headroom, is highest (failure note "Preamp: noise at fast transistors and 85 C"). The noise rows hold for 1 pF at IN, the detector of the specification's bench; the estimate grows with the detector capacitance, to 123.7 e- at tt and 147.5 e- at ss_hot with 1.5 pF (run LN, datasheet section "Operating conditions"). The channel benches take their operating point from ngspice's transient operating point of the channel with EN low (failure note "Benches: the disabled channel's operating point"), and the start moves the pedestal and the nonlinearity at ss_cold by up to 0.03 % FS, through the wake-up's residue in the first frames that the benches read.
 
 The gain row misses at the three passive corners, because the gain follows (T / (R Cint)) * 2 / Cf with no trim and the kit moves the poly resistors and the MIM capacitors together; the design review, section "The gain row", gives the three attempts and the analysis. It is the one row of the specification that is open. The design-review targets that are still short (the integrator's source and sink margins, its headroom during the ADC's kick and its hold settling, the summing-node error, A1's headroom at the RST rise at the cold corners and at the hot crossed corners, A1's mirror cascode at fast transistors and 85 C, the reset amplifier's start and the follower's well junction) stand in signoff/pending with their figures. The stretch rows (noise 70 e-, nonlinearity 0.1 %) gate nothing; the nonlinearity meets its stretch goal at every corner and the noise does not.
 
@@ -115,9 +115,9 @@ While EN is low the bias is off and the sequencer holds RST and CLR high. When E
 |---|---|---|---|---|
 | EN rise to the first valid sample | 3.69 us | 3.69 us | 3.69 us | 3.69 us |
 | First held result against the third, settled one | 0.085 % FS | 0.040 % FS | 0.073 % FS | 0.061 % FS |
-| Supply current with EN low and the clock running | 17.9 uA | 15.0 uA | 15.0 uA | 21.6 uA |
+| Supply current with EN low and the clock running (lower bound: cells without layout parasitics) | 17.9 uA | 15.0 uA | 15.0 uA | 21.6 uA |
 
-From `signoff sim signoff/channel.toml wakeup` at each corner on the tree of commit 40e6b63 (run LW), schematic cells with the extracted integrator. The wakeup bench has no row, so CI does not run it. The count is set by the decoupling of A1's cascode gates, which the noise row needs (failure note "Channel: wrong results after EN rises with the clock running"). The first held result carries up to 0.085 % FS of wake-up residue, about three steps of a 12-bit ADC, so a system that needs every sample to that accuracy discards the first one after EN rises.
+From `signoff sim signoff/channel.toml wakeup` at each corner on the tree of commit 40e6b63 (run LW), schematic cells with the extracted integrator. The wakeup bench has no row, so CI does not run it. The currents with EN low are lower bounds: the sequencer's cells were simulated as the kit's standard-cell transistor netlists without their layout parasitics, which add to this clock-driven current. The count is set by the decoupling of A1's cascode gates, which the noise row needs (failure note "Channel: wrong results after EN rises with the clock running"). At the four corners of the table the first held result carries up to 0.085 % FS of wake-up residue, about three steps of a 12-bit ADC. The residue is larger at fast transistors and 85 C: 0.140 % FS at 1.62 V and 0.123 % FS at 1.98 V, about six and five steps, with at least 18.5 and 25.5 uA drawn with EN low (run LH: the same bench with `--corner ff_cold --at temp=85 --at vdd=1.62,1.98` on the tree of commit fab9353, whose circuits and benches are those of 40e6b63). A system that needs every sample to that accuracy discards the first one after EN rises.
 
 ## Running it
 

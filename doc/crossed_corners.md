@@ -13,7 +13,7 @@ The locked corners pair slow transistors with low supply and high passives, and 
 | sf_cold, sf_hot | sf, 1.8 V, -40 C and 85 C |
 | fs_cold, fs_hot | fs, 1.8 V, -40 C and 85 C |
 
-Each figure is the lowest over the bench's cases (for the preamp and reset loops, RST low and high and 0.5, 1 and 1.5 pF at the input). A dash marks a run whose bench rejected its own operating point, so it printed no margin.
+Each figure is the lowest over the bench's cases (for the preamp loop, RST low, and RST high with A2 held off; for both the preamp and the reset loop, 0.5, 1 and 1.5 pF at the input). A dash marks a run whose bench rejected its own operating point, so it printed no margin.
 
 | Crossing | Preamp (deg, min 55) | Reset loop (deg, min 45) | S2D (deg, min 45) | Integrator (deg, min 45) | CMFB (deg, min 55) | Bias start-up (uA, min 1) |
 |---|---|---|---|---|---|---|

@@ -24,6 +24,8 @@ A1 is a two-stage Miller charge amplifier with a folded-cascode lvt input pair a
 
 with T = 100 ns, R Cint = 40 ns (Ra and Rb about 79 kOhm, each Cint about 0.49 pF with its fringe) and Cf = 50 fF. For 50 ke- (8.01 fC) this gives 0.801 V.
 
+The dual slope removes what reaches the steering alike in both windows, such as a pedestal or an offset ahead of the steering, but not the integrator OTA's own input offset. That offset sits after the steering, so both windows integrate it with the same sign, and it reaches the held result about 2T / (R Cint) = 5 times larger. The held value for an empty packet is therefore not zero and varies with mismatch: 0.2 mV at tt, and -33.7 to +10.2 mV over 8 mismatch samples at tt (-4.2 to +1.3 % of the 0.8 V full scale, standard deviation 13.3 mV; run LP: `signoff sim signoff/channel.toml pedestal --corner tt --samples 8 --at packet=0` on the tree of commit fab9353, schematic cells with the extracted integrator, read at its held_level measure). The ADC's range must take it.
+
 Every cell is an xschem schematic and the integrator is also drawn in Magic. The pictures of the schematics are at the end of this sheet.
 
 ## Pins
@@ -52,7 +54,7 @@ Every cell is an xschem schematic and the integrator is also drawn in Magic. The
 | Charge per frame | 0 | | 50 | ke- |
 | ADC sampling capacitance, each output | | 2 | | pF |
 
-The loops were checked with 0.5 to 1.5 pF at IN, and the frame benches use 1 pF behind 50 Ohm with 2 ns edges. The ADC is expected to sample bottom-plate style while HOLD is high, with its bottom-plate switch opening first.
+The loops were checked with 0.5 to 1.5 pF at IN, and the frame benches use 1 pF behind 50 Ohm with 2 ns edges. The noise figures hold for 1 pF at IN, the detector of the specification's bench. The estimate grows with the detector capacitance: at 1.5 pF it is 123.7 e- at tt and 147.5 e- at ss_hot, above the 120 e- limit, and at 0.5 pF 70.3 e- at tt and 88.9 e- at ss_hot (run LN: `signoff sim signoff/channel.toml noise --at cdet=0.5p,1.5p` at the four corners on the tree of commit fab9353, schematic cells with the extracted integrator). siskin/noise.py turns source volts into charge with the bench's 1 pF, so the figures it printed in run LN were multiplied by the detector capacitance over 1 pF. The ADC is expected to sample bottom-plate style while HOLD is high, with its bottom-plate switch opening first.
 
 ## Frame timing
 
@@ -75,11 +77,11 @@ The figure shows a frame that receives 50 ke- in cycle 8, followed by the next f
 
 ## Enable and wake-up
 
-While EN is low the bias is off, the sequencer holds RST and CLR high and the channel draws 17.9 uA at tt with the clock running (15.0 to 21.6 uA at the other corners). When EN rises with the clock running, the sequencer keeps A1 in reset, with its bias filter bypassed, and the integrator cleared for a wake-up count of 128 cycles (3.2 us). HOLD first rises in the second frame after that, so the ADC never samples a frame that began during the count. That first held result still carries up to 0.085 % FS of wake-up residue (tt), about three steps of a 12-bit ADC; a system that needs every sample to that accuracy discards it. The first valid sample is taken 3.69 us after EN rises. The figures are in the results table under run LW.
+While EN is low the bias is off, the sequencer holds RST and CLR high and the channel draws 17.9 uA at tt with the clock running (15.0 to 21.6 uA at the other corners of the results table, 25.5 uA at fast transistors, 85 C and 1.98 V). These figures are lower bounds: the sequencer's cells were simulated as the kit's standard-cell transistor netlists without their layout parasitics, which add to this clock-driven current. When EN rises with the clock running, the sequencer keeps A1 in reset, with its bias filter bypassed, and the integrator cleared for a wake-up count of 128 cycles (3.2 us). HOLD first rises in the second frame after that, so the ADC never samples a frame that began during the count. At the four corners of the results table that first held result still carries up to 0.085 % FS of wake-up residue (tt), about three steps of a 12-bit ADC. The residue is larger at fast transistors and 85 C: 0.140 % FS at 1.62 V and 0.123 % FS at 1.98 V, about six and five steps. A system that needs every sample to that accuracy discards the first one. The first valid sample is taken 3.69 us after EN rises. The figures are in the results table under runs LW and LH.
 
 ## Results
 
-Every figure in this table comes from run L, `bash .ci/run` in a clean clone of commit 40e6b63 on 2026-12-22, unless the Run column names another. Each channel transient in it starts from ngspice's transient operating point of the channel with EN low (failure note "Benches: the disabled channel's operating point"). In run L every cell but the integrator was simulated as its schematic and the integrator as its extracted layout, with the sequencer as the kit's standard-cell transistor netlists. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). Margins are to the nearer limit, and a negative margin is a miss. The row "Integral nonlinearity, fast transistors at 1.62 V" is our own. It holds the specification's limit at ff_cold's process and passives with a 1.62 V supply at -40 and 85 C, where the untrimmed gain makes the output swing widest on the least supply. The row "Input-referred noise, fast transistors at 85 C" is our own too. It holds the noise limit at ff_cold's process and passives at 85 C, where the bias current, and with it A1's need for headroom, is highest (failure note "Preamp: noise at fast transistors and 85 C").
+Every figure in this table comes from run L, `bash .ci/run` in a clean clone of commit 40e6b63 on 2026-12-22, unless the Run column names another. Each channel transient in it starts from ngspice's transient operating point of the channel with EN low (failure note "Benches: the disabled channel's operating point"). In run L every cell but the integrator was simulated as its schematic and the integrator as its extracted layout, with the sequencer as the kit's standard-cell transistor netlists. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). Margins are to the nearer limit, and a negative margin is a miss. The row "Integral nonlinearity, fast transistors at 1.62 V" is our own. It holds the specification's limit at ff_cold's process and passives with a 1.62 V supply at -40 and 85 C, where the untrimmed gain makes the output swing widest on the least supply. The row "Input-referred noise, 1 pF at IN, fast transistors at 85 C" is our own too. It holds the noise limit at ff_cold's process and passives at 85 C, where the bias current, and with it A1's need for headroom, is highest (failure note "Preamp: noise at fast transistors and 85 C").
 
 In the Source column, "S+X" stands for schematic cells with the extracted integrator, "X" for the extracted integrator alone, "M" for the real-number model against S+X, "RTL" for the sequencer's SystemVerilog in Icarus and "flow" for the sequencer's OpenROAD run.
 
@@ -92,13 +94,13 @@ In the Source column, "S+X" stands for schematic cells with the extracted integr
 | Integral nonlinearity | at most 0.25 % FS | 0.010 | 0.050 | ss_cold | 0.200 | S+X, linearity | L | met |
 | Integral nonlinearity, stretch | at most 0.1 % FS | 0.010 | 0.050 | ss_cold | 0.050 | S+X, linearity | L | met, gates nothing |
 | Integral nonlinearity, fast transistors at 1.62 V | at most 0.25 % FS |  | 0.204 | ff_cold's process and passives, 1.62 V, 85 C (-40 C 0.078) | 0.046 | S+X, linearity | L | met |
-| Input-referred noise (estimate) | at most 120 e- rms | 96.2 | 117.2 | ss_hot | 2.8 | S+X, noise | L | met |
-| Input-referred noise, fast transistors at 85 C | at most 120 e- rms |  | 114.6 | ff_cold's process and passives, 85 C, 1.62 V (1.98 V 111.0) | 5.4 | S+X, noise | L | met |
-| Input-referred noise, stretch | at most 70 e- rms | 96.2 | 117.2 | ss_hot | -47.2 | S+X, noise | L | missed, gates nothing |
+| Input-referred noise (estimate), 1 pF at IN | at most 120 e- rms | 96.2 | 117.2 | ss_hot | 2.8 | S+X, noise | L | met |
+| Input-referred noise, 1 pF at IN, fast transistors at 85 C | at most 120 e- rms |  | 114.6 | ff_cold's process and passives, 85 C, 1.62 V (1.98 V 111.0) | 5.4 | S+X, noise | L | met |
+| Input-referred noise, stretch, 1 pF at IN | at most 70 e- rms | 96.2 | 117.2 | ss_hot | -47.2 | S+X, noise | L | missed, gates nothing |
 | 200 ke- injection, residual at end of reset | at most 0.1 % FS | 0.0075 | 0.0254 | ss_hot | 0.075 | S+X, inject | L | met |
 | 20 mV pedestal, output shift | at most 0.1 % FS | 0.051 | 0.056 | ff_cold | 0.044 | S+X, pedestal | L | met |
 | 20 mV pedestal over 8 mismatch samples | at most 0.1 % FS | | 0.058 | tt, sample 7 | 0.042 | S+X, pedestal | L | met |
-| Preamp phase margin (RST low and high, 0.5 to 1.5 pF) | at least 55 deg | 60.9 | 57.2 | ss_hot, 0.5 pF | 2.2 | S+X, preamp_loop | L | met |
+| Preamp phase margin (RST low, and RST high with A2 held off, 0.5 to 1.5 pF) | at least 55 deg | 60.9 | 57.2 | ss_hot, 0.5 pF | 2.2 | S+X, preamp_loop | L | met |
 | Reset loop phase margin (0.5 to 1.5 pF) | at least 45 deg | 56.8 | 52.7 | ff_cold, 1.5 pF | 7.7 | S+X, reset_loop | L | met |
 | CMFB phase margin (integrate, clear, hold) | at least 55 deg | 76.4 | 72.9 | ss_cold | 17.9 | S+X, cmfb_loop | L | met |
 | CMFB phase margin, integrator alone | at least 55 deg | 76.4 | 75.0 | ff_cold | 20.0 | X, cmfb_loop | L | met |
@@ -115,9 +117,11 @@ In the Source column, "S+X" stands for schematic cells with the extracted integr
 | Planted faults | caught | | | | | S+X, X, RTL | L | all four caught |
 | EN rise to the first valid sample | | 3.69 us | 3.69 us | every corner | | S+X, wakeup | LW | no row |
 | First held result against a settled one | | 0.085 % FS | 0.085 % FS | tt (ss_cold 0.040, ss_hot 0.073, ff_cold 0.061) | | S+X, wakeup | LW | no row |
-| Supply current with EN low, clock running | | 17.9 uA | 21.6 uA | ff_cold (ss_cold and ss_hot 15.0) | | S+X, wakeup | LW | no row |
+| First held result against a settled one, fast transistors at 85 C | | | 0.140 % FS | ff_cold's process and passives, 85 C, 1.62 V (1.98 V 0.123) | | S+X, wakeup | LH | no row |
+| Supply current with EN low, clock running (lower bound: cells without layout parasitics) | | 17.9 uA | 21.6 uA | ff_cold (ss_cold and ss_hot 15.0) | | S+X, wakeup | LW | no row |
+| Supply current with EN low, clock running, fast transistors at 85 C (lower bound: cells without layout parasitics) | | | 25.5 uA | ff_cold's process and passives, 85 C, 1.98 V (1.62 V 18.5) | | S+X, wakeup | LH | no row |
 
-Run LW is `signoff sim signoff/channel.toml wakeup` at each corner on the tree of commit 40e6b63. The wakeup bench has no row, so CI does not run it. The planted faults are A1's extra Miller capacitor switched by the inverted reset (caught by preamp_pm, 40.6 deg at ss_hot and 0.5 pF in run L), the S2D's Miller capacitor thirty times too large (caught by model_gain, 2.5 to 7.3 % at the four corners in run L), a via left out between a Cint unit and its summing node (caught by the integrator's LVS) and PHIS opened a cycle late (caught by the sequencer bench, 28 failed checks in run L).
+Run LW is `signoff sim signoff/channel.toml wakeup` at each corner on the tree of commit 40e6b63, and run LH is `signoff sim signoff/channel.toml wakeup --corner ff_cold --at temp=85 --at vdd=1.62,1.98` on the tree of commit fab9353, whose circuits and benches are those of 40e6b63; both simulate the schematic cells with the extracted integrator. The wakeup bench has no row, so CI does not run it. The planted faults are A1's extra Miller capacitor switched by the inverted reset (caught by preamp_pm, 40.6 deg at ss_hot and 0.5 pF in run L), the S2D's Miller capacitor thirty times too large (caught by model_gain, 2.5 to 7.3 % at the four corners in run L), a via left out between a Cint unit and its summing node (caught by the integrator's LVS) and PHIS opened a cycle late (caught by the sequencer bench, 28 failed checks in run L).
 
 The noise is an estimate. ngspice has no periodic noise analysis, so the noise bench runs .noise with the channel frozen in its integrating state, and siskin/noise.py weights the integrated part by the dual-slope window |W(f)|^2 = (2 sin(pi f T) sin(pi f (T + Tgap)) / (pi f))^2 and adds the summing-node noise at the hold and the clear's kT/C once.
 
