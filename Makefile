@@ -79,10 +79,11 @@ oppoint: all
 	signoff sim benches/oppoint.toml oppoint --corner ss_cold,ff_cold --schematic -j 2 --out build/oppoint
 	$(PYTHON) -m siskin.oppoint --table doc/operating_points.md ss_cold=$(OPPOINT_RUNS)/ss_cold ff_cold=$(OPPOINT_RUNS)/ff_cold
 
-# Each block's shortest bench at the crossed corners, on the schematic netlists
+# Each block's shortest bench at the crossed corners, and the 11-step transfer, on the schematic
+# netlists
 CROSSED := ss_cold_hv,ff_hot_lv,tt_rc_high,tt_rc_low,ss_cold_rc_low,ff_cold_rc_high,sf_cold,sf_hot,fs_cold,fs_hot
 crossed: all
-	signoff sim benches/crossed.toml preamp_loop reset_loop s2d_loop integrator_loop cmfb_loop startup frame --corner $(CROSSED) --schematic --out build/crossed
+	signoff sim benches/crossed.toml preamp_loop reset_loop s2d_loop integrator_loop cmfb_loop startup frame linearity --corner $(CROSSED) --schematic --out build/crossed
 
 # 101-step linearity sweep on the model, with the parameters fitted at each corner by the model
 # bench's block runs. The sweep runs even when a fit fails, so that the failure is recorded.

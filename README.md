@@ -141,7 +141,7 @@ The gain and nonlinearity come from the ADC's sampled values, by siskin/linearit
 - doc/datasheet.md: the channel for a designer who places it, with pins, operating conditions, frame timing, every row's figures with source and run, the unmet rows and the main curves.
 - doc/model.md and doc/model_sweep.md: the real-number model, its fit and the 101-step sweep.
 - doc/design_review.rst: the faults found in the plan and in the first channel, their fixes and the runs that cover them, and the analysis of the gain row.
-- doc/crossed_corners.md: each block's shortest bench at the crossed corners.
+- doc/crossed_corners.md: each block's shortest bench, the frame and the 11-step transfer at the crossed corners, and what failed there.
 - doc/operating_points.md: the smallest vds - vdsat of every signal-path transistor at ss_cold and ff_cold, written by `make oppoint`.
 - doc/integrator_layout.md: the integrator's floorplan, wiring and checks.
 - doc/failures/: a short note for each design failure met on the way, with its cause and fix.

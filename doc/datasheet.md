@@ -56,6 +56,8 @@ Every cell is an xschem schematic and the integrator is also drawn in Magic. The
 
 The loops were checked with 0.5 to 1.5 pF at IN, and the frame benches use 1 pF behind 50 Ohm with 2 ns edges. The noise figures hold for 1 pF at IN, the detector of the specification's bench. The estimate grows with the detector capacitance: at 1.5 pF it is 123.7 e- at tt and 147.5 e- at ss_hot, above the 120 e- limit, and at 0.5 pF 70.3 e- at tt and 88.9 e- at ss_hot (run LN: `signoff sim signoff/channel.toml noise --at cdet=0.5p,1.5p` at the four corners on the tree of commit fab9353, schematic cells with the extracted integrator). siskin/noise.py turns source volts into charge with the bench's 1 pF, so the figures it printed in run LN were multiplied by the detector capacitance over 1 pF. The ADC is expected to sample bottom-plate style while HOLD is high, with its bottom-plate switch opening first.
 
+The specification's ranges also allow corners that the locked ones do not pair: slow transistors with fast passives at 1.62 V and -40 C, fast transistors at 1.62 V and 85 C, the passives against typical transistors, and the sf and fs processes. doc/crossed_corners.md runs each block's shortest bench, the frame and the 11-step transfer at ten such crossings (run NC, schematic). Every loop margin and start-up current holds its row there. The untrimmed gain spans 11.45 to 27.05 uV/e- and the held full scale 0.573 to 1.353 V, within the function row's 0.45 to 1.45 V. The supply current spans 1.87 to 3.17 mA, the highest with low resistors at tt. The nonlinearity is highest with slow transistors and fast passives at 1.62 V and -40 C, where the swing is widest on the least supply: 0.155 % FS with the integrator extracted (run NX) and 0.248 % FS on the schematic.
+
 ## Frame timing
 
 The sequencer counts 16 cycles from the rising clock edge that opens cycle 0. PHIR, PHIS and XFER change on rising edges and RST and HOLD on falling edges, so RST, HOLD and CLR change half a cycle away from any window edge. Times are from the start of cycle 0.

@@ -21,3 +21,5 @@ Driving VREF and taking T = H/(1 - H) from the summing-node response looked attr
 With PRE at VREF, INV sat 53 mV below VREF at fs_hot and 21 mV below at ff_hot_lv, against the 20 mV that s2d_loop allows, and the loop gain there fell to 48 dB (crossed corners, s2d_loop, schematic). The lvt input pair's threshold drops to 0.38 to 0.40 V at those crossings, so the tail sat only about 1.1 V high, while the degenerated mirror held D1 at 0.88 V (0.69 V of gate voltage and 0.18 V across RS3). M1 was left 81 mV into triode, its output conductance rose to 128 uS, and the 170 mV between D1 and X1 became an input offset. M2 was only 110 mV clear.
 
 The mirror loads went to nfet_01v8_lvt and their degeneration from 8 to 5 um (about 1.6 kOhm), which brings D1 down by about 0.2 V, and M5 went from 96 to 128 um so that X1, the gate of M5, sits about 30 mV lower as well. The PMOS current units went from 8 to 12 um, because the tail had only 99 mV of margin at ss_cold. Now the offset is within 2.3 mV at the four locked corners and at both crossings, every device of the S2D keeps at least 125 mV at ss_cold, fs_hot and ff_hot_lv, and the output noise at 1 MHz went from 52.2 to 51.8 nV/rtHz at ss_hot. The phase margin is 62.9 deg at ff_cold, its lowest (s2d_loop, schematic).
+
+The case is kept as the channel's row s2d_pm_fast_hot: s2d_loop at ff_cold's process and passives at 85 C, 1.62 and 1.98 V, where the bench prints no margin when INV is more than 20 mV off VREF. The S2D of before this change misses it there (INV 26 and 21 mV low), and the present one meets it with 64.4 and 64.8 deg (`signoff sim signoff/channel.toml s2d_loop --corner ff_cold --at temp=85 --at vdd=1.62,1.98`, schematic, 2026-12-22).
