@@ -17,7 +17,7 @@ The channel runs at 2.5 MHz from a 40 MHz clock in a 16-cycle frame: reset with 
 
 ## Results
 
-Every figure below comes from one run, L: `bash .ci/run` in a clean clone of commit 40e6b63 on 2026-12-22, which ran the unit tests, the Icarus sequencer benches and `signoff run` on both configurations in 80 minutes (4802 s) on 8 cores, with the four wakeup simulations and `make oppoint` sharing the machine for about 50 minutes of it, and ended in SIGNOFF OPEN for the channel, with only the gain row open, and SIGNOFF PASS for the integrator. The integrator is simulated as its extracted layout and every other cell as its schematic, with the sequencer as sky130_fd_sc_hd transistor netlists in every channel bench. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). The noise is an estimate from .noise weighted by the dual-slope windows, not a transient measurement. Each channel transient starts from ngspice's transient operating point of the channel with EN low, which signoff notes as a fallback that may leave a node floating: with the bias off, some nodes have no DC path, and the wake-up count drives each of them before the first frame that a bench reads. The tree committed with this table differs from 40e6b63 only in the documents and in the wording of signoff/pending. The datasheet carries the same table. In the Source column, "S+X" stands for schematic cells with the extracted integrator, "X" for the extracted integrator alone, "M" for the real-number model against S+X, "RTL" for the sequencer's SystemVerilog in Icarus and "flow" for the sequencer's OpenROAD run.
+Every figure below but one row's comes from run L: `bash .ci/run` in a clean clone of commit 40e6b63 on 2026-12-22, which ran the unit tests, the Icarus sequencer benches and `signoff run` on both configurations in 80 minutes (4802 s) on 8 cores, with the four wakeup simulations and `make oppoint` sharing the machine for about 50 minutes of it, and ended in SIGNOFF OPEN for the channel, with only the gain row open, and SIGNOFF PASS for the integrator. The integrator is simulated as its extracted layout and every other cell as its schematic, with the sequencer as sky130_fd_sc_hd transistor netlists in every channel bench. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). The noise is an estimate from .noise weighted by the dual-slope windows, not a transient measurement. Each channel transient starts from ngspice's transient operating point of the channel with EN low, which signoff notes as a fallback that may leave a node floating: with the bias off, some nodes have no DC path, and the wake-up count drives each of them before the first frame that a bench reads. The row "S2D phase margin, fast transistors at 85 C" was added after run L, and its figures come from run N: `bash .ci/run` in a clean clone of commit 4930426 on 2026-12-22, 73 minutes (4392 s) on 8 cores, alone on the machine, which ended in the same verdicts and gave every other figure of the table as run L did, since the circuits did not change. The tree committed with this table differs from 4930426 only in the documents. The datasheet carries the same table. In the Source column, "S+X" stands for schematic cells with the extracted integrator, "X" for the extracted integrator alone, "M" for the real-number model against S+X, "RTL" for the sequencer's SystemVerilog in Icarus and "flow" for the sequencer's OpenROAD run.
 
 | Row | Limit | Typical (tt) | Worst | Worst at | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -39,6 +39,7 @@ Every figure below comes from one run, L: `bash .ci/run` in a clean clone of com
 | CMFB phase margin (integrate, clear, hold) | at least 55 deg | 76.4 | 72.9 | ss_cold | 17.9 | S+X, cmfb_loop | met |
 | CMFB phase margin, integrator alone | at least 55 deg | 76.4 | 75.0 | ff_cold | 20.0 | X, cmfb_loop | met |
 | S2D phase margin | at least 45 deg | 67.5 | 62.7 | ff_cold | 17.7 | S+X, s2d_loop | met |
+| S2D phase margin, fast transistors at 85 C | at least 45 deg |  | 64.4 | ff_cold's process and passives, 85 C, 1.62 V (1.98 V 64.8) | 19.4 | S+X, s2d_loop, run N | met |
 | Integrator phase margin | at least 45 deg | 62.1 | 59.0 | ss_cold | 14.0 | S+X, integrator_loop | met |
 | Bias current 1 us after a 10 us supply ramp | at least 1 uA | 10.06 | 7.00 | ss_cold | 6.0 | S+X, startup | met |
 | Model charge gain against the transistors | at most 2 % | 0.097 | 0.097 | tt | 1.90 | M, model | met |
@@ -50,7 +51,7 @@ Every figure below comes from one run, L: `bash .ci/run` in a clean clone of com
 | Flow: timing derate, early and late | at least 5 % |  | 5 |  | 0 | flow | met |
 | Planted faults | caught |  |  |  |  | S+X, X, RTL | all four caught |
 
-The row "Integral nonlinearity, fast transistors at 1.62 V" is our own. It holds the specification's limit at ff_cold's process and passives with a 1.62 V supply, at -40 and 85 C, where the untrimmed gain asks the integrator for about 0.6 V of swing per side on the least supply, a case that the locked corners do not reach (failure note "Integrator: output swing at fast transistors and 1.62 V"). The row "Input-referred noise, 1 pF at IN, fast transistors at 85 C" is our own too. It holds the noise limit at ff_cold's process and passives at 85 C, where the bias current, and with it A1's need for headroom, is highest (failure note "Preamp: noise at fast transistors and 85 C"). The noise rows hold for 1 pF at IN, the detector of the specification's bench; the estimate grows with the detector capacitance, to 123.7 e- at tt and 147.5 e- at ss_hot with 1.5 pF (run LN, datasheet section "Operating conditions"). The channel benches take their operating point from ngspice's transient operating point of the channel with EN low (failure note "Benches: the disabled channel's operating point"), and the start moves the pedestal and the nonlinearity at ss_cold by up to 0.03 % FS, through the wake-up's residue in the first frames that the benches read.
+The row "Integral nonlinearity, fast transistors at 1.62 V" is our own. It holds the specification's limit at ff_cold's process and passives with a 1.62 V supply, at -40 and 85 C, where the untrimmed gain asks the integrator for about 0.6 V of swing per side on the least supply, a case that the locked corners do not reach (failure note "Integrator: output swing at fast transistors and 1.62 V"). The row "Input-referred noise, 1 pF at IN, fast transistors at 85 C" is our own too. It holds the noise limit at ff_cold's process and passives at 85 C, where the bias current, and with it A1's need for headroom, is highest (failure note "Preamp: noise at fast transistors and 85 C"). The row "S2D phase margin, fast transistors at 85 C" is our own as well: s2d_loop prints no margin when the S2D's output sits more than 20 mV off VREF, which an earlier S2D did there (failure note "S2D design failures"). The crossed corners, which the locked corners do not pair, are in doc/crossed_corners.md. The noise rows hold for 1 pF at IN, the detector of the specification's bench; the estimate grows with the detector capacitance, to 123.7 e- at tt and 147.5 e- at ss_hot with 1.5 pF (run LN, datasheet section "Operating conditions"). The channel benches take their operating point from ngspice's transient operating point of the channel with EN low (failure note "Benches: the disabled channel's operating point"), and the start moves the pedestal and the nonlinearity at ss_cold by up to 0.03 % FS, through the wake-up's residue in the first frames that the benches read.
 
 The gain row misses at the three passive corners, because the gain follows (T / (R Cint)) * 2 / Cf with no trim and the kit moves the poly resistors and the MIM capacitors together; the design review, section "The gain row", gives the three attempts and the analysis. It is the one row of the specification that is open. The design-review targets that are still short (the integrator's source and sink margins, its headroom during the ADC's kick and its hold settling, the summing-node error, A1's headroom at the RST rise at the cold corners and at the hot crossed corners, A1's mirror cascode at fast transistors and 85 C, the reset amplifier's start and the follower's well junction) stand in signoff/pending with their figures. The stretch rows (noise 70 e-, nonlinearity 0.1 %) gate nothing; the nonlinearity meets its stretch goal at every corner and the noise does not.
 

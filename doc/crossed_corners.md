@@ -17,7 +17,7 @@ The locked corners pair slow transistors with low supply and high passives, and 
 
 Every figure in the two tables below comes from run NC: `signoff sim benches/crossed.toml preamp_loop reset_loop s2d_loop integrator_loop cmfb_loop startup frame` and then `signoff sim benches/crossed.toml linearity`, both at the ten crossings with `--schematic`, on 2026-12-22, in a clone of commit f658bf0 with the linearity bench added to benches/crossed.toml as it is now. The circuits and benches of f658bf0 are those of commit 40e6b63. All cells are schematics, the sequencer included as the kit's transistor netlists. The two runs took 10 and 17 minutes on 8 cores.
 
-Each loop figure is the lowest over the bench's cases (for the preamp loop, RST low, and RST high with A2 held off; for both the preamp and the reset loop, 0.5, 1 and 1.5 pF at the input). The row that each column answers to is in its heading; the specification holds them at every corner of its ranges.
+Each loop figure is the lowest over the bench's cases (for the preamp loop, RST low, and RST high with A2 held off; for both the preamp and the reset loop, 0.5, 1 and 1.5 pF at the input). Each heading gives the row's limit.
 
 | Crossing | Preamp (deg, min 55) | Reset loop (deg, min 45) | S2D (deg, min 45) | Integrator (deg, min 45) | CMFB (deg, min 55) | Bias start-up (uA, min 1) |
 |---|---|---|---|---|---|---|

@@ -83,7 +83,7 @@ While EN is low the bias is off, the sequencer holds RST and CLR high and the ch
 
 ## Results
 
-Every figure in this table comes from run L, `bash .ci/run` in a clean clone of commit 40e6b63 on 2026-12-22, unless the Run column names another. Each channel transient in it starts from ngspice's transient operating point of the channel with EN low (failure note "Benches: the disabled channel's operating point"). In run L every cell but the integrator was simulated as its schematic and the integrator as its extracted layout, with the sequencer as the kit's standard-cell transistor netlists. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). Margins are to the nearer limit, and a negative margin is a miss. The row "Integral nonlinearity, fast transistors at 1.62 V" is our own. It holds the specification's limit at ff_cold's process and passives with a 1.62 V supply at -40 and 85 C, where the untrimmed gain makes the output swing widest on the least supply. The row "Input-referred noise, 1 pF at IN, fast transistors at 85 C" is our own too. It holds the noise limit at ff_cold's process and passives at 85 C, where the bias current, and with it A1's need for headroom, is highest (failure note "Preamp: noise at fast transistors and 85 C").
+Every figure in this table comes from run L, `bash .ci/run` in a clean clone of commit 40e6b63 on 2026-12-22, unless the Run column names another. Each channel transient in it starts from ngspice's transient operating point of the channel with EN low (failure note "Benches: the disabled channel's operating point"). In run L every cell but the integrator was simulated as its schematic and the integrator as its extracted layout, with the sequencer as the kit's standard-cell transistor netlists. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). Margins are to the nearer limit, and a negative margin is a miss. The row "Integral nonlinearity, fast transistors at 1.62 V" is our own. It holds the specification's limit at ff_cold's process and passives with a 1.62 V supply at -40 and 85 C, where the untrimmed gain makes the output swing widest on the least supply. The row "Input-referred noise, 1 pF at IN, fast transistors at 85 C" is our own too. It holds the noise limit at ff_cold's process and passives at 85 C, where the bias current, and with it A1's need for headroom, is highest (failure note "Preamp: noise at fast transistors and 85 C"). The row "S2D phase margin, fast transistors at 85 C" is our own as well. It runs s2d_loop at ff_cold's process and passives at 85 C, where the lvt input pair's thresholds are lowest; the bench prints no margin when the S2D's output sits more than 20 mV off VREF, as an earlier S2D's did there (failure note "S2D design failures"). It was added after run L, and its figures come from run N, `bash .ci/run` in a clean clone of commit 4930426 on 2026-12-22, which gave every other figure of the table as run L did.
 
 In the Source column, "S+X" stands for schematic cells with the extracted integrator, "X" for the extracted integrator alone, "M" for the real-number model against S+X, "RTL" for the sequencer's SystemVerilog in Icarus and "flow" for the sequencer's OpenROAD run.
 
@@ -107,6 +107,7 @@ In the Source column, "S+X" stands for schematic cells with the extracted integr
 | CMFB phase margin (integrate, clear, hold) | at least 55 deg | 76.4 | 72.9 | ss_cold | 17.9 | S+X, cmfb_loop | L | met |
 | CMFB phase margin, integrator alone | at least 55 deg | 76.4 | 75.0 | ff_cold | 20.0 | X, cmfb_loop | L | met |
 | S2D phase margin | at least 45 deg | 67.5 | 62.7 | ff_cold | 17.7 | S+X, s2d_loop | L | met |
+| S2D phase margin, fast transistors at 85 C | at least 45 deg |  | 64.4 | ff_cold's process and passives, 85 C, 1.62 V (1.98 V 64.8) | 19.4 | S+X, s2d_loop | N | met |
 | Integrator phase margin | at least 45 deg | 62.1 | 59.0 | ss_cold | 14.0 | S+X, integrator_loop | L | met |
 | Bias current 1 us after a 10 us supply ramp | at least 1 uA | 10.06 | 7.00 | ss_cold | 6.0 | S+X, startup | L | met |
 | Model charge gain against the transistors | at most 2 % | 0.097 | 0.097 | tt | 1.90 | M, model | L | met |
